@@ -1,0 +1,17 @@
+package require tcltest
+namespace import ::tcltest::*
+
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+
+# runAllTests does not return a status, so count failures from each file's summary.
+set failed 0
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    incr ::failed $numTests(Failed)
+}
+runAllTests
+if {$failed > 0} {
+    puts "FAILED: $failed test(s)"
+    exit 1
+}
+puts "all tests passed"
