@@ -30,3 +30,11 @@ build/rtl/snap_pulse_seq.vvp: rtl/snap_pulse_seq.sv
 
 clean:
 	rm -rf build
+
+# TESTS: the Tcl tests, the pending list, then every signoff configuration whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+.PHONY: test
+test: all
+	tclsh tests/all.tcl
+	@echo "== signoff/pending"; cat signoff/pending
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

@@ -1,0 +1,85 @@
+# What a command bench shares: the point signoff gives, a header for the trim
+# condition, and a converter trimmed there.
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root trim snap_trim.tcl]
+source [file join $root trim tester_spice.tcl]
+source [file join $root benches lib measure.tcl]
+
+namespace eval point {
+    variable trim_temp 27
+    variable trim_vdd 1.8
+    # Reset, 64 busy clocks, start, the conversion and a margin, in clocks
+    variable stop_clocks 232
+    variable clock_ns 7.8125
+}
+
+proc point::env {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# The header of the point, moved to the trim condition. Process, resistor and
+# capacitor corners and the mismatch sample stay as signoff wrote them.
+proc point::trim_header {} {
+    variable trim_temp
+    variable trim_vdd
+    set in [open [env HEADER]]
+    set text [read $in]
+    close $in
+
+    set lines {}
+    set seen 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.temp\s} $line]} {
+            set line ".temp $trim_temp"
+            incr seen
+        } elseif {[regexp {^\.param\s+vdd\s*=} $line]} {
+            set line ".param vdd=$trim_vdd"
+            incr seen
+        } elseif {[regexp {^\.param\s+vddd\s*=} $line]} {
+            set line ".param vddd=$trim_vdd"
+            incr seen
+        }
+        lappend lines $line
+    }
+    if {$seen != 3} {
+        error "header [env HEADER] lacks one of .temp, vdd and vddd"
+    }
+    set path [file join [env DIR] trim_header.spice]
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    return $path
+}
+
+# A converter at the trim condition, trimmed; then moved to the point.
+proc point::trimmed_converter {} {
+    variable trim_temp
+    variable trim_vdd
+    variable stop_clocks
+    variable clock_ns
+    set tester [tester_spice::open [dict create \
+        dir [env DIR] header [trim_header] netlist [env NETLIST] root $::root \
+        temp $trim_temp vdd $trim_vdd vddd $trim_vdd \
+        step_ns 0.1 stop_ns [expr {$stop_clocks * $clock_ns}]]]
+
+    set trim [snap_trim::run $tester]
+    puts "gain_code = [dict get $trim gain]"
+    puts "ratio_code = [dict get $trim ratio]"
+    puts "trim_readings = [dict get $trim readings]"
+
+    {*}$tester condition [env TEMP] [env VDD] [env VDDD]
+    return $tester
+}
+
+proc point::conversion {tester volts} {
+    {*}$tester apply $volts
+    set code [{*}$tester read]
+    if {![string is entier -strict $code]} {
+        error "conversion at $volts V failed: $code"
+    }
+    return $code
+}

@@ -1,0 +1,15 @@
+# Static codes: trim at 27 C and 1.8 V, then eight single conversions at code centres.
+
+source [file join [file dirname [file normalize [info script]]] lib point.tcl]
+
+set lsb [expr {0.8 / 256.0}]
+set tester [point::trimmed_converter]
+
+set pairs {}
+foreach expected {1 63 64 127 128 191 192 254} {
+    set code [point::conversion $tester [expr {0.45 + ($expected + 0.5) * $lsb}]]
+    puts "code_$expected = $code"
+    lappend pairs [list $expected $code]
+}
+puts "error_lsb = [measure::largest_error $pairs]"
+{*}$tester close

@@ -1,0 +1,17 @@
+# Offset and gain after trim: trim at 27 C and 1.8 V, then T1 and T255 at the point.
+
+source [file join [file dirname [file normalize [info script]]] lib point.tcl]
+
+set tester [point::trimmed_converter]
+set convert [list point::conversion $tester]
+
+set t1 [measure::transition $convert 1 [snap_trim::ideal_v 1]]
+set t255 [measure::transition $convert 255 [snap_trim::ideal_v 255]]
+set t1_v [dict get $t1 volts]
+set t255_v [dict get $t255 volts]
+puts [format "t1_v = %.6f" $t1_v]
+puts [format "t255_v = %.6f" $t255_v]
+puts [format "offset_lsb = %.4f" [measure::offset_lsb $t1_v $t255_v]]
+puts [format "gain_error_lsb = %.4f" [measure::gain_error_lsb $t1_v $t255_v]]
+puts "search_readings = [expr {[dict get $t1 readings] + [dict get $t255 readings]}]"
+{*}$tester close
