@@ -1,37 +1,35 @@
-# Transistor back end of the trim tester: one ngspice process in pipe mode per
-# trim, so that a mismatch sample stays the same from reading to reading.
+# Transistor back end of the trim tester: one ngspice process in pipe mode,
+# whose single transient runs conversion after conversion.
+#
+# The sequencer runs in Icarus through d_cosim, which starts once per ngspice
+# process: a second analysis, or a reset, leaves it dead and every code 0. So
+# the converter starts a conversion every frame_clocks, and each reading
+# stops the transient after its conversion, reads the code, sets the next
+# voltage and codes while the plates track, and resumes.
 
 source [file join [file dirname [file normalize [info script]]] decode.tcl]
 
 namespace eval tester_spice {
     variable count 0
+    variable clock_ns 7.8125
+    variable frame_clocks 220
+    variable capacity 48
+
+    # Clock edges, as the bench include times them: reset released after
+    # edge 4, the first start taken on edge 69, done 152 edges after a start.
+    variable first_start_edge 69
+    variable done_edges 152
 }
 
-# Opens a converter. options: dir, header, netlist, root, temp, vdd, vddd,
-# step_ns, stop_ns. Returns the tester command prefix.
+# Opens a converter. options: dir, header, netlist, root, vddd. The header
+# holds the condition (process, temperature, supplies, mismatch sample).
+# Returns the tester command prefix.
 proc tester_spice::open {options} {
     variable count
     set name t[incr count]
     namespace eval ::tester_spice::$name {}
     upvar #0 ::tester_spice::${name}::state state
-    set state [dict merge {gain 16 ratio 8 volts 0.85} $options]
-
-    set root [dict get $options root]
-    set deck [file join [dict get $options dir] converter_$name.sp]
-    set out [::open $deck w]
-    puts $out "* snap-pulse single conversion"
-    puts $out ".include [dict get $options header]"
-    puts $out ".include [dict get $options netlist]"
-    puts $out ".include $root/spice/snap_pulse_core.spice"
-    puts $out ".include $root/spice/snap_pulse_bench.spice"
-    puts $out ".end"
-    close $out
-
-    set pipe [::open "|ngspice -p $deck 2>@1" r+]
-    fconfigure $pipe -buffering line
-    dict set state pipe $pipe
-    dict set state log [::open [file join [dict get $options dir] converter_$name.log] w]
-    command $name "set num_threads=1"
+    set state [dict merge {gain 16 ratio 8 volts 0.85 conversion -1} $options]
     return [list ::tester_spice::call $name]
 }
 
@@ -43,17 +41,52 @@ proc tester_spice::call {name verb args} {
             dict set state gain [lindex $args 0]
             dict set state ratio [lindex $args 1]
         }
-        condition {
-            lassign $args temp vdd vddd
-            dict set state temp $temp
-            dict set state vdd $vdd
-            dict set state vddd $vddd
-        }
         read { return [convert $name] }
         close { close_converter $name }
         default { error "tester: unknown verb $verb" }
     }
     return
+}
+
+proc tester_spice::edge_ns {edge} {
+    variable clock_ns
+    return [expr {$edge * $clock_ns}]
+}
+
+proc tester_spice::start_edge {conversion} {
+    variable first_start_edge
+    variable frame_clocks
+    return [expr {$first_start_edge + $conversion * $frame_clocks}]
+}
+
+# The deck and the process, at the first reading, with its voltage and codes
+proc tester_spice::launch {name} {
+    variable frame_clocks
+    variable capacity
+    upvar #0 ::tester_spice::${name}::state state
+    set root [dict get $state root]
+    set dir [dict get $state dir]
+
+    set deck [file join $dir converter_$name.sp]
+    set out [::open $deck w]
+    puts $out "* snap-pulse conversions for the trim tester"
+    puts $out ".include [dict get $state header]"
+    puts $out ".include [dict get $state netlist]"
+    puts $out ".include $root/spice/snap_pulse_core.spice"
+    puts $out ".include $root/spice/snap_pulse_bench.spice"
+    puts $out ".param frame_clocks=$frame_clocks conversions=$capacity"
+    puts $out [format ".param vin_v=%.9f gain_code=%d ratio_code=%d" \
+        [dict get $state volts] [dict get $state gain] [dict get $state ratio]]
+    puts $out ".end"
+    close $out
+
+    set pipe [::open "|ngspice -p $deck 2>@1" r+]
+    fconfigure $pipe -buffering line
+    dict set state pipe $pipe
+    dict set state log [::open [file join $dir converter_$name.log] w]
+    dict set state applied [list [dict get $state volts] [dict get $state gain] [dict get $state ratio]]
+    command $name "set num_threads=1"
+    command $name "save v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)"
 }
 
 # One command, and every line it printed up to the marker that follows it
@@ -79,34 +112,69 @@ proc tester_spice::command {name text} {
     return $lines
 }
 
-# One conversion at the present voltage, codes and condition; returns the
-# decoded code, or the raw text when it cannot be decoded, for the trim to refuse.
-proc tester_spice::convert {name} {
+# Sources for the next conversion; the plates track them for 66 clocks after done.
+proc tester_spice::apply_sources {name} {
     upvar #0 ::tester_spice::${name}::state state
-    set commands [list \
-        "destroy all" \
-        [format "alterparam vin_v=%.9f" [dict get $state volts]] \
-        "alterparam gain_code=[dict get $state gain]" \
-        "alterparam ratio_code=[dict get $state ratio]" \
-        "alterparam vdd=[dict get $state vdd]" \
-        "alterparam vddd=[dict get $state vddd]" \
-        "reset" \
-        "option temp=[dict get $state temp]" \
-        "tran [dict get $state step_ns]n [dict get $state stop_ns]n" \
-        "meas tran done_at when v(done)=[expr {[dict get $state vddd] / 2}] rise=1"]
-    for {set bit 0} {$bit < 8} {incr bit} {
-        lappend commands "meas tran bit$bit find v(code$bit) at=[dict get $state stop_ns]n"
+    set vddd [dict get $state vddd]
+    set volts [dict get $state volts]
+    set gain [dict get $state gain]
+    set ratio [dict get $state ratio]
+    if {[list $volts $gain $ratio] eq [dict get $state applied]} {
+        return
     }
-    foreach text $commands {
-        command $name $text
+    command $name [format "alter vvin dc=%.9f" $volts]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        command $name "alter vgain$bit dc=[expr {(($gain >> $bit) & 1) * $vddd}]"
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        command $name "alter vratio$bit dc=[expr {(($ratio >> $bit) & 1) * $vddd}]"
+    }
+    dict set state applied [list $volts $gain $ratio]
+}
+
+# One conversion at the present voltage and codes; returns the decoded code,
+# or the raw text when it cannot be decoded, for the trim to refuse.
+proc tester_spice::convert {name} {
+    variable capacity
+    variable frame_clocks
+    variable done_edges
+    upvar #0 ::tester_spice::${name}::state state
+
+    dict incr state conversion
+    set conversion [dict get $state conversion]
+    if {$conversion >= $capacity} {
+        error "converter ran out of its $capacity conversions"
+    }
+    if {$conversion == 0} {
+        launch $name
+    } else {
+        apply_sources $name
     }
 
-    set echo "echo @@done \$&done_at"
+    set start [start_edge $conversion]
+    set read_ns [edge_ns [expr {$start + $done_edges + 1}]]
+    set stop_ns [edge_ns [expr {$start + $done_edges + 2}]]
+    # A stop condition stays until deleted, and 'time' takes plain seconds.
+    command $name "delete all"
+    command $name [format "stop when time > %.9e" [expr {$stop_ns * 1e-9}]]
+    if {$conversion == 0} {
+        set tstop [edge_ns [start_edge $capacity]]
+        command $name "tran 1n ${tstop}n"
+    } else {
+        command $name "resume"
+    }
+
+    set from_ns [edge_ns $start]
+    set half [expr {[dict get $state vddd] / 2}]
+    command $name "meas tran done$conversion when v(done)=$half rise=1 from=${from_ns}n"
+    set echo "echo @@code \$&done$conversion"
     for {set bit 0} {$bit < 8} {incr bit} {
-        append echo " \$&bit$bit"
+        command $name "meas tran bit${bit}_$conversion find v(code$bit) at=${read_ns}n"
+        append echo " \$&bit${bit}_$conversion"
     }
     set printed [command $name $echo]
-    set line [lsearch -inline -glob $printed "@@done *"]
+
+    set line [lsearch -inline -glob $printed "@@code *"]
     if {$line eq ""} {
         return ""
     }
@@ -114,8 +182,7 @@ proc tester_spice::convert {name} {
     if {![string is double -strict [lindex $fields 0]]} {
         return "no done: $fields"
     }
-    set levels [lrange $fields 1 end]
-    if {[catch {decode::code $levels [dict get $state vddd]} code]} {
+    if {[catch {decode::code [lrange $fields 1 end] [dict get $state vddd]} code]} {
         return "undecoded: $code"
     }
     return $code
@@ -123,9 +190,11 @@ proc tester_spice::convert {name} {
 
 proc tester_spice::close_converter {name} {
     upvar #0 ::tester_spice::${name}::state state
-    set pipe [dict get $state pipe]
-    puts $pipe "quit"
-    catch {close $pipe}
-    close [dict get $state log]
+    if {[dict exists $state pipe]} {
+        set pipe [dict get $state pipe]
+        puts $pipe "quit"
+        catch {close $pipe}
+        close [dict get $state log]
+    }
     namespace delete ::tester_spice::$name
 }

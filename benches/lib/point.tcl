@@ -9,9 +9,6 @@ source [file join $root benches lib measure.tcl]
 namespace eval point {
     variable trim_temp 27
     variable trim_vdd 1.8
-    # Reset, 64 busy clocks, start, the conversion and a margin, in clocks
-    variable stop_clocks 232
-    variable clock_ns 7.8125
 }
 
 proc point::env {name} {
@@ -55,23 +52,30 @@ proc point::trim_header {} {
     return $path
 }
 
-# A converter at the trim condition, trimmed; then moved to the point.
+# A converter trimmed at the trim condition, then set to the point. The
+# temperature can't change inside the transient, so a point away from the trim
+# condition gets a converter of its own; the fixed seed keeps the mismatch sample.
 proc point::trimmed_converter {} {
     variable trim_temp
     variable trim_vdd
-    variable stop_clocks
-    variable clock_ns
-    set tester [tester_spice::open [dict create \
-        dir [env DIR] header [trim_header] netlist [env NETLIST] root $::root \
-        temp $trim_temp vdd $trim_vdd vddd $trim_vdd \
-        step_ns 0.1 stop_ns [expr {$stop_clocks * $clock_ns}]]]
+    set options [dict create dir [env DIR] netlist [env NETLIST] root $::root]
+    set tester [tester_spice::open [dict merge $options \
+        [dict create header [trim_header] vddd $trim_vdd]]]
 
     set trim [snap_trim::run $tester]
-    puts "gain_code = [dict get $trim gain]"
-    puts "ratio_code = [dict get $trim ratio]"
+    set gain [dict get $trim gain]
+    set ratio [dict get $trim ratio]
+    puts "gain_code = $gain"
+    puts "ratio_code = $ratio"
     puts "trim_readings = [dict get $trim readings]"
 
-    {*}$tester condition [env TEMP] [env VDD] [env VDDD]
+    if {[env TEMP] == $trim_temp && [env VDD] == $trim_vdd && [env VDDD] == $trim_vdd} {
+        return $tester
+    }
+    {*}$tester close
+    set tester [tester_spice::open [dict merge $options \
+        [dict create header [env HEADER] vddd [env VDDD]]]]
+    {*}$tester codes $gain $ratio
     return $tester
 }
 
