@@ -9,8 +9,13 @@ IVERILOG ?= iverilog
 LEAVES := sample_switch rccm_p rccm_n trim_mirror comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl clean
-all: netlists rtl
+.PHONY: all netlists rtl kit convert clean
+all: netlists rtl kit
+
+# LEAF SCHEMATICS of the mirrors, typed out from their device tables
+.PHONY: leaves
+leaves:
+	tclsh xschem/leaves.tcl
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -27,6 +32,20 @@ rtl: build/rtl/snap_pulse_seq.vvp
 build/rtl/snap_pulse_seq.vvp: rtl/snap_pulse_seq.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $<
+
+# KIT CELLS
+# A run-time copy of the kit buffer for decks run outside signoff, which supplies it by name.
+KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+kit: build/spice/kit_cells.spice
+build/spice/kit_cells.spice: $(KIT_SPICE)
+	@mkdir -p build/spice
+	awk '/^\.subckt sky130_fd_sc_hd__buf_2 /{keep=1} keep{print} keep && /^\.ends/{keep=0}' $< > $@
+	@grep -q '^\.ends' $@ || { echo "no buf_2 in $<"; rm -f $@; exit 1; }
+
+# ONE CONVERSION at typical: make convert VIN=0.9
+VIN ?= 0.85
+convert: all
+	tclsh benches/convert.tcl $(VIN)
 
 clean:
 	rm -rf build

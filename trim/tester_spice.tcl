@@ -67,13 +67,22 @@ proc tester_spice::launch {name} {
     set root [dict get $state root]
     set dir [dict get $state dir]
 
+    # Only signoff's own decks get $ROOT replaced, so this one gets a copy.
+    set in [::open [file join $root spice snap_pulse_bench.spice]]
+    set bench [string map [list {$ROOT} $root] [read $in]]
+    close $in
+    set bench_copy [file join $dir snap_pulse_bench_$name.spice]
+    set out [::open $bench_copy w]
+    puts -nonewline $out $bench
+    close $out
+
     set deck [file join $dir converter_$name.sp]
     set out [::open $deck w]
     puts $out "* snap-pulse conversions for the trim tester"
     puts $out ".include [dict get $state header]"
     puts $out ".include [dict get $state netlist]"
     puts $out ".include $root/spice/snap_pulse_core.spice"
-    puts $out ".include $root/spice/snap_pulse_bench.spice"
+    puts $out ".include $bench_copy"
     puts $out ".param frame_clocks=$frame_clocks conversions=$capacity"
     puts $out [format ".param vin_v=%.9f gain_code=%d ratio_code=%d" \
         [dict get $state volts] [dict get $state gain] [dict get $state ratio]]
@@ -178,7 +187,7 @@ proc tester_spice::convert {name} {
     if {$line eq ""} {
         return ""
     }
-    set fields [lrange $line 1 end]
+    set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
     if {![string is double -strict [lindex $fields 0]]} {
         return "no done: $fields"
     }
