@@ -11,6 +11,11 @@
 * tran, a second tran, a reset after a run) leaves every sequencer output at 0, so further
 * conversions in one process must use stop when, alter and resume within one tran.
 
+* The latch regenerates from a difference of a few millivolts inside the comparator,
+* below what the default reltol of 1e-3 resolves: with it, decisions at 1 to 2 mV
+* came out wrong. 1e-4 gives the decisions of a 20 ps reference run.
+.option reltol=1e-4
+
 .param clk_period = 7.8125n
 .param reset_clocks = 4
 .param frame_clocks = 1280
@@ -78,4 +83,4 @@ xbuf_strobe strobe_seq vssd vssd vddd vddd strobe sky130_fd_sc_hd__buf_2
 xcore vin vth iref track src_en snk_en strobe cmp
 + gain_code4 gain_code3 gain_code2 gain_code1 gain_code0
 + ratio_code3 ratio_code2 ratio_code1 ratio_code0
-+ vdda vssa vddd vssd snap_pulse_core
++ vdda vssa vssd snap_pulse_core

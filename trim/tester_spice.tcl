@@ -168,7 +168,7 @@ proc tester_spice::convert {name} {
     command $name [format "stop when time > %.9e" [expr {$stop_ns * 1e-9}]]
     if {$conversion == 0} {
         set tstop [edge_ns [start_edge $capacity]]
-        command $name "tran 1n ${tstop}n"
+        command $name "tran 2n ${tstop}n"
     } else {
         command $name "resume"
     }

@@ -225,7 +225,7 @@ for {set k 0} {$k < 5} {incr k} {
 }
 
 pmos_composite MP gsum gsum $NP pp \
-    {sets the scale. 301 fingers put the centre output at 1.694 uA at tt, 3.125 mV a period on the 4.235 pF plate, and each finger more lowers it by 0.35 %} \
+    {sets the scale. 301 fingers put the centre output at 1.694 uA at tt, 3.125 mV a period on the 4.24 pF plate, and each finger more lowers it by 0.35 %} \
     {self-cascode top, low Vt, one finger per bottom finger}
 pmos_composite MS snk_ref gsum $KS ps {sink reference leg, 323 fingers against the ratio step} {self-cascode top}
 pmos_composite MQ q gsum $KS pq {source reference leg, equal to the sink leg} {self-cascode top}

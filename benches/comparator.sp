@@ -1,0 +1,150 @@
+comparator between two held 4 pF plates
+.param vth=0.85 diff=1m qstart=0
+.csparam vsupply={vdd}
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* TRACK AND STROBE
+* Both switches open at 40 ns and the strobe rises two clock periods later.
+vtrack track_src 0 pulse(0 {vddd} 1n 100p 100p 38.9n 1u)
+xtrack_buf track_src 0 0 vddd vddd track sky130_fd_sc_hd__buf_2
+vstrobe strobe_src 0 pulse(0 {vddd} 55.625n 100p 100p 7.7125n 1u)
+xstrobe_buf strobe_src 0 0 vddd vddd strobe sky130_fd_sc_hd__buf_2
+
+* SOURCES AND SAMPLE SWITCHES
+vsig sig 0 {vth+diff}
+rsig sig sig_in 1k
+vthr thr 0 {vth}
+rthr thr thr_in 1k
+xsw_dac sig_in plate_dac track vdda 0 sample_switch
+xsw_ref thr_in plate_ref track vdda 0 sample_switch
+
+* HELD PLATES
+* Four 1 pF units and the core's wire estimate on each plate. The mirrors'
+* off drains are not yet on the DAC plate.
+xcap_dac0 plate_dac 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcap_dac1 plate_dac 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcap_dac2 plate_dac 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcap_dac3 plate_dac 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcap_ref0 plate_ref 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcap_ref1 plate_ref 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcap_ref2 plate_ref 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcap_ref3 plate_ref 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+cwire_dac plate_dac 0 40f
+cwire_ref plate_ref 0 40f
+.ic v(plate_dac)={vth+diff} v(plate_ref)={vth} v(xdut.q)={qstart} v(xdut.q_n)={vdd-qstart}
+
+* COMPARATOR AND ITS LOAD
+xdut plate_dac plate_ref strobe cmp vdda 0 comparator
+xload cmp 0 0 vddd vddd cmp_buf sky130_fd_sc_hd__buf_2
+cwire_cmp cmp 0 10f
+
+.control
+set num_threads=1
+save v(plate_dac) v(plate_ref) v(strobe) v(cmp)
+let high = vsupply*0.9
+let low = vsupply*0.1
+let mid = vsupply/2
+
+* Intermediate measures go to /dev/null, so that only the figures below are printed.
+
+* RESOLVE TIME, KICK AND CHARGE LEFT
+* The output latch starts at the opposite decision. A late or wrong decision
+* prints no figure, so the bench fails rather than report a short time.
+foreach sign 1 -1
+  if $sign gt 0
+    alterparam diff=1m
+    alterparam qstart=0
+  else
+    alterparam diff=-1m
+    alterparam qstart=$&vsupply
+  end
+  reset
+  tran 20p 75n
+
+  let held = v(plate_dac) - v(plate_ref)
+  meas tran t_strobe when v(strobe)=$&mid rise=1 > /dev/null
+  meas tran before find held at=55.5n > /dev/null
+  let t_read = t_strobe + 15.625e-9
+  meas tran out_read find v(cmp) at=$&t_read > /dev/null
+  meas tran left_at find held at=$&t_read > /dev/null
+  if $sign gt 0
+    meas tran t_out when v(cmp)=$&mid rise=1 > /dev/null
+    let decided = out_read gt high
+  else
+    meas tran t_out when v(cmp)=$&mid fall=1 > /dev/null
+    let decided = out_read lt low
+  end
+
+  if decided
+    meas tran kick_at find held at=$&t_out > /dev/null
+    let resolve = (t_out - t_strobe)*1e9
+    let kick = abs(kick_at - before)*1e3
+    let left = abs(left_at - before)*1e3/3.125
+    if $sign gt 0
+      set resolve_pos = $&resolve
+      set kick_pos = $&kick
+      set left_pos = $&left
+    else
+      set resolve_neg = $&resolve
+      set kick_neg = $&kick
+      set left_neg = $&left
+    end
+  else
+    echo "no decision for the input of sign $sign"
+  end
+end
+
+if $?resolve_pos and $?resolve_neg
+  compose resolve_both values $resolve_pos $resolve_neg
+  compose kick_both values $kick_pos $kick_neg
+  compose left_both values $left_pos $left_neg
+  let resolve_worst = vecmax(resolve_both)
+  let kick_worst = vecmax(kick_both)
+  let left_worst = vecmax(left_both)
+  echo "resolve_pos_ns = $resolve_pos"
+  echo "resolve_neg_ns = $resolve_neg"
+  echo "resolve_ns = $&resolve_worst"
+  echo "kick_mv = $&kick_worst"
+  echo "left_lsb = $&left_worst"
+end
+
+* OFFSET SEARCH
+* Bisection of the held difference over +-10 mV in nine fresh transients,
+* each keeping the run's mismatch sample. The held difference departs from the
+* source difference by the pedestal mismatch of the two switches, which is added
+* back so that the figure is the comparator's own.
+set search_low = -10e-3
+set search_high = 10e-3
+alterparam qstart=0
+repeat 9
+  let trial = ($search_low + $search_high)/2
+  set trial_diff = $&trial
+  alterparam diff=$trial_diff
+  reset
+  tran 20p 72n
+  let trial = $trial_diff
+  let held = v(plate_dac) - v(plate_ref)
+  meas tran t_strobe when v(strobe)=$&mid rise=1 > /dev/null
+  meas tran before find held at=55.5n > /dev/null
+  let t_read = t_strobe + 15.625e-9
+  meas tran out_read find v(cmp) at=$&t_read > /dev/null
+  let hold_error = before - trial
+  set hold_error_last = $&hold_error
+  if out_read gt mid
+    set search_high = $&trial
+  else
+    set search_low = $&trial
+  end
+end
+let railed = ($search_high ge 9.9e-3) + ($search_low le -9.9e-3)
+if railed
+  echo "offset search ran off its range"
+else
+  let offset = (($search_low + $search_high)/2 + $hold_error_last)*1e3
+  echo "offset_mv = $&offset"
+end
+.endc
+.end

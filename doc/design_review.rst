@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first transistor cut. The
+first review worked concrete cases through headroom, range, stability, budgets
+and simulation time; the second read the plan and the specification again and
+raised four more cases. Each row below gives the failing case as found, its
+severity, what was changed, and the test or run that now covers it. Where the
+part that would show the case is not built yet, the row says so and the case
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The comparator's input pair pulls tens of femtocoulombs at every
+       strobe. Against a floating 4 pF plate on one side and a 1 kohm source
+       on the other, the kick shows up as tens of millivolts of differential
+       error and code 128 goes missing.
+     - high
+     - The threshold is sampled onto its own 4 pF plate through a twin
+       switch, so kick, pedestal and leakage are common-mode. Budget: at most
+       0.1 LSB of differential error at the decision, 0.05 LSB left per
+       decision.
+     - comparator bench between two held plates (``kick_mv``, ``left_lsb``
+       beside ``resolve_ns``); static codes 127 and 128
+   * - R2
+     - A flip search at exactly V1 leaves up to a whole ratio step on one
+       side, and the gain term at x = +1 adds 0.12 LSB once the gain trim
+       runs: 0.71 LSB of offset against 0.5.
+     - high
+     - Both searches place their voltage half a step beyond the ideal
+       transition; after the gain search the ratio decision is read again
+       and may move by one code.
+     - Tcl tests against a scripted converter (known answers, both check
+       directions, planted errors of both signs); offset_trimmed
+   * - R3
+     - Pinning T255 makes the gain error twice the difference of the T255 and
+       offset residuals: 6.0 LSB against 4 with whole-step searches.
+     - high
+     - Half-step placement at V2 and the smaller offset residual leave
+       1.9 LSB after trim; mirror drift held to 0.5 %.
+     - gain_error_drift; the mirror bench prints the current at each point
+   * - R4
+     - Pinning x = +1 moves x = -1 by ten times q, while code 128 keeps all
+       of the comparator offset v: 1.18 LSB of DNL against 0.9.
+     - high
+     - Comparator offset sigma at most 0.5 mV, q at most 0.2 fC, centred
+       trim.
+     - comparator bench ``offset_mv`` over ten mismatch samples (sigma in the
+       README); mirror bench ``source_q_fc`` and ``sink_q_fc``; DNL at plus
+       and minus 3 sigma waits for the model
+   * - R5
+     - CI time rested on an unmeasured conversion time; 30 s a conversion
+       would take 140 minutes on 2 cores.
+     - high
+     - The first converter was timed; transition searches start from the
+       code read at the ideal voltage.
+     - conversion time in the README; CI's duration
+   * - R6
+     - The gain range ran out at ss_cold: MIM high, comparator gate, mirror
+       ratio and a sink-only ratio trim add up to +16.7 % against 15 %.
+     - medium
+     - The mirrors' nominal gain is set on the total plate capacitance at
+       typical; the ratio code moves sink and source by half each.
+     - gain_trim rows; the static and trim benches print the gain code found
+       at every corner
+   * - R7
+     - Rows with a negative maximum and the sign test of the sign-off tool.
+     - none
+     - None needed.
+     - the rows themselves
+   * - S1
+     - DNL and missing codes are gated on the nominal model only. A part with
+       a -1.2 LSB comparator offset keeps it at the transition into code 128
+       while the ratio trim returns 127 and 129 to their places: code 127 is
+       missing, and no row sees it.
+     - high
+     - The model bench must take DNL, INL and missing codes as the worst of
+       the nominal run, the comparator offset at plus and minus 3 sigma (sigma
+       from the comparator's mismatch run) and q of both signs.
+     - not built yet (the model); listed in pending
+   * - S2
+     - The DNL budget leaves out the ratio drift after trim (0.3 LSB moves 127
+       and 129 but not 128) and the charge the strobe leaves, which follows
+       the decision and adds up five times: 1.64 LSB against 0.9.
+     - high
+     - Both terms join the DNL budget, and the block budgets tighten before
+       layout (comparator sigma 0.35 mV, ratio drift 0.2 %, strobe charge
+       0.005 LSB give 0.87 LSB).
+     - comparator bench ``left_lsb`` and ``offset_mv``; mirror drift from the
+       mirror bench; the DNL figure waits for the model (pending)
+   * - S3
+     - Nothing held the 64 tracking clocks: a start two clocks after busy
+       falls converts a plate that has moved 0.11 V of a 0.4 V step, and done
+       reports code 163 for 255.
+     - high
+     - busy stays high for 64 tracking clocks after reset and after every
+       conversion, and start is ignored while busy is high.
+     - the sequencer's register transfer logic; the check in the sequencer
+       bench is not built yet (pending)
+   * - S4
+     - The strobe-to-cmp loop had one clock: clock-to-strobe, wiring, 5 ns of
+       comparator, the cmp input path and setup in 7.8 ns, with no row on it.
+     - high
+     - The decision is read two clocks after the strobe, which costs eight
+       clocks a conversion and leaves 15.6 ns for the loop.
+     - the sequencer timing in every converter run; flow constraints on the
+       strobe and cmp ports come with the flow (pending)

@@ -1,0 +1,52 @@
+* snap_pulse_core, hand-written
+* vc is the DAC plate, vr the reference plate that holds the threshold. The digital
+* inputs swing to vddd, which equals vdda, and their wiring is loaded to vssd.
+
+.subckt snap_pulse_core vin vth iref track src_en snk_en strobe cmp
++ gain_code[4] gain_code[3] gain_code[2] gain_code[1] gain_code[0]
++ ratio_code[3] ratio_code[2] ratio_code[1] ratio_code[0]
++ vdda vssa vssd
+
+* SAMPLING
+xsample_in vin vc track vdda vssa sample_switch
+xsample_th vth vr track vdda vssa sample_switch
+
+* PLATES
+* Four 1 pF units per plate, 22.21 um square, so that the layout can interleave
+* the two plates. Top plate (c0) on the signal, bottom plate on vssa.
+xdac0 vc vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdac1 vc vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdac2 vc vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xdac3 vc vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xref0 vr vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xref1 vr vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xref2 vr vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xref3 vr vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* CURRENT MIRRORS
+xtrim iref src_ref snk_ref gain_code[4] gain_code[3] gain_code[2] gain_code[1] gain_code[0]
++ ratio_code[3] ratio_code[2] ratio_code[1] ratio_code[0] vdda vssa trim_mirror
+xsource vc src_en src_ref vdda vssa rccm_p
+xsink vc snk_en snk_ref vdda vssa rccm_n
+
+* COMPARATOR
+xcompare vc vr strobe cmp vdda vssa comparator
+
+* WIRE LOADS
+* Estimates before layout. The reference plate's wiring follows the DAC plate's.
+* The mirrors' off drains add 3 fF to vc alone (4.245 pF against 4.242 pF at tt),
+* so 0.07 % of the strobe's common-mode kick is left as a differential error.
+cwire_vc vc vssa 40f
+cwire_vr vr vssa 40f
+cwire_vin vin vssa 20f
+cwire_vth vth vssa 20f
+cwire_iref iref vssa 20f
+cwire_src_ref src_ref vssa 10f
+cwire_snk_ref snk_ref vssa 10f
+cwire_cmp cmp vssa 10f
+cwire_track track vssd 15f
+cwire_src_en src_en vssd 10f
+cwire_snk_en snk_en vssd 10f
+cwire_strobe strobe vssd 10f
+
+.ends snap_pulse_core

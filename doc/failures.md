@@ -1,0 +1,48 @@
+# Design failures
+
+Each failure met while building snap-pulse, with its cause and the fix.
+
+## Current mirrors
+
+- **No headroom with regular PMOS.** A long-channel pfet_01v8 needs 1.0 to 1.3 V of |Vgs| at 1.76 uA, which leaves nothing at 1.62 V. The analog PMOS devices are low-Vt.
+- **rccm_n loop railed.** Its amplifier inputs were swapped, which made the loop positive. The inputs were exchanged.
+- **rccm_p regulation 0.9 % at ss_cold.** The NMOS input pair went into triode. The pair is now thick-oxide, whose higher Vgs lets the output sit at the cascode gate.
+- **rccm_n current 0.5 % off at ff_hot.** Its low-Vt PMOS pair was in triode, with a gain of about 5. The pair is regular-Vt.
+- **2 % current shift at ff_hot.** Short regular PMOS switches leaked about 6 nA into the amplifier output. The switches are high-Vt or long, with a low-Vt NMOS pass device for speed.
+- **Current fell 1 % during long pulses.** The copy device was nearly in triode. It is wider, in weak inversion, with a resized self-cascode top.
+- **q near -0.6 fC.** Each enable edge dumped gate charge into a slow amplifier. The amplifier output carries 3.2 pF and four times the tail current.
+- **q of +-0.3 fC.** The pull-ups that turn the cascodes off switched at different times on the two edges. The pull-up length was tuned (L = 1.3 um in rccm_p).
+- **Kit model bins.** Some sizes with nf > 1 aborted with negative Pclm or Vsat, and the kit picks the bin from the total width, so legs built with different nf did not match (by up to 2x). Every matched leg uses identical fingers and at least 8 um of total width.
+- **Gain step 1.035 % at ss_cold, three attempts.** The kit's corners shift each device by about 0.15 um / W. Sixteen-finger units gave 1.036 %; switches scaled with the legs changed nothing; repeated identical unit instances with the fixed leg set to 85.7 units met the row.
+- **Self-cascode diode 8 % off at ff_hot.** The low-Vt PMOS top conducted at Vsg near 0 and left the diode out of saturation. The bottom devices are regular-Vt.
+- **Ratio unit spread 17 % over corners.** One small device made the unit. The ratio array is NMOS, fed from a gain-scaled diode.
+- **False crossing in the loop bench.** A 1 kH hold inductor resonated with the plate at 2.5 kHz. The inductor is 1e15 H, and the unity-gain crossing is found by an explicit search, because meas misreported it inside the loop.
+- **Results lost between analyses.** ngspice drops `let` vectors at the next analysis, so the benches keep results in the const plot or in `set` variables.
+
+## Sample switch and comparator
+
+- **168 kohm at 0.85 V.** A plain transmission gate with 0.42 um devices at ss_cold, 1.62 V, has both devices nearly off at mid-span. The devices are wide and low-Vt.
+- **3.3 mV pedestal and 2.3 mV between the twins.** The stacked gate's input side dumped its charge on the plate. The plate-side gate is smaller and opens two inverter delays earlier.
+- **Comparisons that never ran.** In ngspice's `.control`, `<` and `>` are redirections, so comparisons silently failed and wrote stray files, and `if` cannot compare strings. The bench uses `lt` and `gt` and a numeric sign loop.
+- **17 to 19 mV left on a plate after a 0.4 V decision.** The floating first-stage tail recovered differently after each decision. The tail is pulled to vdda between strobes.
+- **No decision at +-1 mV.** A first stage with a tail capacitor was tried and dropped.
+- **Offset sigma near 2 mV.** Minimum-size latch devices set it. Longer precharge devices, 6/0.5 um release devices, 3/0.5 um latch PMOS, an 8 um latch tail and a longer first-stage tail brought it to about 0.45 mV.
+- **0.85 mV left on the reference plate at ss_cold.** The input pair at L = 1 um. It is 2 um long.
+
+## Converter
+
+- **Decisions wrong at 1 to 2 mV inside the converter.** With ngspice's default reltol of 1e-3 and a 1 ns or 0.2 ns step limit, the latch regenerated from a difference smaller than the tolerance, and in-core decisions at +-1 and +-2 mV came out in either direction. A 20 ps reference run decided every case right. The converter's decks use reltol = 1e-4, which matched the reference within 0.01 LSB on every residue at a 2 ns step limit, at about 11 s a conversion.
+- **Codes about 3 LSB high before trim.** That was the same wrong decision near a residue of -1.4 LSB, not an offset.
+- **Gain 6 % high.** The first mirrors were scaled for 4.4 pF, and the plate measured 4.24 pF at tt. The trim mirror's scale diode was raised from 288 to 301 fingers.
+
+## Sequencer and bench include
+
+- **Unknown outputs reported on known values.** The sequencer's scratch testbench used Icarus 13's `$isunknown` on a concatenation, which returned 1 for known values. We now reduce the vector with XOR and compare with `=== 1'bx`; on a single bit, as the RTL uses it, `$isunknown` is correct.
+- **Yosys refused the pulse-length function.** Yosys 0.69 rejects `return` inside a function, so the function assigns to its own name.
+- **Every code read 0 after a second analysis.** d_cosim starts Icarus once per ngspice process, and a second `tran`, an `op` before it, or a `reset` leaves the sequencer dead with its outputs at 0 and no error. The tester therefore runs one transient per process and takes conversion after conversion in it, stopping after each, setting the next input with `alter`, and resuming.
+- **Plates floating at the operating point.** d_cosim holds every output at 0 before Icarus starts, so track is low at the operating point and the plates have no DC path but the switches' leakage. A behavioural stand-in without leakage gave a singular matrix and a transient start with the plates at 0 V. The real switches leak, and the bench's reset brings track high 2.4 ns into the run.
+- **Stand-in mirrors gave no charge.** ngspice evaluated `limit()` in a B-source to 0 without a warning, so every conversion read 255. The stand-in uses `min(max(...))`.
+
+## Tester back end
+
+- **`stop at` refused.** ngspice's `stop at` gave "Syntax error parsing breakpoint specification" in pipe mode, so the first reading ran the whole transient. The back end deletes the previous stop and sets `stop when time > T` in plain seconds.
