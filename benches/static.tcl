@@ -13,3 +13,8 @@ foreach expected {1 63 64 127 128 191 192 254} {
 }
 puts "error_lsb = [measure::largest_error $pairs]"
 {*}$tester close
+
+# A trim that ran off its range leaves figures for the record, and fails the run.
+if {$point::trim_failed} {
+    exit 1
+}

@@ -14,4 +14,15 @@ puts [format "t255_v = %.6f" $t255_v]
 puts [format "offset_lsb = %.4f" [measure::offset_lsb $t1_v $t255_v]]
 puts [format "gain_error_lsb = %.4f" [measure::gain_error_lsb $t1_v $t255_v]]
 puts "search_readings = [expr {[dict get $t1 readings] + [dict get $t255 readings]}]"
+
+# MIRROR MISMATCH
+# Before trim at the first code pair the trim applies (gain 16, ratio 8, the
+# MSB alone, half a ratio step above the range centre); after trim at the codes found.
+puts [format "mismatch_before_pct = %.4f" [point::mismatch_pct $point::before]]
+puts [format "mismatch_after_pct = %.4f" [point::mismatch_pct [lindex [{*}$tester history] end]]]
 {*}$tester close
+
+# A trim that ran off its range leaves figures for the record, and fails the run.
+if {$point::trim_failed} {
+    exit 1
+}

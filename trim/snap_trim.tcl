@@ -15,6 +15,7 @@ namespace eval snap_trim {
 
     variable max_readings 13
     variable readings 0
+    variable last_codes {}
 }
 
 # Input voltage of the ideal transition into code c
@@ -42,6 +43,7 @@ proc snap_trim::check_reading {reading what} {
 proc snap_trim::convert {tester volts gain ratio} {
     variable readings
     variable max_readings
+    variable last_codes [list $gain $ratio]
     if {[incr readings] > $max_readings} {
         error "trim needed more than $max_readings readings"
     }

@@ -9,6 +9,7 @@ source [file join $root benches lib measure.tcl]
 namespace eval point {
     variable trim_temp 27
     variable trim_vdd 1.8
+    variable trim_failed 0
 }
 
 proc point::env {name} {
@@ -52,9 +53,9 @@ proc point::trim_header {} {
     return $path
 }
 
-# A converter trimmed at the trim condition, then set to the point. The
-# temperature can't change inside the transient, so a point away from the trim
-# condition gets a converter of its own; the fixed seed keeps the mismatch sample.
+# A converter trimmed at the trim condition, then set to the point. A point
+# away from the trim condition gets a converter with its own header; the fixed
+# seed keeps the mismatch sample.
 proc point::trimmed_converter {} {
     variable trim_temp
     variable trim_vdd
@@ -62,12 +63,27 @@ proc point::trimmed_converter {} {
     set tester [tester_spice::open [dict merge $options \
         [dict create header [trim_header] vddd $trim_vdd]]]
 
-    set trim [snap_trim::run $tester]
-    set gain [dict get $trim gain]
-    set ratio [dict get $trim ratio]
+    # A trim that stops with an error leaves the part at the codes of its last
+    # reading, the end of the range it ran off. The bench measures the part
+    # there, so that the row shows how far out it is, and says the trim failed.
+    if {[catch {snap_trim::run $tester} trim]} {
+        puts stderr "trim failed: $trim"
+        puts "trim_failed = 1"
+        variable trim_failed 1
+        lassign $snap_trim::last_codes gain ratio
+        if {![string match "*ran off*" $trim]} {
+            error "trim failed: $trim"
+        }
+    } else {
+        puts "trim_failed = 0"
+        set gain [dict get $trim gain]
+        set ratio [dict get $trim ratio]
+        puts "trim_readings = [dict get $trim readings]"
+    }
     puts "gain_code = $gain"
     puts "ratio_code = $ratio"
-    puts "trim_readings = [dict get $trim readings]"
+    {*}$tester codes $gain $ratio
+    variable before [lindex [{*}$tester history] 0]
 
     if {[env TEMP] == $trim_temp && [env VDD] == $trim_vdd && [env VDDD] == $trim_vdd} {
         return $tester
@@ -86,4 +102,15 @@ proc point::conversion {tester volts} {
         error "conversion at $volts V failed: $code"
     }
     return $code
+}
+
+# Sink-to-source current mismatch in %, from a history entry of the tester
+proc point::mismatch_pct {entry} {
+    lassign $entry gain ratio source sink
+    foreach current [list $source $sink] {
+        if {![string is double -strict $current] || $current == 0} {
+            error "mirror current '$current' at gain $gain, ratio $ratio is no reading"
+        }
+    }
+    return [expr {(abs($sink) / abs($source) - 1) * 100}]
 }
