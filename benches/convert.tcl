@@ -1,5 +1,3 @@
-# One transistor-level conversion at the typical corner: tclsh benches/convert.tcl VOLTS [GAIN RATIO]
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root trim tester_spice.tcl]
 

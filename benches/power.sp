@@ -14,7 +14,7 @@ meas tran power_avg avg power from=539.0625n to=20539.0625n
 * Both conversions must finish, or the figure means nothing.
 meas tran first_done when v(done)=0.9 rise=1
 meas tran second_done when v(done)=0.9 rise=2
-let frames_done = (second_done > first_done)
+let frames_done = second_done gt first_done
 let vdda_uw = power_avg * 1e6
 echo "conversions_done = $&frames_done"
 echo "vdda_uw = $&vdda_uw"

@@ -1,5 +1,3 @@
-# Static codes: trim at 27 C and 1.8 V, then eight single conversions at code centres.
-
 source [file join [file dirname [file normalize [info script]]] lib point.tcl]
 
 set lsb [expr {0.8 / 256.0}]

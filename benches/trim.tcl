@@ -1,5 +1,3 @@
-# Offset and gain after trim: trim at 27 C and 1.8 V, then T1 and T255 at the point.
-
 source [file join [file dirname [file normalize [info script]]] lib point.tcl]
 
 set tester [point::trimmed_converter]

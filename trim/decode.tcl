@@ -1,5 +1,3 @@
-# Code from the voltages of the code[7:0] nodes, code0 first.
-
 namespace eval decode {}
 
 proc decode::code {levels vddd} {

@@ -1,5 +1,3 @@
-# Production trim of snap-pulse: ratio code at V1, then gain code at V2, then one ratio check.
-
 namespace eval snap_trim {
     variable lsb_v      [expr {0.8 / 256.0}]
     variable span_low_v 0.45

@@ -1,13 +1,3 @@
-# Transistor back end of the trim tester.
-#
-# Every reading is one ngspice run of one conversion from its own operating
-# point. One process per trim does not work here. The sequencer runs in Icarus
-# through d_cosim, which starts once per process, so a reset or a second
-# analysis leaves every code 0. A code change inside a running transient moves
-# the mirrors' references, and their regulation loops take tens of
-# microseconds to settle, so the next conversion would read an unsettled
-# current. The header's fixed seed draws the same mismatch sample in every run.
-
 source [file join [file dirname [file normalize [info script]]] decode.tcl]
 
 namespace eval tester_spice {
@@ -65,8 +55,16 @@ proc tester_spice::call {name verb args} {
     return
 }
 
-# One conversion at the present voltage and codes; returns the decoded code,
-# or the raw text when it cannot be decoded, for the trim to refuse.
+# Every reading is one ngspice run of one conversion from its own operating
+# point. One process per trim does not work here. The sequencer runs in Icarus
+# through d_cosim, which starts once per process, so a reset or a second
+# analysis leaves every code 0. A code change inside a running transient moves
+# the mirrors' references, and their regulation loops take tens of
+# microseconds to settle, so the next conversion would read an unsettled
+# current. The header's fixed seed draws the same mismatch sample in every run.
+#
+# Returns the decoded code, or the raw text when it cannot be decoded, for the
+# trim to refuse.
 proc tester_spice::convert {name} {
     variable clock_ns
     variable start_edge

@@ -1,5 +1,3 @@
-# Writes the mirror leaves, schematic and symbol, from the device tables below.
-
 set here [file dirname [file normalize [info script]]]
 
 # WRITER

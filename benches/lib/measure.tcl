@@ -1,5 +1,3 @@
-# Transfer-curve measurements on a converter reached through a conversion command.
-
 namespace eval measure {
     variable lsb_v [expr {0.8 / 256.0}]
 }

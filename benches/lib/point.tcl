@@ -1,6 +1,3 @@
-# What a command bench shares: the point signoff gives, a header for the trim
-# condition, and a converter trimmed there.
-
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root trim snap_trim.tcl]
 source [file join $root trim tester_spice.tcl]

@@ -1,6 +1,3 @@
-# Scripted converter for the trim and measurement tests: the sequence of
-# decisions and pulses of the real converter, with planted errors.
-
 namespace eval fake {
     variable lsb_v [expr {0.8 / 256.0}]
 }
