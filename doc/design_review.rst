@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor cut. The
-first review worked concrete cases through headroom, range, stability, budgets
-and simulation time; the second read the plan and the specification again and
-raised four more cases. Each row below gives the failing case as found, its
+The architecture (snap-pulse architecture, all sections) was reviewed twice,
+before and during the first transistor cut. The first review worked concrete
+cases through headroom, range, stability, budgets and simulation time. The
+second read the architecture and the snap-pulse specification again and raised
+four more cases (S1 to S4). Each row below gives the failing case as found, its
 severity, what was changed, and the test or run that now covers it. Where the
 part that would show the case is not built yet, the row says so and the case
 stands in ``signoff/pending``.

@@ -20,9 +20,31 @@ The enable of each mirror steers a current that never stops between the output c
 
 ## Results
 
-Schematic-level transistors, from the CI run `signoff run signoff/snap_pulse.toml` of commit RESULTS_COMMIT (see the closing section). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process.
+Schematic-level transistors with estimated wire loads, from the CI run of commit 844d523 on a clean clone on 2026-12-24 (`bash .ci/run` with an empty HOME, 17 minutes on 8 cores), whose verdict was SIGNOFF OPEN. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Verdict |
+|---|---|---|---|---|
+| static_typical | 1 LSB | 0 LSB | tt | met |
+| static_corners | 3 LSB | 2 LSB | ff_hot (ss_cold 1, tt 0) | met |
+| source_regulation | 1 % | 0.039 % | ff_hot, 1.62 V | met (stretch 0.2 % met) |
+| sink_regulation | 1 % | 0.0020 % | ss_cold, 1.62 V | met (stretch 0.2 % met) |
+| source_loop_stability | 45 deg | 89.8 deg | tt | met |
+| sink_loop_stability | 45 deg | 89.9 deg | ff_hot | met |
+| gain_trim_low / high | -15 % / +15 % | -15.11 % / +15.12 % | ss_cold | met |
+| gain_trim_step | 1 % | 0.994 % | ff_hot | met |
+| ratio_trim_low / high | -4.5 % / +4.5 % | -4.63 % / +4.85 % | tt | met |
+| ratio_trim_step | 0.7 % | 0.671 % | ff_hot | met |
+| comparator_resolve | 5 ns | 3.89 ns | ss_cold | met |
+| offset_trimmed | +-0.5 LSB | 0.125 LSB | ff_hot | met |
+| offset_drift | +-1 LSB | -0.574 LSB | ss_cold, 125 C, 1.98 V | met |
+| gain_error_drift | +-4 LSB | 3.59 LSB | ss_cold, 125 C, 1.98 V | met |
+| trim_covers_mismatch | +-0.5 LSB | 7 of 8 samples 0.03 to 0.34 LSB; sample 1 runs the ratio search off its range | tt, 27 C, 1.8 V | not met, pending |
+| analog_power | 60 uW | 26.7 uW | tt | met |
+| model_agreement, dnl, inl, missing_codes | | not built | | pending |
+| trim_procedure, trim_procedure_bad_reading | | not built | | pending |
+| sequencer_bench, sequencer_reset, flow rows | | not built | | pending |
+
+The trim found gain codes 15 at tt, 27 at ss_cold and 4 at ff_hot, none at an end of the range. The mirror bench's per-pulse charge error q at 1.62 V stayed within 0.19 fC at every corner (source -0.18 to +0.10 fC, sink -0.19 to +0.07 fC).
 
 Not yet built, and listed in `signoff/pending`: the real-number model (DNL, INL, missing codes, model agreement), the tester bench, the sequencer's own bench and flow, and the layout. The comparator's offset sigma over ten mismatch samples (`signoff sim signoff/snap_pulse.toml comparator --corner tt --samples 10`) was 0.24 mV against the 0.5 mV budget; other draws of ten gave up to 0.59 mV, so the budget is not yet shown with margin.
 

@@ -39,10 +39,11 @@ Each failure met while building snap-pulse, with its cause and the fix.
 
 - **Unknown outputs reported on known values.** The sequencer's scratch testbench used Icarus 13's `$isunknown` on a concatenation, which returned 1 for known values. We now reduce the vector with XOR and compare with `=== 1'bx`; on a single bit, as the RTL uses it, `$isunknown` is correct.
 - **Yosys refused the pulse-length function.** Yosys 0.69 rejects `return` inside a function, so the function assigns to its own name.
-- **Every code read 0 after a second analysis.** d_cosim starts Icarus once per ngspice process, and a second `tran`, an `op` before it, or a `reset` leaves the sequencer dead with its outputs at 0 and no error. The tester therefore runs one transient per process and takes conversion after conversion in it, stopping after each, setting the next input with `alter`, and resuming.
+- **Every code read 0 after a second analysis.** d_cosim starts Icarus once per ngspice process, and a second `tran`, an `op` before it, or a `reset` leaves the sequencer dead with its outputs at 0 and no error. So the trim tester cannot keep one ngspice process per trim and reset it between readings.
 - **Plates floating at the operating point.** d_cosim holds every output at 0 before Icarus starts, so track is low at the operating point and the plates have no DC path but the switches' leakage. A behavioural stand-in without leakage gave a singular matrix and a transient start with the plates at 0 V. The real switches leak, and the bench's reset brings track high 2.4 ns into the run.
 - **Stand-in mirrors gave no charge.** ngspice evaluated `limit()` in a B-source to 0 without a warning, so every conversion read 255. The stand-in uses `min(max(...))`.
 
 ## Tester back end
 
-- **`stop at` refused.** ngspice's `stop at` gave "Syntax error parsing breakpoint specification" in pipe mode, so the first reading ran the whole transient. The back end deletes the previous stop and sets `stop when time > T` in plain seconds.
+- **`stop at` refused.** ngspice's `stop at` gave "Syntax error parsing breakpoint specification" in pipe mode, so the first reading ran the whole transient. `stop when time > T`, in plain seconds, works.
+- **Ratio search ran off its range in every mismatch sample.** The first back end kept one pipe-mode process per trim and ran conversion after conversion in one transient, stopping after each and changing the input and codes with `alter`. A code change moves the mirrors' references, and the regulation loops (0.1 MHz) had not settled 66 clocks later, so the ratio code seemed to do nothing. Each reading is now its own batch run of one conversion from its own operating point; the fixed seed in the header draws the same mismatch sample every time (two runs of sample 1 gave the same code and the same mirror currents to six digits).
