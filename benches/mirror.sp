@@ -41,8 +41,8 @@ Xsource out_src en src_ref vdda 0 rccm_p
 Xsink out_snk en snk_ref vdda 0 rccm_n
 Vsource out_src plate_src 0
 Vsink out_snk plate_snk 0
-Xplate_src plate_src 0 sky130_fd_pr__cap_mim_m3_1 W=44.72 L=44.72 MF=1 m=1
-Xplate_snk plate_snk 0 sky130_fd_pr__cap_mim_m3_1 W=44.72 L=44.72 MF=1 m=1
+Xplate_src plate_src 0 sky130_fd_pr__cap_mim_m3_1 W=44.72 L=44.72 MF=1
+Xplate_snk plate_snk 0 sky130_fd_pr__cap_mim_m3_1 W=44.72 L=44.72 MF=1
 
 * Each plate is held at its level through Rhold. The DC sweeps set Rhold to 1 ohm, and the
 * transient to 100 Mohm, which moves less than 0.2 fC during a pulse and is not measured.

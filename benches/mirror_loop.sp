@@ -16,8 +16,8 @@ Renable en_s en 1k
 * Lhold sets the plate level at DC and leaves the 4 pF plate alone at the loop frequencies.
 Xsource out_src en src_ref vdda 0 rccm_p
 Xsink out_snk en snk_ref vdda 0 rccm_n
-Xplate_src out_src 0 sky130_fd_pr__cap_mim_m3_1 W=44.72 L=44.72 MF=1 m=1
-Xplate_snk out_snk 0 sky130_fd_pr__cap_mim_m3_1 W=44.72 L=44.72 MF=1 m=1
+Xplate_src out_src 0 sky130_fd_pr__cap_mim_m3_1 W=44.72 L=44.72 MF=1
+Xplate_snk out_snk 0 sky130_fd_pr__cap_mim_m3_1 W=44.72 L=44.72 MF=1
 Vhold hold 0 0.85
 Lhold_src hold out_src 1e15
 Lhold_snk hold out_snk 1e15
@@ -37,8 +37,8 @@ Cinject_src inject_src xsource.go 1e3
 Cinject_snk inject_snk xsink.go 1e3
 Vchannel_src channel_src 0 1.4
 Vchannel_snk channel_snk 0 0.2
-Xreplica_src channel_src xsource.amp channel_src vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-Xreplica_snk channel_snk xsink.amp channel_snk 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+Xreplica_src channel_src xsource.amp channel_src vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+Xreplica_snk channel_snk xsink.amp channel_snk 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 
 .control
 set num_threads=1
