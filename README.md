@@ -20,7 +20,7 @@ The enable of each mirror steers a current that never stops between the output c
 
 ## Results
 
-Schematic-level transistors with estimated wire loads, from the CI run of commit 844d523 on a clean clone on 2026-12-24 (`bash .ci/run` with an empty HOME, 17 minutes on 8 cores), whose verdict was SIGNOFF OPEN. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process.
+Schematic-level transistors with estimated wire loads, from the CI run of commit 9d1952c on a clean clone on 2026-12-24 (`bash .ci/run` with an empty HOME, 18 minutes on 8 cores), whose verdict was SIGNOFF OPEN. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process.
 
 | Row | Limit | Worst figure | Where | Verdict |
 |---|---|---|---|---|
