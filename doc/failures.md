@@ -34,6 +34,7 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **Decisions wrong at 1 to 2 mV inside the converter.** With ngspice's default reltol of 1e-3 and a 1 ns or 0.2 ns step limit, the latch regenerated from a difference smaller than the tolerance, and in-core decisions at +-1 and +-2 mV came out in either direction. A 20 ps reference run decided every case right. The converter's decks use reltol = 1e-4, which matched the reference within 0.01 LSB on every residue at a 2 ns step limit, at about 11 s a conversion.
 - **Codes about 3 LSB high before trim.** That was the same wrong decision near a residue of -1.4 LSB, not an offset.
 - **Gain 6 % high.** The first mirrors were scaled for 4.4 pF, and the plate measured 4.24 pF at tt. The trim mirror's scale diode was raised from 288 to 301 fingers.
+- **Power bench voided.** Its check that both conversions finished used `>`, which ngspice's `.control` takes as a redirection, so the run ended in an error and printed no power. The check uses `gt`.
 
 ## Sequencer and bench include
 
