@@ -11,46 +11,19 @@ if {$gain eq ""} {
     set ratio 8
 }
 
-# TYPICAL HEADER
-# The kit's models as signoff includes them, at tt, 27 C and 1.8 V.
-set models [file join $env(PDK_ROOT) $env(PDK) libs.tech combined]
 set dir [file join $root build convert]
 file mkdir $dir
-set header [file join $dir header_tt.spice]
-set out [open $header w]
-puts $out ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
-foreach file {
-    continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
-    continuous/parameters_cap_nom.spice continuous/models_global.spice
-    continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice
-    continuous/models_resistors.spice continuous/models_capacitors.spice
-    corners/tt.spice corners/tt/specialized_cells.spice
-    rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice
-} {
-    puts $out ".include [file join $models $file]"
-}
-puts $out ".temp 27"
-puts $out ".param vdd=1.8 vddd=1.8"
-close $out
-
-# CELLS
-set netlist [file join $dir cells.spice]
-set out [open $netlist w]
-foreach leaf {sample_switch rccm_p rccm_n trim_mirror comparator} {
-    puts $out ".include [file join $root build xschem $leaf.spice]"
-}
-puts $out ".include [file join $root build spice kit_cells.spice]"
-close $out
+set header [tester_spice::typical_header $dir]
+set netlist [tester_spice::project_cells $dir $root]
 
 set tester [tester_spice::open [dict create dir $dir header $header netlist $netlist root $root vddd 1.8]]
 {*}$tester codes $gain $ratio
 {*}$tester apply $volts
 set started [clock milliseconds]
-set code [{*}$tester read]
-set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-{*}$tester close
-if {![string is entier -strict $code]} {
-    puts stderr "conversion failed: $code (see $dir)"
+if {[catch {{*}$tester read} code]} {
+    puts stderr "conversion failed: $code"
     exit 1
 }
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+{*}$tester close
 puts "vin = $volts V, gain $gain, ratio $ratio: code $code ($seconds s)"

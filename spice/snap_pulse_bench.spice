@@ -64,7 +64,9 @@ vratio0 ratio_code0 0 {vddd*(ratio_code%2)}
 * The output delay stands for the clock-to-output time of a kit flip-flop.
 .model seq_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 .model seq_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p
-.model seq_logic d_cosim simulation="ivlng" delay=300p sim_args=["$ROOT/build/rtl/snap_pulse_seq.vvp"]
+* ngspice lowercases this line, so the sequencer image is named relative to the run
+* folder, where the runner puts a copy of build/rtl/snap_pulse_seq.vvp.
+.model seq_logic d_cosim simulation="ivlng" delay=300p sim_args=["snap_pulse_seq.vvp"]
 aseq_in [clk rst_n start cmp] [clk_d rst_n_d start_d cmp_d] seq_in
 aseq [clk_d rst_n_d start_d cmp_d] [track_d src_en_d snk_en_d strobe_d
 + code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d done_d busy_d] seq_logic

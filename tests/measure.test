@@ -86,6 +86,61 @@ test stuck {a converter stuck at 0 stops the search after its readings} -body {
     measure::transition [list apply {{volts} {return 0}}] 1 0.453125
 } -returnCodes error -result {transition search needed more than 16 readings}
 
+# TRANSITION FROM THE LAST RESIDUE
+proc fake_conversion {errors} {
+    list apply {{errors volts} {fake::conversion $errors $volts 15.5 7.5}} $errors
+}
+
+proc from_residue {errors target {start_lsb 0} {threshold_lsb {}}} {
+    if {$threshold_lsb eq ""} {
+        set threshold_lsb [dict get $errors offset]
+    }
+    set start [expr {0.45 + ($target + $start_lsb) * $::lsb}]
+    set result [measure::transition_from_residue [fake_conversion $errors] $target $start \
+        [expr {$threshold_lsb * $::lsb}]]
+    list [format %.4f [expr {([dict get $result volts] - 0.45) / $::lsb - $target}]] \
+        [dict get $result readings]
+}
+
+test residue-t1-high {T1 0.3 LSB above ideal from one conversion} -body {
+    from_residue [dict create gain 0 ratio 0 offset 0.3] 1
+} -result {0.3000 1}
+
+test residue-t1-low {T1 0.3 LSB below ideal, the sign follows} -body {
+    from_residue [dict create gain 0 ratio 0 offset -0.3] 1
+} -result {-0.3000 1}
+
+test residue-t255-gain {T255 with 0.2 % more current agrees with the bisection} -body {
+    set errors [dict create gain 0.002 ratio 0.001 offset 0.1]
+    lassign [from_residue $errors 255] residue
+    set bisected [found [list apply {{errors volts} {fake::code $errors $volts 15.5 7.5}} $errors] 255]
+    expr {abs($residue - $bisected) <= 1.0 / 32 && abs($residue - (0.1 + 127 * 1.002 * 1.001 - 127)) < 1e-3}
+} -result 1
+
+test residue-far {a start 3 LSB below takes a second conversion} -body {
+    from_residue [dict create gain 0 ratio 0 offset 0.2] 255 -3
+} -result {0.2000 2}
+
+test residue-even {an even target is refused} -body {
+    from_residue [dict create gain 0 ratio 0 offset 0] 128
+} -returnCodes error -result {transition into code 128 is not decided by the last bit alone}
+
+test residue-disagree {a threshold 0.5 LSB below the decisions is an error} -body {
+    from_residue [dict create gain 0 ratio 0 offset 0.5] 1 0 -0.5
+} -returnCodes error -match glob -result {code 0 at * disagrees with the threshold by 0.500 LSB}
+
+test residue-garbled {a plate difference that is no number is an error} -body {
+    measure::transition_from_residue [list apply {{volts} {dict create code 1 difference 1.2e-3x}}] 1 0.453125 0
+} -returnCodes error -match glob -result {*plate difference of '1.2e-3x'}
+
+test residue-missing-code {a missing code is an error} -body {
+    measure::transition_from_residue [list apply {{volts} {dict create code {} difference 0}}] 1 0.453125 0
+} -returnCodes error -match glob -result {*gave '', not a code}
+
+test residue-stuck {a converter stuck at 0 stops after three conversions} -body {
+    measure::transition_from_residue [list apply {{volts} {dict create code 0 difference 0}}] 255 1.246875 0
+} -returnCodes error -result {transition into code 255 not reached in 3 readings}
+
 # FIGURES
 test offset-gain {offset and gain error from T1 and T255} -body {
     set t1 [expr {0.45 + 1.5 * $lsb}]

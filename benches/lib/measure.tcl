@@ -51,6 +51,48 @@ proc measure::run_one {convert volts countVar max_readings} {
     return $code
 }
 
+# Input voltage of the transition into an odd code target from one
+# conversion. The last decision compares the plate difference just before the
+# last strobe with the comparator's threshold in place, and the plates follow
+# the input one to one, so the transition lies where that difference meets the
+# threshold. This holds while the earlier seven decisions are those of the
+# transition (the code is target or target - 1); otherwise the input is moved
+# by the code error and converted again. convert is a command prefix that
+# takes volts and returns a dict with code and difference (volts). Returns a
+# dict with volts and readings.
+proc measure::transition_from_residue {convert target v_start threshold {max_readings 3} {tolerance_lsb 0.05}} {
+    variable lsb_v
+    if {$target % 2 != 1 || $target < 1 || $target > 255} {
+        error "transition into code $target is not decided by the last bit alone"
+    }
+    if {![string is double -strict $threshold]} {
+        error "threshold '$threshold' is not a voltage"
+    }
+    set volts $v_start
+    for {set count 1} {$count <= $max_readings} {incr count} {
+        set result [{*}$convert $volts]
+        set code [dict get $result code]
+        set difference [dict get $result difference]
+        if {![string is entier -strict $code] || $code < 0 || $code > 255} {
+            error "conversion at $volts V gave '$code', not a code"
+        }
+        if {![string is double -strict $difference]} {
+            error "conversion at $volts V gave a plate difference of '$difference'"
+        }
+        if {$code == $target || $code == $target - 1} {
+            set above [expr {($difference - $threshold) / $lsb_v}]
+            if {($code == $target && $above < -$tolerance_lsb)
+                    || ($code == $target - 1 && $above > $tolerance_lsb)} {
+                error [format "code %d at %.6f V disagrees with the threshold by %.3f LSB" \
+                    $code $volts $above]
+            }
+            return [dict create volts [expr {$volts - $above * $lsb_v}] readings $count]
+        }
+        set volts [expr {$volts - ($code - $target + 0.5) * $lsb_v}]
+    }
+    error "transition into code $target not reached in $max_readings readings"
+}
+
 # Offset and gain error on the transfer curve, in LSB, from T1 and T255 in volts
 proc measure::offset_lsb {t1 t255} {
     variable lsb_v

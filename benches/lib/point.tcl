@@ -79,8 +79,8 @@ proc point::trimmed_converter {} {
     }
     puts "gain_code = $gain"
     puts "ratio_code = $ratio"
+    variable codes [list $gain $ratio]
     {*}$tester codes $gain $ratio
-    variable before [lindex [{*}$tester history] 0]
 
     if {[env TEMP] == $trim_temp && [env VDD] == $trim_vdd && [env VDDD] == $trim_vdd} {
         return $tester
@@ -101,13 +101,19 @@ proc point::conversion {tester volts} {
     return $code
 }
 
-# Sink-to-source current mismatch in %, from a history entry of the tester
-proc point::mismatch_pct {entry} {
-    lassign $entry gain ratio source sink
-    foreach current [list $source $sink] {
-        if {![string is double -strict $current] || $current == 0} {
-            error "mirror current '$current' at gain $gain, ratio $ratio is no reading"
-        }
+# Code and plate difference before the last strobe, as a dict
+proc point::conversion_with_plates {tester volts} {
+    set code [conversion $tester $volts]
+    lassign [{*}$tester plates] dac reference
+    return [dict create code $code difference [expr {$dac - $reference}]]
+}
+
+# Sink-to-source current mismatch in % at the given codes
+proc point::mismatch_pct {tester gain ratio} {
+    {*}$tester codes $gain $ratio
+    lassign [{*}$tester mirrors] source sink
+    if {$source <= 0 || $sink <= 0} {
+        error "mirror currents $source and $sink uA at gain $gain, ratio $ratio are no reading"
     }
-    return [expr {(abs($sink) / abs($source) - 1) * 100}]
+    return [expr {($sink / $source - 1) * 100}]
 }

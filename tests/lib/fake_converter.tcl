@@ -15,6 +15,7 @@ proc fake::code {errors volts gain_code ratio_code} {
     set residue [expr {($volts - 0.85) / $lsb_v}]
     set code 0
     for {set bit 7} {$bit >= 0} {incr bit -1} {
+        variable last_residue_v [expr {$residue * $lsb_v}]
         set decision [expr {$residue > $offset}]
         set code [expr {$code | ($decision << $bit)}]
         if {$bit > 0} {
@@ -27,6 +28,13 @@ proc fake::code {errors volts gain_code ratio_code} {
         }
     }
     return $code
+}
+
+# Code and plate difference before the last decision, in volts, as a dict
+proc fake::conversion {errors volts gain_code ratio_code} {
+    variable last_residue_v
+    set code [code $errors $volts $gain_code $ratio_code]
+    return [dict create code $code difference $last_residue_v]
 }
 
 # Transitions into codes 129 and 255 in LSB above the threshold, from the same sums
