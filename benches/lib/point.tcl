@@ -104,8 +104,7 @@ proc point::conversion {tester volts} {
 # Code and plate difference before the last strobe, as a dict
 proc point::conversion_with_plates {tester volts} {
     set code [conversion $tester $volts]
-    lassign [{*}$tester plates] dac reference
-    return [dict create code $code difference [expr {$dac - $reference}]]
+    return [dict create code $code difference [{*}$tester held]]
 }
 
 # Sink-to-source current mismatch in % at the given codes
