@@ -41,74 +41,101 @@ xdut plate_dac plate_ref strobe cmp vdda 0 comparator
 xload cmp 0 0 vddd vddd cmp_buf sky130_fd_sc_hd__buf_2
 cwire_cmp cmp 0 10f
 
+* At the default reltol of 1e-3 the plate kept a numerical step of about
+* 0.007 LSB after a 0.4 V decision, larger than the figure it measures.
+.option reltol=1e-4
+
 .control
 set num_threads=1
-save v(plate_dac) v(plate_ref) v(strobe) v(cmp)
+save v(plate_dac) v(plate_ref) v(strobe) v(cmp) i(vdda)
 let high = vsupply*0.9
 let low = vsupply*0.1
 let mid = vsupply/2
 
 * Intermediate measures go to /dev/null, so that only the figures below are printed.
 
-* RESOLVE TIME, KICK AND CHARGE LEFT
+* RESOLVE TIME, KICK, CHARGE LEFT AND ENERGY
 * The output latch starts at the opposite decision. A late or wrong decision
 * prints no figure, so the bench fails rather than report a short time.
-foreach sign 1 -1
-  if $sign gt 0
-    alterparam diff=1m
-    alterparam qstart=0
-  else
-    alterparam diff=-1m
-    alterparam qstart=$&vsupply
-  end
-  reset
-  tran 20p 75n
-
-  let held = v(plate_dac) - v(plate_ref)
-  meas tran t_strobe when v(strobe)=$&mid rise=1 > /dev/null
-  meas tran before find held at=55.5n > /dev/null
-  let t_read = t_strobe + 15.625e-9
-  meas tran out_read find v(cmp) at=$&t_read > /dev/null
-  meas tran left_at find held at=$&t_read > /dev/null
-  if $sign gt 0
-    meas tran t_out when v(cmp)=$&mid rise=1 > /dev/null
-    let decided = out_read gt high
-  else
-    meas tran t_out when v(cmp)=$&mid fall=1 > /dev/null
-    let decided = out_read lt low
-  end
-
-  if decided
-    meas tran kick_at find held at=$&t_out > /dev/null
-    let resolve = (t_out - t_strobe)*1e9
-    let kick = abs(kick_at - before)*1e3
-    let left = abs(left_at - before)*1e3/3.125
+* Resolve time, kick and energy come from the 1 mV cases, the charge left from
+* all four.
+set cases = 0
+foreach size 1e-3 0.4
+  foreach sign 1 -1
+    let case_diff = $size*$sign
+    set case_diff = $&case_diff
+    alterparam diff=$case_diff
     if $sign gt 0
-      set resolve_pos = $&resolve
-      set kick_pos = $&kick
-      set left_pos = $&left
+      alterparam qstart=0
     else
-      set resolve_neg = $&resolve
-      set kick_neg = $&kick
-      set left_neg = $&left
+      alterparam qstart=$&vsupply
     end
-  else
-    echo "no decision for the input of sign $sign"
+    reset
+    tran 20p 75n
+
+    let held = v(plate_dac) - v(plate_ref)
+    meas tran t_strobe when v(strobe)=$&mid rise=1 > /dev/null
+    meas tran before find held at=55.5n > /dev/null
+    let t_read = t_strobe + 15.625e-9
+    meas tran out_read find v(cmp) at=$&t_read > /dev/null
+    meas tran left_at find held at=$&t_read > /dev/null
+    meas tran supply_charge integ i(vdda) from=55.5n to=$&t_read > /dev/null
+    if $sign gt 0
+      meas tran t_out when v(cmp)=$&mid rise=1 > /dev/null
+      let decided = out_read gt high
+    else
+      meas tran t_out when v(cmp)=$&mid fall=1 > /dev/null
+      let decided = out_read lt low
+    end
+    let swing = abs(out_read - mid)/mid*100
+
+    if decided
+      let left = abs(left_at - before)*1e3/3.125
+      if $cases eq 0
+        set left_list = $&left
+        set swing_list = $&swing
+      else
+        set left_list = ( $left_list $&left )
+        set swing_list = ( $swing_list $&swing )
+      end
+      let count = $cases + 1
+      set cases = $&count
+      if $size lt 0.01
+        meas tran kick_at find held at=$&t_out > /dev/null
+        let resolve = (t_out - t_strobe)*1e9
+        let kick = abs(kick_at - before)*1e3
+        let energy = -supply_charge*vsupply*1e12
+        if $sign gt 0
+          set resolve_pos = $&resolve
+          set kick_pos = $&kick
+          set energy_pos = $&energy
+        else
+          set resolve_neg = $&resolve
+          set kick_neg = $&kick
+          set energy_neg = $&energy
+        end
+      end
+    else
+      echo "no decision for a held difference of $case_diff V"
+    end
   end
 end
 
-if $?resolve_pos and $?resolve_neg
+if $cases eq 4
   compose resolve_both values $resolve_pos $resolve_neg
   compose kick_both values $kick_pos $kick_neg
-  compose left_both values $left_pos $left_neg
+  compose energy_both values $energy_pos $energy_neg
+  compose left_all values $left_list
   let resolve_worst = vecmax(resolve_both)
   let kick_worst = vecmax(kick_both)
-  let left_worst = vecmax(left_both)
+  let energy_worst = vecmax(energy_both)
+  let left_worst = vecmax(left_all)
   echo "resolve_pos_ns = $resolve_pos"
   echo "resolve_neg_ns = $resolve_neg"
   echo "resolve_ns = $&resolve_worst"
   echo "kick_mv = $&kick_worst"
   echo "left_lsb = $&left_worst"
+  echo "energy_pj = $&energy_worst"
 end
 
 * OFFSET SEARCH
@@ -133,6 +160,8 @@ repeat 9
   meas tran out_read find v(cmp) at=$&t_read > /dev/null
   let hold_error = before - trial
   set hold_error_last = $&hold_error
+  let swing = abs(out_read - mid)/mid*100
+  set swing_list = ( $swing_list $&swing )
   if out_read gt mid
     set search_high = $&trial
   else
@@ -145,6 +174,16 @@ if railed
 else
   let offset = (($search_low + $search_high)/2 + $hold_error_last)*1e3
   echo "offset_mv = $&offset"
+end
+
+* READ LEVEL
+* The smallest distance of the output from mid-rail at any read, in percent of
+* half the supply. The last trials of the search sit within 40 uV of the
+* switching point.
+if $cases eq 4
+  compose swing_all values $swing_list
+  let swing_worst = vecmin(swing_all)
+  echo "read_swing_pct = $&swing_worst"
 end
 .endc
 .end
