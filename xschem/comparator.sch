@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 1220 -420 0 0 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 1220 -450 0 0 {name=l40 lab=vssa}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M11 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {16 um2: its threshold reaches the input
-divided by the first-stage gain, 0.1 mV} 40 -260 0 0 0.15 0.15 {}
+T {16 um2: after the first-stage gain of
+about 15 it adds 0.1 mV of offset sigma} 40 -260 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l41 lab=dn}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l42 lab=vdda}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l43 lab=xp}
@@ -115,9 +115,10 @@ C {devices/lab_pin.sym} 320 -230 0 0 {name=l46 lab=vdda}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l47 lab=xn}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l48 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=M13 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {low Vt for gain at mid-rail;
-in series with M11, so its
-threshold counts 0.005 a volt} 640 -270 0 0 0.15 0.15 {}
+T {low Vt for gain at mid-rail; behind
+M11, its threshold reaches the input
+at 1/200, so the wider spread costs
+0.03 mV} 640 -270 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l49 lab=outn}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l50 lab=xp}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l51 lab=outp}

@@ -28,6 +28,13 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **No decision at +-1 mV.** A first stage with a tail capacitor was tried and dropped.
 - **Offset sigma near 2 mV.** Minimum-size latch devices set it. Longer precharge devices, 6/0.5 um release devices, 3/0.5 um latch PMOS, an 8 um latch tail and a longer first-stage tail brought it to about 0.45 mV.
 - **0.85 mV left on the reference plate at ss_cold.** The input pair at L = 1 um. It is 2 um long.
+- **Offset sigma near 0.5 mV in the first cut.** The input pair gave 0.43 mV, but the latch pfets, racing the release devices from the start of the strobe, added 0.17 mV each. The pull-up path now opens only through pfets gated by dn and dp, whose mismatch reaches the input divided by the first-stage gain of about 15.
+- **Offset sigma of 0.3 mV out of reach at 0.3 pF.** The kit's nfet_01v8 threshold mismatch (3.36 mV um) and the hold capacitance of an off input device (1.55 to 1.65 fF/um2, deep depletion with the tail and drains at vdda) give at least 0.35 mV for a pair of 0.3 pF a side, before the latch adds anything. The input pair is sized at the capacitance limit.
+- **Drains 0.8 V above vdda at the strobe.** The model hands 40 % of the forming channel charge to the drain, and each 176 um2 input device takes about 0.4 pC at the strobe (the plates dip 95 mV). The overshoot turns the off precharge pfets on backwards, so short ones (L = 0.15 um) added their threshold to the offset; they are 0.5 um long.
+- **Latch stuck near 0.55 V at ss_cold.** With regular devices stacked under the gated pull-ups, both outputs sat at mid-rail for several nanoseconds after a small input, so inputs within 36 to 62 uV kept the previous decision. The cross-coupled pairs are low-Vt.
+- **1 mV threshold shift after a large decision.** The node between a gated pull-up and its cross-coupled pfet stayed high after the winning side's decision and leaked away for tens of nanoseconds. Weak nfets gated by dn and dp empty it between strobes; a clocked reset did the same but cost 1.9 pJ of crowbar current.
+- **0.067 LSB left on the plate after a 0.4 V decision at ss_cold.** The 1/0.5 um precharge pfets had not returned the drains to vdda at the read, and the pair's drain overlap held the difference on the plate. The precharge pfets are 6/0.5 um.
+- **0.007 LSB left on the plate that no device explained.** At the default reltol of 1e-3 the plate kept a numerical step after a 0.4 V decision, with or without the sample switches. The comparator bench runs at reltol 1e-4, where the step is under 0.001 LSB.
 
 ## Converter
 
