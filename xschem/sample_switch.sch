@@ -95,3 +95,9 @@ C {devices/lab_pin.sym} 380 -280 0 0 {name=l45 lab=late_n}
 C {devices/lab_pin.sym} 420 -310 0 0 {name=l46 lab=late_a}
 C {devices/lab_pin.sym} 420 -250 0 0 {name=l47 lab=vssa}
 C {devices/lab_pin.sym} 420 -280 0 0 {name=l48 lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C1 model=cap_mim_m3_1 W=17.3 L=17.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -30 0 0 {name=l91 lab=mid}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l92 lab=vssa}
+T {0.6 pF on mid: the input gate dumps its charge here
+when it opens, and a small mid node would jump 0.25 V
+and leak back through the open plate gate (ff, 125 C, 1.62 V)} 1240 50 0 0 0.15 0.15 {}

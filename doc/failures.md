@@ -55,3 +55,7 @@ Each failure met while building snap-pulse, with its cause and the fix.
 
 - **`stop at` refused.** ngspice's `stop at` gave "Syntax error parsing breakpoint specification" in pipe mode, so the first reading ran the whole transient. `stop when time > T`, in plain seconds, works.
 - **Ratio search ran off its range in every mismatch sample.** The first back end kept one pipe-mode process per trim and ran conversion after conversion in one transient, stopping after each and changing the input and codes with `alter`. A code change moves the mirrors' references, and the regulation loops (0.1 MHz) had not settled 66 clocks later, so the ratio code seemed to do nothing. Each reading is now its own batch run of one conversion from its own operating point; the fixed seed in the header draws the same mismatch sample every time (two runs of sample 1 gave the same code and the same mirror currents to six digits).
+
+## Crossings
+
+- **Held plate drifting 0.015 LSB in two clocks at ff, 125 C and 1.62 V.** When the input-side gate of the sample switch opened, its channel charge made the small node between the two gates jump 0.25 V above the plate (input at 1.25 V), and that node leaked back through the open plate-side gate, which is low-Vt and barely off at 1.62 V. A 0.6 pF MIM on the middle node holds the jump to 50 mV, and the comparator bench's charge left at that crossing fell from 0.015 to 0.0014 LSB.
