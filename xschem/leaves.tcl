@@ -101,75 +101,117 @@ proc symbol {cell pins} {
 }
 
 # TRIM_MIRROR
-set U  16   ;# fingers per gain unit
-set F  1371 ;# fixed leg fingers
-set N0 1619 ;# iref diode fingers
-set NP 301  ;# scale diode fingers
-set KS 323  ;# reference leg fingers
-set N1 16   ;# ratio feed fingers
-set N2 276  ;# ratio diode fingers
+set ND 250  ;# iref diode fingers, the scale: each finger more lowers every output by 0.4 %
+set NF 173  ;# fixed leg fingers, 86.5 units
+set NR 82   ;# ratio diode fingers
 set trim {}
 
-# self-cascode pairs
-proc nmos_composite {name drain gate k middle reason top_reason} {
-    lappend ::trim [list ${name}a nfet_01v8 $middle $gate vssa vssa [expr {0.5 * $k}] 2 $k $reason] \
-        [list ${name}b nfet_01v8_lvt $drain $gate $middle vssa [expr {0.55 * $k}] 0.5 $k $top_reason]
+proc device {name model drain gate source body width length fingers reason} {
+    lappend ::trim [list $name $model $drain $gate $source $body $width $length $fingers $reason]
 }
 
-proc pmos_composite {name drain gate k middle reason top_reason} {
-    lappend ::trim [list ${name}a pfet_01v8 $middle $gate vdda vdda [expr {0.55 * $k}] 2 $k $reason] \
-        [list ${name}b pfet_01v8_lvt $drain $gate $middle vdda [expr {2 * $k}] 0.5 $k $top_reason]
+# Four long devices in series make one long channel; the top device, with its well on its source,
+# holds the drain of the stack still.
+proc pmos_leg {name drain gate fingers reason} {
+    set node vdda
+    for {set i 1} {$i <= 4} {incr i} {
+        device $name$i pfet_01v8_lvt ${name}_$i $gate $node vdda [expr {3.25 * $fingers}] 17 $fingers \
+            [expr {$i == 1 ? $reason : "stack device $i of 4"}]
+        set node ${name}_$i
+    }
+    device ${name}C pfet_01v8_lvt $drain $gate $node $node [expr {10 * $fingers}] 1 $fingers \
+        {self-cascode top in its own well}
 }
 
-nmos_composite MI iref iref $N0 ni \
-    {iref diode, 1619 fingers of 0.5/2 (the centre code sum). 1 nA per finger, same finger as every gain leg} \
-    {self-cascode top, one 0.55/0.5 finger per bottom finger}
-nmos_composite MF df iref $F nf \
-    {fixed leg, 85.7 gain units. One step is 0.988 % of the centre, which leaves room for the corner shift of the units} \
-    {self-cascode top}
-lappend trim {MSF nfet_01v8 gsum vdda df vssa 86 0.5 86 {always-on switch, one 1/0.5 finger per gain unit like the code switches}}
+proc nmos_leg {name drain gate reason} {
+    set node vssa
+    for {set i 1} {$i <= 4} {incr i} {
+        device $name$i nfet_01v8 ${name}_$i $gate $node vssa 7.4 18 1 \
+            [expr {$i == 1 ? $reason : "stack device $i of 4"}]
+        set node ${name}_$i
+    }
+    device ${name}C nfet_01v8_lvt $drain $gate $node vssa 20 1 1 {self-cascode top}
+}
 
+# GAIN ARRAY
+# Weak inversion from one thick-oxide 8/4 finger, two fingers a unit. Its threshold sits far enough
+# above the low-Vt top that every bottom stays saturated at 125 C and the fast corner.
+proc unit_bottom {name drain gate fingers reason} {
+    device $name nfet_g5v0d10v5 $drain $gate vssa vssa [expr {8 * $fingers}] 4 $fingers $reason
+}
+
+# One 8/1 top finger per unit, so that the junction leakage at 125 C grows with the units in the
+# diode and in every leg alike.
+proc unit_top {name drain gate source units} {
+    device $name nfet_01v8_lvt $drain $gate $source vssa [expr {8 * $units}] 1 $units {self-cascode top, one finger per unit}
+}
+
+set parts 4
+for {set i 0} {$i < $parts} {incr i} {
+    set fingers [expr {($ND * ($i + 1)) / $parts - ($ND * $i) / $parts}]
+    unit_bottom MI$i ni iref $fingers \
+        "iref diode, part [expr {$i + 1}] of $parts; $ND fingers in all set the scale (see the note)"
+}
+# Every leg leaks at 125 C whether its bit is set or not, so the diode carries 24 units of switched-off
+# dummy to leak in the same proportion at mid code.
+unit_bottom MID ni vssa 48 {off dummy, 24 units}
+unit_top MIT iref iref ni [expr {$ND / 2 + 24}]
+
+unit_bottom MF0 nf iref [expr {$NF / 2}] "fixed leg, first half of $NF fingers ([expr {$NF / 2.0}] units)"
+unit_bottom MF1 nf iref [expr {$NF - $NF / 2}] {fixed leg, second half}
+unit_top MFT gsum iref nf [expr {($NF + 1) / 2}]
+
+# The code switches the gates of a leg, not its drain: a drain switch and its top leak into the
+# leg at 125 C only while the bit is set, which adds the same current to every bit and bends the steps.
 for {set k 0} {$k < 5} {incr k} {
     set units [expr {2 ** $k}]
-    for {set j 1} {$j <= $units} {incr j} {
-        lappend trim [list MG${k}a[expr {$j - 1}] nfet_01v8 ng$k iref vssa vssa [expr {0.5 * $U}] 2 $U \
-            "gain bit $k, unit $j of $units. Every unit is the same 16-finger device, because the kit corners shift each device by about 0.15 um / W"]
+    set size [expr {min($units, 2)}]
+    for {set j 0} {$j < $units / $size} {incr j} {
+        unit_bottom MG${k}_$j ng$k bg$k [expr {2 * $size}] \
+            "gain bit $k, $size-unit device [expr {$j + 1}] of [expr {$units / $size}]"
     }
-    lappend trim [list MG${k}b nfet_01v8_lvt dg$k iref ng$k vssa [expr {0.55 * $U * $units}] 0.5 [expr {$U * $units}] \
-            {self-cascode top of the leg}] \
-        [list MSG$k nfet_01v8 gsum gain\[$k\] dg$k vssa $units 0.5 $units {code switch, one finger per unit}]
+    unit_top MG${k}T gsum iref ng$k $units
+    device MG${k}P nfet_01v8 iref gain\[$k\] bg$k vssa 0.42 0.5 1 {gate pass, bit set}
+    device MG${k}N nfet_01v8 bg$k gb$k vssa vssa 0.42 0.5 1 {gate pull-down, bit clear}
+    device MG${k}IP pfet_01v8_hvt gb$k gain\[$k\] vdda vdda 1 0.5 1 {gain bit inverter}
+    device MG${k}IN nfet_01v8 gb$k gain\[$k\] vssa vssa 0.5 0.5 1 {gain bit inverter}
 }
 
-pmos_composite MP gsum gsum $NP pp \
-    {sets the scale. 301 fingers put the centre output at 1.694 uA at tt, 3.125 mV a period on the 4.24 pF plate, and each finger more lowers it by 0.35 %} \
-    {self-cascode top, low Vt, one finger per bottom finger}
-pmos_composite MS snk_ref gsum $KS ps {sink reference leg, 323 fingers against the ratio step} {self-cascode top}
-pmos_composite MQ q gsum $KS pq {source reference leg, equal to the sink leg} {self-cascode top}
-pmos_composite MR rsrc gsum $N1 pr {feeds the ratio array, 16 fingers} {self-cascode top}
-lappend trim [list MRD nfet_01v8 rsrc rsrc vssa vssa [expr {0.5 * $N2}] 2 $N2 \
-    {ratio diode, 276 fingers. One 16-finger ratio unit is 0.31 % of the mean current}]
+# REFERENCE LEGS
+pmos_leg MP gsum gsum 6 {scale diode, 6 of the 3.25/17 fingers of a reference leg}
+pmos_leg MS snk_ref gsum 8 {sink reference, 8 fingers; 4 x 17 um long for matching}
+pmos_leg MQ q gsum 8 {source reference, equal to the sink reference}
+pmos_leg MR rsrc gsum 1 {ratio feed, one finger}
+
+# SOURCE MIRROR
+nmos_leg MQD q q {source mirror diode, 7.4/18 x 4 at gm/Id near 6}
+nmos_leg MQO src_ref q {source mirror output, equal to the diode}
+
+# RATIO ARRAY
+# The same unit finger as the gain array, fed from a gain-scaled diode.
+unit_bottom MRD rsrc rsrc $NR "ratio diode, $NR fingers; a 2-finger unit is 1/[expr {$NR * 4}] of a reference leg"
 
 for {set k 0} {$k < 4} {incr k} {
     set units [expr {2 ** $k}]
-    set fingers [expr {16 * $units}]
-    lappend trim [list MR$k nfet_01v8 dr$k rsrc vssa vssa [expr {0.5 * $fingers}] 2 $fingers \
-            "ratio bit $k, $units units of 16 fingers"] \
-        [list MSQ$k nfet_01v8 q ratio\[$k\] dr$k vssa $units 0.5 $units {bit set, takes the unit from the source reference}] \
-        [list MSS$k nfet_01v8 snk_ref rb$k dr$k vssa $units 0.5 $units {bit clear, takes the unit from the sink reference}] \
-        [list MIP$k pfet_01v8_hvt rb$k ratio\[$k\] vdda vdda 1 0.5 1 {ratio bit inverter}] \
-        [list MIN$k nfet_01v8 rb$k ratio\[$k\] vssa vssa 0.5 0.5 1 {ratio bit inverter}]
+    set size [expr {min($units, 2)}]
+    for {set j 0} {$j < $units / $size} {incr j} {
+        unit_bottom MU${k}_$j dr$k rsrc [expr {2 * $size}] \
+            "ratio bit $k, $size-unit device [expr {$j + 1}] of [expr {$units / $size}]"
+    }
+    device MUQ$k nfet_01v8 q ratio\[$k\] dr$k vssa $units 0.5 $units {bit set, takes the units from the source reference}
+    device MUS$k nfet_01v8 snk_ref rb$k dr$k vssa $units 0.5 $units {bit clear, takes them from the sink reference}
+    device MUP$k pfet_01v8_hvt rb$k ratio\[$k\] vdda vdda 1 0.5 1 {ratio bit inverter}
+    device MUN$k nfet_01v8 rb$k ratio\[$k\] vssa vssa 0.5 0.5 1 {ratio bit inverter}
 }
-
-nmos_composite MQD q q 200 nq {source mirror diode, 200 fingers of 0.5/2} {self-cascode top}
-nmos_composite MQO src_ref q 200 no {source mirror output, equal to the diode} {self-cascode top}
 
 schematic trim_mirror {
     ipin iref iopin src_ref iopin snk_ref ipin gain[4:0] ipin ratio[3:0] iopin vdda iopin vssa
 } $trim {} {
-    {{The gain code adds binary legs to a fixed leg of 86 units. The sum feeds the PMOS diode MP,}
-     {which sets the scale of every output (see MP). Each ratio unit is taken either from the source}
-     {reference (bit set) or from the sink reference (bit clear), so their mean does not move.}}
-    {{Every leg that must match is built from the same finger and its total width is at least 8 um,}
-     {because the kit models pick their parameter bin from the total width.}}
+    {{The gain code adds binary legs to a fixed leg of 86.5 units. The sum feeds the PMOS diode MP,}
+     {and MS and MQ copy it at 8/6. Each ratio unit is taken either from the source reference}
+     {(bit set) or from the sink reference (bit clear), so their mean does not move.}}
+    {{Scale: the mid-code output is 1.694 uA at tt with 250 iref diode fingers (ND in leaves.tcl).}}
+    {{Bit 0 of each array is one unit device and the other bits are built from two-unit devices.}
+     {The corner models shift a narrow device more than a wide one, and this halves the steps that the shift reaches.}}
 } 8
 symbol trim_mirror {iref in src_ref inout snk_ref inout gain[4:0] in ratio[3:0] in vdda inout vssa inout}
