@@ -30,7 +30,9 @@ Ven ens 0 {vdd}
 Ren ens en 1k
 
 * DEVICES UNDER TEST
-Xtrim iref src_ref snk_ref g4 g3 g2 g1 g0 r3 r2 r1 r0 vdda 0 trim_mirror
+Xtrim iref src_trim snk_trim g4 g3 g2 g1 g0 r3 r2 r1 r0 vdda 0 trim_mirror
+Vsrcref src_ref src_trim 0
+Vsnkref snk_trim snk_ref 0
 Xsource out_src en src_ref vdda 0 rccm_p
 Xsink out_snk en snk_ref vdda 0 rccm_n
 Vsource out_src 0 0.85
@@ -41,6 +43,9 @@ set num_threads=1
 setplot const
 let gain_ua = vector(32)
 let ratio = vector(16)
+let trim_ratio = vector(16)
+let source_copy = vector(16)
+let sink_copy = vector(16)
 let code = 0
 op
 set lastplot = $curplot
@@ -95,6 +100,9 @@ while code < 16
   set lastplot = $curplot
   setplot const
   let ratio[code] = -{$lastplot}.vsink#branch / {$lastplot}.vsource#branch
+  let trim_ratio[code] = {$lastplot}.vsnkref#branch / {$lastplot}.vsrcref#branch
+  let source_copy[code] = {$lastplot}.vsource#branch / {$lastplot}.vsrcref#branch
+  let sink_copy[code] = -{$lastplot}.vsink#branch / {$lastplot}.vsnkref#branch
   let code = code + 1
 end
 print gain_ua ratio
@@ -121,5 +129,15 @@ echo "ratio_high_pct = $&ratio_high_pct"
 echo "ratio_step_pct = $&ratio_step_pct"
 echo "ratio_step_min_pct = $&ratio_step_min_pct"
 echo "centre_ua = $&gain_mid"
+
+* STAGE RATIOS AT THE CENTRE CODES, for the mismatch runs
+let trim_ratio_pct = ((trim_ratio[7] + trim_ratio[8]) / 2 - 1) * 100
+let source_copy_pct = ((source_copy[7] + source_copy[8]) / 2 - 1) * 100
+let sink_copy_pct = ((sink_copy[7] + sink_copy[8]) / 2 - 1) * 100
+let mirror_ratio_pct = (ratio_mid - 1) * 100
+echo "trim_ratio_pct = $&trim_ratio_pct"
+echo "source_copy_pct = $&source_copy_pct"
+echo "sink_copy_pct = $&sink_copy_pct"
+echo "mirror_ratio_pct = $&mirror_ratio_pct"
 .endc
 .end

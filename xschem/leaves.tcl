@@ -179,12 +179,12 @@ for {set k 0} {$k < 5} {incr k} {
 
 # REFERENCE LEGS
 pmos_leg MP gsum gsum 6 {scale diode, 6 of the 3.25/17 fingers of a reference leg}
-pmos_leg MS snk_ref gsum 8 {sink reference, 8 fingers; 4 x 17 um long for matching}
+pmos_leg MS snk_ref gsum 8 {sink reference, 8 fingers, 4 x 17 um long for matching, gm/Id 4 to 6}
 pmos_leg MQ q gsum 8 {source reference, equal to the sink reference}
 pmos_leg MR rsrc gsum 1 {ratio feed, one finger}
 
 # SOURCE MIRROR
-nmos_leg MQD q q {source mirror diode, 7.4/18 x 4 at gm/Id near 6}
+nmos_leg MQD q q {source mirror diode, 7.4/18 x 4, gm/Id 4 to 6.4}
 nmos_leg MQO src_ref q {source mirror output, equal to the diode}
 
 # RATIO ARRAY
