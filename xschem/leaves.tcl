@@ -110,17 +110,17 @@ proc device {name model drain gate source body width length fingers reason} {
     lappend ::trim [list $name $model $drain $gate $source $body $width $length $fingers $reason]
 }
 
-# Four long devices in series make one long channel; the top device, with its well on its source,
-# holds the drain of the stack still.
+# Four long devices in series make one long channel. The top device, with its well on its source,
+# holds the drain of the stack still down to 0.67 V across the leg at 1.62 V.
 proc pmos_leg {name drain gate fingers reason} {
     set node vdda
     for {set i 1} {$i <= 4} {incr i} {
-        device $name$i pfet_01v8_lvt ${name}_$i $gate $node vdda [expr {3.25 * $fingers}] 17 $fingers \
+        device $name$i pfet_01v8_lvt ${name}_$i $gate $node vdda [expr {6.5 * $fingers}] 17 $fingers \
             [expr {$i == 1 ? $reason : "stack device $i of 4"}]
         set node ${name}_$i
     }
-    device ${name}C pfet_01v8_lvt $drain $gate $node $node [expr {10 * $fingers}] 1 $fingers \
-        {self-cascode top in its own well}
+    device ${name}C pfet_01v8_lvt $drain $gate $node $node [expr {40 * $fingers}] 2 $fingers \
+        {self-cascode top in its own well, 40/2 per finger}
 }
 
 proc nmos_leg {name drain gate reason} {
@@ -178,7 +178,7 @@ for {set k 0} {$k < 5} {incr k} {
 }
 
 # REFERENCE LEGS
-pmos_leg MP gsum gsum 6 {scale diode, 6 of the 3.25/17 fingers of a reference leg}
+pmos_leg MP gsum gsum 6 {scale diode, 6 of the 6.5/17 fingers of a reference leg}
 pmos_leg MS snk_ref gsum 8 {sink reference, 8 fingers, 4 x 17 um long for matching, gm/Id 4 to 6}
 pmos_leg MQ q gsum 8 {source reference, equal to the sink reference}
 pmos_leg MR rsrc gsum 1 {ratio feed, one finger}
@@ -188,16 +188,24 @@ nmos_leg MQD q q {source mirror diode, 7.4/18 x 4, gm/Id 4 to 6.4}
 nmos_leg MQO src_ref q {source mirror output, equal to the diode}
 
 # RATIO ARRAY
-# The same unit finger as the gain array, fed from a gain-scaled diode.
-unit_bottom MRD rsrc rsrc $NR "ratio diode, $NR fingers; a 2-finger unit is 1/[expr {$NR * 4}] of a reference leg"
+# The same unit finger as the gain array, fed from a gain-scaled diode. The tops are half the
+# width of the gain tops, because a ratio unit is 5 nA and their junction leakage at 125 C
+# moves with the bit.
+proc ratio_top {name drain gate source units} {
+    device $name nfet_01v8_lvt $drain $gate $source vssa [expr {4 * $units}] 0.5 $units {self-cascode top, one 4/0.5 finger per unit}
+}
+
+unit_bottom MRD nrd rsrc $NR "ratio diode, $NR fingers; a 2-finger unit is 1/[expr {$NR * 4}] of a reference leg"
+ratio_top MRDT rsrc rsrc nrd [expr {$NR / 2}]
 
 for {set k 0} {$k < 4} {incr k} {
     set units [expr {2 ** $k}]
     set size [expr {min($units, 2)}]
     for {set j 0} {$j < $units / $size} {incr j} {
-        unit_bottom MU${k}_$j dr$k rsrc [expr {2 * $size}] \
+        unit_bottom MU${k}_$j nu$k rsrc [expr {2 * $size}] \
             "ratio bit $k, $size-unit device [expr {$j + 1}] of [expr {$units / $size}]"
     }
+    ratio_top MU${k}T dr$k rsrc nu$k $units
     device MUQ$k nfet_01v8 q ratio\[$k\] dr$k vssa $units 0.5 $units {bit set, takes the units from the source reference}
     device MUS$k nfet_01v8 snk_ref rb$k dr$k vssa $units 0.5 $units {bit clear, takes them from the sink reference}
     device MUP$k pfet_01v8_hvt rb$k ratio\[$k\] vdda vdda 1 0.5 1 {ratio bit inverter}
