@@ -155,7 +155,8 @@ for {set i 0} {$i < $parts} {incr i} {
 # Every leg leaks at 125 C whether its bit is set or not, so the diode carries 24 units of switched-off
 # dummy to leak in the same proportion at mid code.
 unit_bottom MID ni vssa 48 {off dummy, 24 units}
-unit_top MIT iref iref ni [expr {$ND / 2 + 24}]
+unit_top MIT0 iref iref ni [expr {($ND / 2 + 24) / 2}]
+unit_top MIT1 iref iref ni [expr {$ND / 2 + 24 - ($ND / 2 + 24) / 2}]
 
 unit_bottom MF0 nf iref [expr {$NF / 2}] "fixed leg, first half of $NF fingers ([expr {$NF / 2.0}] units)"
 unit_bottom MF1 nf iref [expr {$NF - $NF / 2}] {fixed leg, second half}
