@@ -19,6 +19,16 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **False crossing in the loop bench.** A 1 kH hold inductor resonated with the plate at 2.5 kHz. The inductor is 1e15 H, and the unity-gain crossing is found by an explicit search, because meas misreported it inside the loop.
 - **Results lost between analyses.** ngspice drops `let` vectors at the next analysis, so the benches keep results in the const plot or in `set` variables.
 
+## Trim mirror, second cut
+
+- **2 % sigma of ratio mismatch.** The first cut ran its legs and copy devices in weak inversion. The reference legs and the source mirror are now long stacks in strong inversion (gm/Id 4 to 6), which gave 0.165 % sigma of the trim mirror's own sink-to-source ratio over 30 samples at tt.
+- **Unsaturated weak-inversion self-cascode at 125 C.** Thin-oxide bottoms under low-Vt tops kept only 60 to 75 mV across the bottoms, and the output drifted by up to 3.3 %. The gain and ratio bottoms are thick-oxide, which leaves 0.17 to 0.3 V across them.
+- **Junction leakage at 125 C against nanoampere units.** The kit's junctions leak about 0.1 nA per 3 um2 at 125 C (low-Vt twice that), about 1 % of a gain unit. Drain switches made each set bit leak into the sum and bent the gain steps. The gain bits switch the legs' gates, every structure scales per unit, and a 24-unit off dummy on the iref diode balances the legs' leakage at mid code.
+- **Gain steps spread at ss and ff with device width.** The kit's corner threshold shift grows as 0.245 um / W, so small units move against the large fixed leg. Bit 0 is a one-unit device and every other bit is built from two-unit devices, which leaves the shift only on the steps that set bit 0.
+- **Sink reference 0.15 % low near 0.95 V at 1.62 V and 125 C.** The narrow PMOS stack took most of the 0.67 V and left its top in triode. Wider 6.5 um fingers with a 40/2 top fixed it.
+- **Ratio units without cascodes.** DIBL moved the sink output by 0.17 % with snk_ref when every unit was taken from it. The units have 4/0.5 low-Vt tops.
+- **Output drift 0.49 % at gain code 0 (ff, 125 C), not fixed.** Every one of the 118 leg units leaks at 125 C whatever the code, and the dummy balances that only at mid code; stronger, weaker, regular-Vt and native tops, thin-oxide bottoms and drain switches were tried. At the mid codes the drift is 0.25 to 0.29 % against its 0.3 % share.
+
 ## Sample switch and comparator
 
 - **168 kohm at 0.85 V.** A plain transmission gate with 0.42 um devices at ss_cold, 1.62 V, has both devices nearly off at mid-span. The devices are wide and low-Vt.
