@@ -1,13 +1,14 @@
-if {[llength $argv] < 3} {
-    puts stderr "usage: tclsh benches/record.tcl OUT BENCH FIGURE ..."
+if {[llength $argv] < 4} {
+    puts stderr "usage: tclsh benches/record.tcl OUT BENCH RUNS FIGURE ..."
+    puts stderr "  RUNS is a glob of run folder names, such as *sample_*"
     exit 2
 }
-set figures [lassign $argv out bench]
+set figures [lassign $argv out bench runs]
 
 # RUNS
-set folders [lsort -dictionary [glob -nocomplain -type d [file join $out spec $bench *]]]
+set folders [lsort -dictionary [glob -nocomplain -type d [file join $out spec $bench $runs]]]
 if {[llength $folders] == 0} {
-    puts stderr "no runs of $bench under $out"
+    puts stderr "no runs $runs of $bench under $out"
     exit 1
 }
 
