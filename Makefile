@@ -50,6 +50,17 @@ convert: all
 clean:
 	rm -rf build
 
+# LAYOUT of the trim mirror, drawn by Magic in its own folder
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+.PHONY: layout
+layout: build/layout/trim_mirror.gds
+build/layout/trim_mirror.gds: layout/trim_mirror.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/trim_mirror.tcl > trim_mirror.log 2>&1
+	@test -s $@ || { echo "no GDS from layout/trim_mirror.tcl, see build/layout/trim_mirror.log"; exit 1; }
+
 # TESTS: the Tcl tests, the pending list, then every signoff configuration whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test
