@@ -61,6 +61,13 @@ build/layout/trim_mirror.gds: layout/trim_mirror.tcl
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/trim_mirror.tcl > trim_mirror.log 2>&1
 	@test -s $@ || { echo "no GDS from layout/trim_mirror.tcl, see build/layout/trim_mirror.log"; exit 1; }
 
+# LAYOUT PICTURE, rendered by KLayout's Python module
+PYTHON_EXE ?= python3
+.PHONY: layout_png
+layout_png: doc/plots/trim_mirror_layout.png
+doc/plots/trim_mirror_layout.png: build/layout/trim_mirror.gds doc/plots/layout_png.py
+	$(PYTHON_EXE) doc/plots/layout_png.py $< $@
+
 # TESTS: the Tcl tests, the pending list, then every signoff configuration whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test

@@ -107,8 +107,8 @@ set half [generate nfet_g5v0d10v5 w 8 l 4 nf 1 botc 0]
 set slot 9.2                       ;# unit pitch, 0.33 um of field between diffusions
 set columns 21                     ;# slots in a row, with a dummy unit at each end
 set pitch 9.6                      ;# row pitch with the tap strip between rows
-set bus {0 1.5}                    ;# vssa bus on the left edge
-set x0 [expr {1.5 + 0.9 + 4.6}]    ;# first dummy's centre
+set bus {0.185 1.685}              ;# vssa bus on the left edge
+set x0 [expr {[lindex $bus 1] + 0.9 + 4.6}]  ;# first dummy's centre
 set rowend [expr {$x0 + ($columns + 1) * $slot + 4.6}]
 set channel [expr {$rowend + 1.0}]
 set ybase 72.0                     ;# centre of the lowest tops row
@@ -276,7 +276,6 @@ set tracks {nf 0 ng0 1 ng1 2 ng2 3 ng3 4 ng4 5 gsum 6 iref 7 nrd 8 rsrc 9}
 toprow $ybase $devices
 tap p [lindex $bus 0] [expr {$ybase - 5.15}] $rowend [expr {$ybase - 4.65}]
 
-
 # PMOS REFERENCE LEGS
 # One chain of four 6.5/17 fingers in series per finger of a leg (stripes vdda, n1, n2, n3, n4).
 # MR's chain is in the middle, the other legs' chains are paired about it, a dummy chain at each end.
@@ -389,7 +388,7 @@ via2 $spine(vdda) $ychain
 # with a dummy finger at each end of every row. Row by row, A1 A2 then A3 A4 share a column.
 set mirror [generate nfet_01v8 w 7.4 l 18 nf 1 botc 0]
 set mtop [generate nfet_01v8_lvt w 20 l 1 nf 1 botc 0]
-proc mx {c} {expr {1.5 + 1.0 + 9.29 + 19.1 * $c}}
+proc mx {c} {expr {[lindex $::bus 1] + 1.0 + 9.29 + 19.1 * $c}}
 proc my {r} {expr {7.2 + 9.6 * $r}}
 set L [expr {[mx 1] - 9.145}]
 set ML [expr {[mx 1] + 9.145}]
@@ -398,20 +397,19 @@ set R [expr {[mx 2] + 9.145}]
 set yq 0.9
 set ysrc 1.5
 set rail [expr {[mx 3] + 9.29 + 0.8}]
-tap p 0 2.6 [expr {$rail + 1.2}] 3.1
+tap p [lindex $bus 0] 2.6 [expr {$rail + 1.2}] 3.1
 tap p $rail 2.6 [expr {$rail + 1.2}] [expr {[my 3] + 4.5}]
-tap p 0 2.6 1.5 [expr {$ybase - 5.15}]
+tap p [lindex $bus 0] 2.6 [lindex $bus 1] [expr {$ybase - 5.15}]
 for {set r 0} {$r < 4} {incr r} {
     set y [my $r]
-    if {$r < 3} {tap p 0 [expr {$y + 4.5}] [expr {$rail + 1.2}] [expr {$y + 4.92}] 0}
+    if {$r < 3} {tap p [lindex $bus 0] [expr {$y + 4.5}] [expr {$rail + 1.2}] [expr {$y + 4.92}] 0}
     foreach c {0 1 2 3} {place $mirror [mx $c] $y}
     rect m1 [expr {[mx 1] - 8.98}] [expr {$y + 3.86}] [expr {[mx 2] + 8.98}] [expr {$y + 4.09}]
     via1 [mx 1] [expr {$y + 3.975}]
     via2 [mx 1] [expr {$y + 3.975}]
     # dummies: gate and both stripes to the tap rails
-    foreach {c x1 x2} [list 0 0 [expr {[mx 0] + 9.26}] 3 [expr {[mx 3] - 9.26}] [expr {$rail + 1.2}]] {
+    foreach {c x1 x2} [list 0 [lindex $bus 0] [expr {[mx 0] + 9.26}] 3 [expr {[mx 3] - 9.26}] [expr {$rail + 1.2}]] {
         rect m1 $x1 [expr {$y + 3.86}] $x2 [expr {$y + 4.09}]
-        rect m1 [expr {[mx $c] - 9.26}] [expr {$y - 4.15}] [expr {[mx $c] + 9.26}] [expr {$y - 3.9}]
         foreach s {-9.145 9.145} {
             rect m1 [expr {[mx $c] + $s - 0.115}] [expr {$y - 4.15}] [expr {[mx $c] + $s + 0.115}] [expr {$y - 3.7}]
         }
@@ -421,17 +419,17 @@ for {set r 0} {$r < 4} {incr r} {
 # row 0 sources to the bottom tap
 foreach x [list $L $R] {rect m1 [expr {$x - 0.115}] 2.6 [expr {$x + 0.115}] [my 0]}
 # straight joins: up from a row in metal 2, down into the next row's stripe in metal 1
-proc join {x r} {
+proc stitch {x r} {
     set y [my $r]
     via1 $x [expr {$y + 3.4}]
     rect m2 [expr {$x - 0.14}] [expr {$y + 3.4}] [expr {$x + 0.14}] [expr {$y + 5.2}]
     rect m1 [expr {$x - 0.115}] [expr {$y + 5.04}] [expr {$x + 0.115}] [my [expr {$r + 1}]]
     via1 $x [expr {$y + 5.2}]
 }
-join $ML 0
-join $MR 0
-join $L 2
-join $R 2
+stitch $ML 0
+stitch $MR 0
+stitch $L 2
+stitch $R 2
 # crossing between rows 1 and 2: n2A in metal 2, n2B in metal 1
 set y [my 1]
 via1 $L [expr {$y + 3.4}]
@@ -446,32 +444,32 @@ rect m1 [expr {$ML - 0.115}] [expr {$y + 4.37}] [expr {$R + 0.13}] [expr {$y + 4
 rect m1 [expr {$ML - 0.115}] [expr {$y + 4.37}] [expr {$ML + 0.115}] [my 2]
 
 # mirror tops above the quads, gates joined with the quads' through a metal 3 line
-set ytop2 52.0
-place $mtop [mx 1] $ytop2
-place $mtop [mx 2] $ytop2
-rect m1 [expr {[mx 1] - 0.48}] [expr {$ytop2 + 10.16}] [expr {[mx 2] + 0.48}] [expr {$ytop2 + 10.39}]
-rect m1 [expr {[mx 2] + 0.645 - 0.165}] [expr {$ytop2 + 9.9}] [expr {[mx 2] + 0.645 + 0.165}] [expr {$ytop2 + 10.39}]
-via1 [mx 1] [expr {$ytop2 + 10.275}]
-via2 [mx 1] [expr {$ytop2 + 10.275}]
-rect m3 [expr {[mx 1] - 0.15}] [expr {$yq - 0.15}] [expr {[mx 1] + 0.15}] [expr {$ytop2 + 10.44}]
+set ymtop 52.0
+place $mtop [mx 1] $ymtop
+place $mtop [mx 2] $ymtop
+rect m1 [expr {[mx 1] - 0.48}] [expr {$ymtop + 10.16}] [expr {[mx 2] + 0.48}] [expr {$ymtop + 10.39}]
+rect m1 [expr {[mx 2] + 0.645 - 0.165}] [expr {$ymtop + 9.9}] [expr {[mx 2] + 0.645 + 0.165}] [expr {$ymtop + 10.39}]
+via1 [mx 1] [expr {$ymtop + 10.275}]
+via2 [mx 1] [expr {$ymtop + 10.275}]
+rect m3 [expr {[mx 1] - 0.15}] [expr {$yq - 0.15}] [expr {[mx 1] + 0.15}] [expr {$ymtop + 10.44}]
 via2 [mx 1] $yq
 foreach x [list [expr {[mx 1] - 3.0}] [expr {[mx 2] + 2.6}]] {
-    tap p $x [expr {$ytop2 - 10.1}] [expr {$x + 0.42}] [expr {$ytop2 + 11.42}]
+    tap p $x [expr {$ymtop - 10.1}] [expr {$x + 0.42}] [expr {$ymtop + 11.42}]
 }
-tap p 0 [expr {$ytop2 + 11.0}] [expr {[mx 2] + 3.02}] [expr {$ytop2 + 11.42}]
+tap p [lindex $bus 0] [expr {$ymtop + 11.0}] [expr {[mx 2] + 3.02}] [expr {$ymtop + 11.42}]
 # stack outputs: n4B (ML) to MQOC's source, n4A (MR) to MQDC's source
 set y [my 3]
 foreach {x xt} [list $ML [expr {[mx 1] - 0.645}] $MR [expr {[mx 2] - 0.645}]] {
     via1 $x [expr {$y + 3.4}]
     rect m2 [expr {$x - 0.14}] [expr {$y + 3.4}] [expr {$x + 0.14}] [expr {$y + 5.14}]
     rect m2 [expr {min($x, $xt) - 0.16}] [expr {$y + 4.86}] [expr {max($x, $xt) + 0.16}] [expr {$y + 5.14}]
-    rect m1 [expr {$xt - 0.115}] [expr {$y + 4.84}] [expr {$xt + 0.115}] [expr {$ytop2 - 10}]
+    rect m1 [expr {$xt - 0.115}] [expr {$y + 4.84}] [expr {$xt + 0.115}] [expr {$ymtop - 10}]
     via1 $xt [expr {$y + 5.0}]
 }
 # src_ref from MQOC's drain down to the bottom track
 set xd [expr {[mx 1] + 0.645}]
 set xr [expr {[mx 1] + 2.0}]
-rect m1 [expr {$xd - 0.115}] [expr {$y + 5.5}] [expr {$xd + 0.115}] [expr {$ytop2 - 10}]
+rect m1 [expr {$xd - 0.115}] [expr {$y + 5.5}] [expr {$xd + 0.115}] [expr {$ymtop - 10}]
 rect m1 [expr {$xd - 0.115}] [expr {$y + 5.37}] [expr {$xr + 0.13}] [expr {$y + 5.63}]
 via1 $xr [expr {$y + 5.5}]
 via2 $xr [expr {$y + 5.5}]
@@ -491,7 +489,7 @@ set yn 10.6       ;# top of every nfet diffusion
 set yp 12.2       ;# bottom of every pfet diffusion
 set yjog 9.2
 set ygb 11.43
-proc down {x ybottom net} {
+proc drop {x ybottom net} {
     rect m1 [expr {$x - 0.115}] [expr {[sy $net] - 0.16}] [expr {$x + 0.115}] $ybottom
     via1 $x [sy $net]
 }
@@ -501,7 +499,7 @@ set inverter_n [generate nfet_01v8 w 0.5 l 0.5 nf 1 botc 0]
 set inverter_p [generate pfet_01v8_hvt w 1 l 0.5 nf 1 topc 0 botc 1]
 
 # One bit: switch pair (nf fingers each, first gated by the pin), inverter, local wiring.
-proc bit {x pin bar def w nf outputs} {
+proc bit {x pin def w nf outputs} {
     global yn yp yjog ygb inverter_n inverter_p
     set n [expr {2 * $nf}]
     set xs [expr {$x + [span $n 0.5] / 2.0}]
@@ -509,7 +507,7 @@ proc bit {x pin bar def w nf outputs} {
     for {set j 0} {$j <= $n} {incr j} {
         set sx [stripe $xs $n 0.5 $j]
         set net [lindex $outputs [expr {($j - $nf) % 2 == 0 ? 1 : ($j < $nf ? 0 : 2)}]]
-        if {$net eq "vssa"} {rail $sx [expr {$yn - $w}]} else {down $sx [expr {$yn - $w}] $net}
+        if {$net eq "vssa"} {rail $sx [expr {$yn - $w}]} else {drop $sx [expr {$yn - $w}] $net}
     }
     rect m1 [expr {[finger $xs $n 0.5 0] - 0.23}] [expr {$yn + 0.16}] [expr {[finger $xs $n 0.5 [expr {$nf - 1}]] + 0.23}] [expr {$yn + 0.39}]
     set first [finger $xs $n 0.5 $nf]
@@ -547,12 +545,12 @@ set x 84.0
 set xstart $x
 set gainswitch [generate nfet_01v8 w 0.42 l 0.5 nf 2 botc 0]
 for {set k 0} {$k < 5} {incr k} {
-    set x [bit $x gain\[$k\] bg$k $gainswitch 0.42 1 [list iref bg$k vssa]]
+    set x [bit $x gain\[$k\] $gainswitch 0.42 1 [list iref bg$k vssa]]
 }
 for {set k 0} {$k < 4} {incr k} {
     set nf [expr {2 ** $k}]
     set def [generate nfet_01v8 w 1 l 0.5 nf [expr {2 * $nf}] botc 0]
-    set x [bit $x ratio\[$k\] rb$k $def 1 $nf [list q dr$k snk_ref]]
+    set x [bit $x ratio\[$k\] $def 1 $nf [list q dr$k snk_ref]]
 }
 tap p $xstart 2.6 $x 3.1
 tap n $xstart 14.2 $x 14.7
