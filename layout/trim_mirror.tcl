@@ -126,19 +126,22 @@ set pside [expr {$channel + 0.8 * [llength $spines] + 1.5}]
 
 # COMMON CENTROID
 # Pairs of slots go to the groups in turn, each as evenly spread over the first half of the
-# array as the others, and every slot's point mirror through the centre takes the same group.
+# array as the others (spare slots too), and every slot's point mirror through the centre
+# takes the same group.
 proc interleave {rows columns fixed groups} {
     set n [expr {$rows * $columns}]
     set free {}
     for {set s 0} {$s < $n / 2} {incr s} {
         if {![dict exists $fixed $s]} {lappend free $s}
     }
+    set spare [llength $free]
+    foreach {group pairs} $groups {incr spare -$pairs}
+    lappend groups filler $spare
     set slots $fixed
     set placed [dict create]
     set k 0
     foreach s $free {
         incr k
-        set best filler
         set most -1e9
         foreach {group pairs} $groups {
             set done [expr {[dict exists $placed $group] ? [dict get $placed $group] : 0}]
