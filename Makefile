@@ -10,7 +10,7 @@ LEAVES := sample_switch rccm_p rccm_n trim_mirror comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl kit convert clean
-all: netlists rtl kit
+all: netlists rtl kit layout
 
 # LEAF SCHEMATICS of the mirrors, typed out from their device tables
 .PHONY: leaves
@@ -50,16 +50,27 @@ convert: all
 clean:
 	rm -rf build
 
-# LAYOUT of the trim mirror, drawn by Magic in its own folder
+# LAYOUT
+# Each drawn block's script runs in build/layout. The simulated netlist is
+# Magic's own extraction with the fingers merged back into devices.
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DRAWN := trim_mirror
 .PHONY: layout
-layout: build/layout/trim_mirror.gds
-build/layout/trim_mirror.gds: layout/trim_mirror.tcl
+.SECONDARY: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.spice)
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/trim_mirror.tcl > trim_mirror.log 2>&1
-	@test -s $@ || { echo "no GDS from layout/trim_mirror.tcl, see build/layout/trim_mirror.log"; exit 1; }
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
+	@test -s $@ || { echo "no GDS from layout/$*.tcl, see build/layout/$*.log"; exit 1; }
+
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/merge_fingers.tcl build/xschem/%.spice
+	@rm -f $@ build/layout/$*_magic.spice
+	cd build/layout && CELL=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > $*_extract.log 2>&1
+	@test -s build/layout/$*_magic.spice || { echo "no extraction of $*, see build/layout/$*_extract.log"; exit 1; }
+	tclsh layout/merge_fingers.tcl build/layout/$*_magic.spice build/xschem/$*.spice $@
 
 # LAYOUT PICTURE, rendered by KLayout's Python module
 PYTHON_EXE ?= python3
