@@ -16,6 +16,12 @@
 * came out wrong. 1e-4 gives the decisions of a 20 ps reference run.
 .option reltol=1e-4
 
+* ngspice cuts trtol to 1 when XSPICE devices are present, which took a quarter of
+* the run time here. xtrtol = 7 restores the default for the analog part, and KLU
+* factors the matrix faster. The held difference before the last strobe moved by
+* 0.009 LSB, within the 0.03 LSB spread of that figure over solver settings.
+.option xtrtol=7 klu
+
 .param clk_period = 7.8125n
 .param reset_clocks = 4
 .param frame_clocks = 1280
