@@ -23,12 +23,15 @@ Lhold_src hold out_src 1e15
 Lhold_snk hold out_snk 1e15
 
 * LOOP BREAK
-* Forcing enb1 high opens the switch pair between the amplifier output (amp) and the output
-* cascode gate (go) and leaves the dummy path off. Lbreak then closes the loop at DC only, so the
-* operating point is that of the closed loop, and Cinject drives go with the test signal.
-* The replica cascode restores the gate load that amp loses; its channel sits at the level of b.
-Vbreak_src xsource.enb1 0 {vdd}
-Vbreak_snk xsink.enb1 0 {vdd}
+* Forcing ao low and aob high opens the switch between the amplifier output (amp) and the output
+* cascode gate (go), which no other switch drives while en is high; the dummy path stays off.
+* Lbreak then closes the loop at DC only, so the operating point is that of the closed loop, and
+* Cinject drives go with the test signal. The replica cascode restores the gate load that amp
+* loses; its channel sits at the level of b.
+Vbreak_src xsource.ao 0 0
+Vbreakb_src xsource.aob 0 {vdd}
+Vbreak_snk xsink.ao 0 0
+Vbreakb_snk xsink.aob 0 {vdd}
 Lbreak_src xsource.amp xsource.go 1e12
 Lbreak_snk xsink.amp xsink.go 1e12
 Vinject_src inject_src 0 0 AC 1
@@ -37,8 +40,8 @@ Cinject_src inject_src xsource.go 1e3
 Cinject_snk inject_snk xsink.go 1e3
 Vchannel_src channel_src 0 1.4
 Vchannel_snk channel_snk 0 0.2
-Xreplica_src channel_src xsource.amp channel_src vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-Xreplica_snk channel_snk xsink.amp channel_snk 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
+Xreplica_src channel_src xsource.amp channel_src vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1
+Xreplica_snk channel_snk xsink.amp channel_snk 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 
 .control
 set num_threads=1
