@@ -114,3 +114,39 @@ stands in ``signoff/pending``.
        clocks a conversion and leaves 15.6 ns for the loop.
      - the sequencer timing in every converter run; flow constraints on the
        strobe and cmp ports come with the flow (pending)
+   * - M1
+     - Copy pairs in weak inversion (gm/Id near 30) gave 1.5 to 2 % sigma of
+       copy mismatch and 2.3 % of sink-to-source mismatch; one of eight
+       samples ran the ratio search off its range.
+     - high
+     - Each copy pair is a long stack, saturated: low-Vt PMOS 160/32 um at
+       gm/Id 12 (the ref pin window rules out more), NMOS 32/28 um at
+       gm/Id 15. The lower unit of a stack is the source end of one channel.
+     - ``mirror`` bench figures ``source_copy_pct`` and ``sink_copy_pct``
+       over 30 samples at tt
+   * - M2
+     - Each enable edge handed a cascode gate parked at the rail to the
+       amplifier output, and the slow loop remembered it: 0.95 % of sag over
+       seven sink pulses.
+     - high
+     - The incoming gate is precharged from a replica loop and handed to the
+       amplifier after a delay, while the outgoing gate stays on the
+       amplifier until then. What is left is the copy stacks' own slow
+       response to the copy drain's step at each edge.
+     - ``mirror`` bench ``source_memory_pct`` and ``sink_memory_pct``; still
+       above 0.1 %, listed in ``signoff/pending``
+   * - M3
+     - Two drift budgets for one ratio.
+     - high
+     - One ratio drift budget of 0.2 %; the mirror bench compares each point
+       with 27 C and 1.8 V of the same process in the same run.
+     - ``mirror`` bench ``source_drift_pct``, ``sink_drift_pct``,
+       ``ratio_drift_pct`` and the copy drifts, which leave the trim mirror out
+   * - M5
+     - A copy pair in triode follows the amplifier's offset and the edge
+       steps through its drain voltage.
+     - medium
+     - No device of the signal path runs in triode; the copy stacks keep at
+       least 30 mV above saturation at ss_cold with 1.25 V (source) or 0.45 V
+       (sink) at the output.
+     - operating point of each corner (recorded in the README)

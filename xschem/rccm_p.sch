@@ -26,7 +26,7 @@ N 180 -470 180 -430 {lab=ma}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 1 {name=M1b L=16 W=160 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 -400 0 1 {name=l3 sig_type=std_logic lab=vdda}
 T {W/L of the stack 5, so the ref
-pin stays 0.31 V below vdda at ff} -80 -420 0 0 0.15 0.15 {}
+pin stays 0.34 V below vdda at ff} -80 -420 0 0 0.15 0.15 {}
 N 180 -370 180 -350 {lab=a}
 N 180 -350 180 -330 {lab=a}
 N 180 -350 120 -350 {lab=a}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 120 -350 0 1 {name=l4 sig_type=std_logic lab=a}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 1 {name=M3 L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 -300 0 1 {name=l5 sig_type=std_logic lab=vdda}
 T {self-cascode top, sets 0.19 V across the
-stack at 27 C (34 mV margin at ss_cold,
+stack at 27 C (45 mV margin at ss_cold,
 leaves M4 saturated at ff, 1.62 V)} -80 -320 0 0 0.15 0.15 {}
 N 180 -270 180 -230 {lab=ref}
 N 180 -230 300 -230 {lab=ref}

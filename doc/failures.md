@@ -17,6 +17,16 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **Self-cascode diode 8 % off at ff_hot.** The low-Vt PMOS top conducted at Vsg near 0 and left the diode out of saturation. The bottom devices are regular-Vt.
 - **Ratio unit spread 17 % over corners.** One small device made the unit. The ratio array is NMOS, fed from a gain-scaled diode.
 - **False crossing in the loop bench.** A 1 kH hold inductor resonated with the plate at 2.5 kHz. The inductor is 1e15 H, and the unity-gain crossing is found by an explicit search, because meas misreported it inside the loop.
+- **Copy pairs in weak inversion, 2 % mismatch.** Short copy devices at gm/Id near 30 gave 1.5 to 2 % sigma. The kit's low-Vt PMOS has 10.9 mV um of Vt mismatch, so 0.3 % at gm/Id near 12 needs about 5000 um2 a device; the regular-Vt PMOS would match better but needs up to 1.25 V of Vsg at ss_cold, beyond the 0.95 V that the trim mirror's outputs allow. The copy pairs are stacks of two 16 um units (PMOS) and two 14 um units (NMOS), because the models stop at L = 20 um.
+- **Ref pin too close to vdda at ff.** A PMOS stack at W/L 12, for gm/Id 15, sat 0.26 V below vdda at ff_hot against the 0.3 V that the trim mirror needs. The stack runs at W/L 5 (gm/Id 12 at tt, 16 at ss_cold).
+- **Output cascode leaking 3 nA at ff_hot.** A 0.5 um low-Vt PMOS cascode conducts 240 nA at Vsg = 0 at ff and 125 C, and 3 nA with its gate at vdda. L = 1 um and a single finger bring it to 0.26 nA; the kit bins by total width, so W = 4 in two fingers leaked 0.63 nA.
+- **Output cascode in triode at ff, 125 C, 1.62 V and 1.25 V out.** The self-cascode's stack voltage grows with temperature. A narrower self-cascode top (W = 20) and a 5 um cascode keep both saturated, with 45 mV of copy margin left at ss_cold.
+- **Memory of 3 % with the copy pairs saturated.** Connecting a cascode gate parked at the rail to the amplifier output dumped about 14 fC per edge into it. The incoming gate is now precharged from a replica loop (a full-size copy of the cascode at the copy's operating point) and handed to the amplifier one delay later, while the outgoing gate stays on the amplifier until then. Switching the gates between the amplifier and the rail in the same instant shorted the amplifier output to the rail for one inverter delay; the switch phases are now ordered.
+- **Replica 45 mV off the amplifier output.** A quarter-size replica cascode in one finger sat in another model bin than the two-finger cascode. The replica is now full size and equal to M4.
+- **Sink q of -1 fC at 1.98 V.** The dummy drain, held by a diode to vdda, moved with the supply, and the copy drain settled to a different level in each state. A clamp diode to vssa fed from a current source holds it between 0.83 and 1.08 V.
+- **Timestep too small at one train edge.** The memory transient stalled at the fall of the 4-period pulse (a step of 1e-23 s) at some corners, in both integration methods. A 10 ps step limit and train points 3.7 ps off the clock grid pass at every corner.
+- **Charge per pulse measured on held plates.** The first mirror bench set the plate resistors to 100 Mohm before the pulse loop, but ngspice's reset restores the netlist values, so the plates were held through 1 ohm. The comment now says so; holding the plate keeps regulation out of q.
+- **Enable state at the transient's operating point.** ngspice reported that it took the enable source's DC value (high) for the transient's operating point. The enable's DC level is now a parameter, set low before every transient.
 - **Results lost between analyses.** ngspice drops `let` vectors at the next analysis, so the benches keep results in the const plot or in `set` variables.
 
 ## Sample switch and comparator
