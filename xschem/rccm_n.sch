@@ -10,28 +10,29 @@ C {devices/iopin.sym} -440 -540 0 0 {name=p2 lab=vssa}
 
 T {MIRROR} 120 -700 0 0 0.3 0.3 {}
 T {Reference stack M1a/M1b with its self-cascode top M3, copy stack M2a/M2b. Each stack is one
-28 um long channel drawn as two 14 um units of four 8 um fingers.} 120 -670 0 0 0.18 0.18 {}
+40 um long channel drawn as two 20 um units of four 8 um fingers.} 120 -670 0 0 0.18 0.18 {}
 N 180 -140 420 -140 {lab=vssa}
 N 180 -170 180 -140 {lab=vssa}
 N 420 -170 420 -140 {lab=vssa}
 C {devices/lab_pin.sym} 180 -140 0 1 {name=l1 sig_type=std_logic lab=vssa}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 1 {name=M1a L=14 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 1 {name=M1a L=20 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -200 0 1 {name=l2 sig_type=std_logic lab=vssa}
-T {896 um2 a stack for 0.24 % sigma
-against the copy at gm/Id 14.7 (tt)} -80 -190 0 0 0.15 0.15 {}
+T {1280 um2 a stack for 0.23 % sigma
+against the copy at gm/Id 13 (tt);
+at L = 28 it was 0.30 % in 30 samples} -80 -190 0 0 0.15 0.15 {}
 N 180 -230 180 -270 {lab=ma}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 1 {name=M1b L=14 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 1 {name=M1b L=20 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -300 0 1 {name=l3 sig_type=std_logic lab=vssa}
-T {ref pin between 0.57 V (ff)
-and 0.69 V (ss_cold)} -80 -290 0 0 0.15 0.15 {}
+T {ref pin between 0.60 V (ff)
+and 0.70 V (ss_cold)} -80 -290 0 0 0.15 0.15 {}
 N 180 -330 180 -350 {lab=a}
 N 180 -350 180 -370 {lab=a}
 N 180 -350 120 -350 {lab=a}
 C {devices/lab_pin.sym} 120 -350 0 1 {name=l4 sig_type=std_logic lab=a}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -400 0 1 {name=M3 L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 -400 0 1 {name=l5 sig_type=std_logic lab=vssa}
-T {self-cascode top, sets 0.17 to 0.24 V
+T {self-cascode top, sets 0.19 to 0.27 V
 across the stack over the corners} -80 -420 0 0 0.15 0.15 {}
 N 180 -430 180 -470 {lab=ref}
 N 180 -470 300 -470 {lab=ref}
@@ -46,11 +47,11 @@ N 300 -400 300 -470 {lab=ref}
 N 300 -470 300 -510 {lab=ref}
 C {devices/iopin.sym} 300 -510 3 0 {name=p3 lab=ref}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M2a L=14 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M2a L=20 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l6 sig_type=std_logic lab=vssa}
 T {copy stack, equal to M1a/M1b} 450 -190 0 0 0.15 0.15 {}
 N 420 -230 420 -270 {lab=mb}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=M2b L=14 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=M2b L=20 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l7 sig_type=std_logic lab=vssa}
 N 420 -330 420 -380 {lab=b}
 N 420 -380 420 -420 {lab=b}
