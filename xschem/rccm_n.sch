@@ -63,8 +63,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -450 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad=
 C {devices/lab_pin.sym} 420 -450 0 0 {name=l9 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 380 -450 0 1 {name=l10 sig_type=std_logic lab=go}
 T {output cascode, low Vt for headroom
-at 0.45 V out; L = 1 doubles its gain
-over L = 0.5, so b moves less with out} 440 -470 0 0 0.15 0.15 {}
+at 0.45 V out; L = 1 for gain, so b
+moves less with the output voltage} 440 -470 0 0 0.15 0.15 {}
 N 420 -480 420 -540 {lab=out}
 C {devices/iopin.sym} 420 -540 3 0 {name=p4 lab=out}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -450 0 0 {name=M5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -182,11 +182,11 @@ C {devices/lab_pin.sym} 1620 -430 0 0 {name=l43 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1620 -400 0 0 {name=l44 sig_type=std_logic lab=vdda}
 T {replica load diode} 1640 -410 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 -520 0 0 {name=R11 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 -520 0 0 {name=R11 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1860 -520 0 1 {name=l45 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1900 -550 0 0 {name=l46 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1900 -520 0 0 {name=l47 sig_type=std_logic lab=vdda}
-T {tail, 4x M12 (2 uA at most)} 1920 -540 0 0 0.15 0.15 {}
+T {tail, 2x M12: 1.1 uA at tt, 1.6 uA at ff_hot} 1920 -540 0 0 0.15 0.15 {}
 N 1900 -490 1900 -460 {lab=tr}
 N 1820 -460 1900 -460 {lab=tr}
 N 1900 -460 2020 -460 {lab=tr}

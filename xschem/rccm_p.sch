@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 1820 -460 0 1 {name=l41 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=R9 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -400 0 0 {name=l42 sig_type=std_logic lab=vdda}
 T {replica amplifier, the main one's
-devices with four times its tail} 1840 -440 0 0 0.15 0.15 {}
+devices with a larger tail} 1840 -440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=R10 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -400 0 0 {name=l43 sig_type=std_logic lab=vdda}
 N 1820 -370 1820 -350 {lab=xr}
@@ -209,8 +209,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1880 -180 0 0 {name=R11 L=4 W=8 nf=1 mult=1 ad="'
 C {devices/lab_pin.sym} 1860 -180 0 1 {name=l48 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1900 -180 0 0 {name=l49 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1900 -150 0 0 {name=l50 sig_type=std_logic lab=vssa}
-T {tail, 4x M12 (0.7 uA), so rep
-recovers between conversions} 1920 -200 0 0 0.15 0.15 {}
+T {tail, 8x M12 (1.7 uA at tt, 1.8 uA
+at ss_cold), so rep recovers quickly} 1920 -200 0 0 0.15 0.15 {}
 N 2100 -350 2100 -250 {lab=rep}
 N 2100 -250 2130 -250 {lab=rep}
 C {devices/lab_pin.sym} 2100 -350 0 0 {name=l51 sig_type=std_logic lab=rep}
