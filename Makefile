@@ -75,8 +75,8 @@ build/layout/%.spice: build/layout/%.gds layout/extract.tcl layout/merge_fingers
 # LAYOUT PICTURE, rendered by KLayout's Python module
 PYTHON_EXE ?= python3
 .PHONY: layout_png
-layout_png: doc/plots/trim_mirror_layout.png
-doc/plots/trim_mirror_layout.png: build/layout/trim_mirror.gds doc/plots/layout_png.py
+layout_png: $(DRAWN:%=doc/plots/%_layout.png)
+doc/plots/%_layout.png: build/layout/%.gds doc/plots/layout_png.py
 	$(PYTHON_EXE) doc/plots/layout_png.py $< $@
 
 # TESTS: the Tcl tests, the pending list, then every signoff configuration whole

@@ -54,15 +54,67 @@ let mid = vsupply/2
 
 * Intermediate measures go to /dev/null, so that only the figures below are printed.
 
+* OFFSET SEARCH
+* Bisection of the held difference over +-10 mV in nine fresh transients,
+* each keeping the run's mismatch sample. The held difference departs from the
+* source difference by the pedestal mismatch of the two switches, which is added
+* back so that the figure is the comparator's own.
+set search_low = -10e-3
+set search_high = 10e-3
+alterparam qstart=0
+set trials = 0
+repeat 9
+  let trial = ($search_low + $search_high)/2
+  set trial_diff = $&trial
+  alterparam diff=$trial_diff
+  reset
+  tran 20p 72n
+  let trial = $trial_diff
+  let held = v(plate_dac) - v(plate_ref)
+  meas tran t_strobe when v(strobe)=$&mid rise=1 > /dev/null
+  meas tran before find held at=55.5n > /dev/null
+  let t_read = t_strobe + 15.625e-9
+  meas tran out_read find v(cmp) at=$&t_read > /dev/null
+  let hold_error = before - trial
+  set hold_error_last = $&hold_error
+  let swing = abs(out_read - mid)/mid*100
+  if $trials eq 0
+    set swing_list = $&swing
+  else
+    set swing_list = ( $swing_list $&swing )
+  end
+  let count = $trials + 1
+  set trials = $&count
+  if out_read gt mid
+    set search_high = $&trial
+  else
+    set search_low = $&trial
+  end
+end
+let railed = ($search_high ge 9.9e-3) + ($search_low le -9.9e-3)
+if railed
+  echo "offset search ran off its range"
+else
+  let offset = (($search_low + $search_high)/2 + $hold_error_last)*1e3
+  echo "offset_mv = $&offset"
+end
+let centre = ($search_low + $search_high)/2
+if railed
+  let centre = 0
+end
+
 * RESOLVE TIME, KICK, CHARGE LEFT AND ENERGY
-* The output latch starts at the opposite decision. A late or wrong decision
-* prints no figure, so the bench fails rather than report a short time.
+* The output latch starts at the opposite decision. The held differences are
+* taken about the threshold found above, so that a sample whose offset is
+* larger than 1 mV is timed at 1 mV of overdrive like the others. A late or
+* wrong decision prints no figure, so the bench fails rather than report a
+* short time.
 * Resolve time, kick and energy come from the 1 mV cases, the charge left from
 * all four.
 set cases = 0
 foreach size 1e-3 0.4
   foreach sign 1 -1
-    let case_diff = $size*$sign
+    let case_diff = centre + $size*$sign
     set case_diff = $&case_diff
     alterparam diff=$case_diff
     if $sign gt 0
@@ -81,10 +133,8 @@ foreach size 1e-3 0.4
     meas tran left_at find held at=$&t_read > /dev/null
     meas tran supply_charge integ i(vdda) from=55.5n to=$&t_read > /dev/null
     if $sign gt 0
-      meas tran t_out when v(cmp)=$&mid rise=1 > /dev/null
       let decided = out_read gt high
     else
-      meas tran t_out when v(cmp)=$&mid fall=1 > /dev/null
       let decided = out_read lt low
     end
     let swing = abs(out_read - mid)/mid*100
@@ -93,14 +143,18 @@ foreach size 1e-3 0.4
       let left = abs(left_at - before)*1e3/3.125
       if $cases eq 0
         set left_list = $&left
-        set swing_list = $&swing
       else
         set left_list = ( $left_list $&left )
-        set swing_list = ( $swing_list $&swing )
       end
+      set swing_list = ( $swing_list $&swing )
       let count = $cases + 1
       set cases = $&count
       if $size lt 0.01
+        if $sign gt 0
+          meas tran t_out when v(cmp)=$&mid rise=1 > /dev/null
+        else
+          meas tran t_out when v(cmp)=$&mid fall=1 > /dev/null
+        end
         meas tran kick_at find held at=$&t_out > /dev/null
         let resolve = (t_out - t_strobe)*1e9
         let kick = abs(kick_at - before)*1e3
@@ -136,44 +190,6 @@ if $cases eq 4
   echo "kick_mv = $&kick_worst"
   echo "left_lsb = $&left_worst"
   echo "energy_pj = $&energy_worst"
-end
-
-* OFFSET SEARCH
-* Bisection of the held difference over +-10 mV in nine fresh transients,
-* each keeping the run's mismatch sample. The held difference departs from the
-* source difference by the pedestal mismatch of the two switches, which is added
-* back so that the figure is the comparator's own.
-set search_low = -10e-3
-set search_high = 10e-3
-alterparam qstart=0
-repeat 9
-  let trial = ($search_low + $search_high)/2
-  set trial_diff = $&trial
-  alterparam diff=$trial_diff
-  reset
-  tran 20p 72n
-  let trial = $trial_diff
-  let held = v(plate_dac) - v(plate_ref)
-  meas tran t_strobe when v(strobe)=$&mid rise=1 > /dev/null
-  meas tran before find held at=55.5n > /dev/null
-  let t_read = t_strobe + 15.625e-9
-  meas tran out_read find v(cmp) at=$&t_read > /dev/null
-  let hold_error = before - trial
-  set hold_error_last = $&hold_error
-  let swing = abs(out_read - mid)/mid*100
-  set swing_list = ( $swing_list $&swing )
-  if out_read gt mid
-    set search_high = $&trial
-  else
-    set search_low = $&trial
-  end
-end
-let railed = ($search_high ge 9.9e-3) + ($search_low le -9.9e-3)
-if railed
-  echo "offset search ran off its range"
-else
-  let offset = (($search_low + $search_high)/2 + $hold_error_last)*1e3
-  echo "offset_mv = $&offset"
 end
 
 * READ LEVEL
