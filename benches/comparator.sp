@@ -102,6 +102,7 @@ let centre = ($search_low + $search_high)/2
 if railed
   let centre = 0
 end
+set centre = $&centre
 
 * RESOLVE TIME, KICK, CHARGE LEFT AND ENERGY
 * The output latch starts at the opposite decision. The held differences are
@@ -114,7 +115,7 @@ end
 set cases = 0
 foreach size 1e-3 0.4
   foreach sign 1 -1
-    let case_diff = centre + $size*$sign
+    let case_diff = $centre + $size*$sign
     set case_diff = $&case_diff
     alterparam diff=$case_diff
     if $sign gt 0

@@ -5,6 +5,8 @@ mirror: regulation, charge per pulse, memory, drift and matching of rccm_p and r
 .param single=1
 .param train=0
 .param high=1
+.param pulses=1
+.csparam pulses={pulses}
 
 * SUPPLY AND REFERENCE
 Vvdda vdda 0 {vdd}
@@ -119,6 +121,9 @@ set lastplot = $curplot
 setplot const
 let sink_off_na = maximum(abs({$lastplot}.vsink#branch)) * 1e9
 
+* The pulse transients take most of the run; the matching rows over mismatch samples leave them out.
+if pulses > 0
+
 * MEMORY OVER A FULL-SCALE TRAIN
 * The mean plate current from 5 to 60 ns after the enable edge of the probe is compared with the
 * same window of the first pulse; the figure is signed, in % of the first. The step is held to
@@ -173,6 +178,7 @@ let sink_q_resid_fc = maximum(abs(qsnk - slope_snk * nlist - sink_q_fc))
 let source_pulse_ua = slope_src / 7.8125
 let sink_pulse_ua = slope_snk / 7.8125
 print nlist qsrc qsnk
+end
 
 * DRIFT AGAINST 27 C AND 1.8 V OF THE SAME PROCESS
 * Last, because it leaves the circuit at the reference condition. Copy drifts compare the
@@ -204,14 +210,16 @@ echo "source_ua = $&source_ua"
 echo "sink_ua = $&sink_ua"
 echo "source_off_na = $&source_off_na"
 echo "sink_off_na = $&sink_off_na"
-echo "source_q_fc = $&source_q_fc"
-echo "sink_q_fc = $&sink_q_fc"
-echo "source_q_resid_fc = $&source_q_resid_fc"
-echo "sink_q_resid_fc = $&sink_q_resid_fc"
-echo "source_pulse_ua = $&source_pulse_ua"
-echo "sink_pulse_ua = $&sink_pulse_ua"
-echo "source_memory_pct = $&source_memory_pct"
-echo "sink_memory_pct = $&sink_memory_pct"
+if pulses > 0
+  echo "source_q_fc = $&source_q_fc"
+  echo "sink_q_fc = $&sink_q_fc"
+  echo "source_q_resid_fc = $&source_q_resid_fc"
+  echo "sink_q_resid_fc = $&sink_q_resid_fc"
+  echo "source_pulse_ua = $&source_pulse_ua"
+  echo "sink_pulse_ua = $&sink_pulse_ua"
+  echo "source_memory_pct = $&source_memory_pct"
+  echo "sink_memory_pct = $&sink_memory_pct"
+end
 echo "source_copy_pct = $&source_copy_pct"
 echo "sink_copy_pct = $&sink_copy_pct"
 echo "trim_ratio_pct = $&trim_ratio_pct"

@@ -120,10 +120,11 @@ stands in ``signoff/pending``.
        samples ran the ratio search off its range.
      - high
      - Each copy pair is a long stack, saturated: low-Vt PMOS 160/32 um at
-       gm/Id 12 (the ref pin window rules out more), NMOS 32/28 um at
-       gm/Id 15. The lower unit of a stack is the source end of one channel.
-     - ``mirror`` bench figures ``source_copy_pct`` and ``sink_copy_pct``
-       over 30 samples at tt
+       gm/Id 12 (the ref pin window rules out more), NMOS 32/40 um at
+       gm/Id 13. The lower unit of a stack is the source end of one channel.
+     - project rows ``mirror_ratio_sigma``, ``source_copy_sigma`` and
+       ``sink_copy_sigma`` over eight samples in CI; ``make mismatch`` over
+       30 samples (``doc/mismatch.md``); trim_covers_mismatch
    * - M2
      - Each enable edge handed a cascode gate parked at the rail to the
        amplifier output, and the slow loop remembered it: 0.95 % of sag over
@@ -133,15 +134,25 @@ stands in ``signoff/pending``.
        amplifier after a delay, while the outgoing gate stays on the
        amplifier until then. What is left is the copy stacks' own slow
        response to the copy drain's step at each edge.
-     - ``mirror`` bench ``source_memory_pct`` and ``sink_memory_pct``; still
-       above 0.1 %, listed in ``signoff/pending``
+     - project rows ``source_memory`` and ``sink_memory`` at both supply
+       ends of every corner; still above 0.1 %, listed in ``signoff/pending``
+       with three attempts
    * - M3
      - Two drift budgets for one ratio.
      - high
      - One ratio drift budget of 0.2 %; the mirror bench compares each point
        with 27 C and 1.8 V of the same process in the same run.
-     - ``mirror`` bench ``source_drift_pct``, ``sink_drift_pct``,
-       ``ratio_drift_pct`` and the copy drifts, which leave the trim mirror out
+     - project row ``mirror_ratio_drift`` on the ``mirror`` bench's
+       ``ratio_drift_pct`` at both supply ends of every corner; the bench also
+       prints each mirror's drift and the copy drifts, which leave the trim
+       mirror out
+   * - M4
+     - A ratio error trimmed at 27 C drifts with gm/Id, about 20 % of itself
+       at -40 C and 125 C, and no CI row ran mismatch away from 27 C.
+     - high
+     - The 0.5 % ratio budget of M1 keeps the term near 0.09 LSB a sigma.
+     - ``make mismatch-drift``: the eight samples at -40 C, 1.62 V and at
+       125 C, 1.98 V, each with its own 27 C trim (``doc/mismatch_drift.md``)
    * - M5
      - A copy pair in triode follows the amplifier's offset and the edge
        steps through its drain voltage.
@@ -150,3 +161,40 @@ stands in ``signoff/pending``.
        least 30 mV above saturation at ss_cold with 1.25 V (source) or 0.45 V
        (sink) at the output.
      - operating point of each corner (recorded in the README)
+   * - M6
+     - Each trim point was a chain of 21 to 23 conversions, so CI time was
+       set by the longest chains, not by total CPU.
+     - medium
+     - Each transition is found with one conversion: the held plate
+       difference before the last strobe is read against the comparator's
+       in-place threshold, and converted to a fraction of an LSB. Converter
+       decks run at xtrtol 7 with KLU.
+     - Tcl tests of the transition read (``tests/measure.test``); CI's
+       duration in the README
+   * - M7
+     - ngspice lowercased the d_cosim path, so a clone in a folder with
+       capital letters converted every input to code 0 and exited 0.
+     - high
+     - The bench include names the sequencer image relative to the run
+       folder, into which the tester copies it. A conversion whose done never
+       rose is an error that names the deck.
+     - ``tests/tester.test``: log cases and one real conversion under a
+       folder with capital letters
+   * - M8
+     - The comparator's share of the DNL budget was too large once M2 to M4
+       were counted.
+     - medium
+     - Offset sigma at most 0.3 mV over 30 samples and q at most 0.15 fC for
+       both mirrors. The input pair is 88/2 um, at the input capacitance
+       budget; the latch no longer races the release devices.
+     - project rows ``comparator_offset_sigma`` (30 samples),
+       ``source_charge_error`` and ``sink_charge_error``; the offset and the
+       sink's q still miss, listed in ``signoff/pending`` with three attempts
+   * - M9
+     - Mismatch before and after trim were read at the end of conversions
+       with different pulse histories.
+     - low
+     - Both are read by one operating point of the trim mirror and both
+       mirrors, enable on and outputs held at 0.85 V, the state at the end of
+       tracking before the first pulse.
+     - mismatch_before_trim and mismatch_after_trim

@@ -79,3 +79,12 @@ Each failure met while building snap-pulse, with its cause and the fix.
 ## Crossings
 
 - **Held plate drifting 0.015 LSB in two clocks at ff, 125 C and 1.62 V.** When the input-side gate of the sample switch opened, its channel charge made the small node between the two gates jump 0.25 V above the plate (input at 1.25 V), and that node leaked back through the open plate-side gate, which is low-Vt and barely off at 1.62 V. A 0.6 pF MIM on the middle node holds the jump to 50 mV, and the comparator bench's charge left at that crossing fell from 0.015 to 0.0014 LSB.
+
+## Layout
+
+- **Finger width taken as total width.** Magic's device generator reads `w` as the width of one finger, so passing the total width drew devices nf times too wide. The script passes the finger width.
+- **Tap strips too narrow.** Substrate and well tap strips under 0.42 um broke the diffusion width rule. Every strip is at least 0.42 um wide.
+- **Wells of the PMOS chains left untapped.** Magic's LVS counts an untapped n-well as an open. Each chain of PMOS legs has its own well tap between chains.
+- **vssa in pieces.** Separate tap strips left vssa split in LVS. One continuous vssa bus in metal 1 ties every strip.
+- **Commands shadowed by the script's procedures.** Procedures named `join` and `down` replaced Tcl's and Magic's own commands of those names. They were renamed.
+- **`box values` printed no coordinates in batch mode.** The script places every device and wire at coordinates it computes from the block origin, and reads nothing back from Magic.
