@@ -18,10 +18,11 @@ set crossings {
 }
 
 # TYPICAL RUN
+# signoff sim also exits non-zero when a row misses at tt, so its exit alone
+# does not stop the crossings; the tt run must have printed its figures.
 set folder [file join $out $bench]
-if {[catch {exec signoff sim $config $bench --corner tt --schematic --out $folder >@stdout 2>@stderr} message]} {
-    puts stderr "signoff sim $config $bench failed: $message"
-    exit 1
+if {[catch {exec signoff sim $config $bench --corner tt --schematic --samples 0 --out $folder >@stdout 2>@stderr} message]} {
+    puts stderr "signoff sim $config $bench exited non-zero: $message"
 }
 set runs [glob -nocomplain -type d [file join $folder spec $bench *]]
 if {[llength $runs] != 1} {
@@ -29,6 +30,12 @@ if {[llength $runs] != 1} {
     exit 1
 }
 set run [lindex $runs 0]
+set log [file join $run run.log]
+if {![file exists $log] || ![regexp -line {^\s*[a-z_0-9]+\s*=\s*[-+0-9.eE]+\s*$} [read [set channel [open $log]]]]} {
+    puts stderr "the tt run of $bench printed no figure, see $log"
+    exit 1
+}
+close $channel
 
 # EACH CROSSING
 set names {}
