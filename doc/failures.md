@@ -63,7 +63,7 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **Gain 6 % high.** The first mirrors were scaled for 4.4 pF, and the plate measured 4.24 pF at tt. The trim mirror's scale diode was raised from 288 to 301 fingers.
 - **Power bench voided.** Its check that both conversions finished used `>`, which ngspice's `.control` takes as a redirection, so the run ended in an error and printed no power. The check uses `gt`.
 
-- **Trimmed offsets from 0.10 to 0.93 LSB over eight samples, not fixed.** The mirrors' charge per pulse moves with the mismatch sample (source q from -0.76 to +1.92 fC and sink q from -2.87 to -0.08 fC over four samples at tt, against -0.03 and -0.61 fC nominal), and the ratio search at T129 takes up the charge of that conversion's pulses, so the ratio code lands two or three steps away from what the DC mismatch asks. A likely carrier is the offset between the replica loop and the regulation amplifier, which sets the step on the incoming cascode gate at each edge; it has not been isolated yet.
+- **Trimmed offsets from 0.10 to 0.93 LSB over eight samples, not fixed.** The ratio codes found sit two or three steps from what the DC mismatch asks. The mirrors' charge per pulse moves with the mismatch sample (source q from -0.76 to +1.92 fC and sink q from -2.87 to -0.08 fC over four samples at tt, against -0.03 and -0.61 fC nominal), which over the seven pulses of a conversion reaches about 0.6 LSB, and the ratio search at T129 would take it up. A likely carrier is the step of the copy drain at each hand-over, set by the threshold mismatch between the output cascode, its dummy and the replica path; it has not been isolated yet.
 
 ## Sequencer and bench include
 
