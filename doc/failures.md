@@ -63,7 +63,7 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **Gain 6 % high.** The first mirrors were scaled for 4.4 pF, and the plate measured 4.24 pF at tt. The trim mirror's scale diode was raised from 288 to 301 fingers.
 - **Power bench voided.** Its check that both conversions finished used `>`, which ngspice's `.control` takes as a redirection, so the run ended in an error and printed no power. The check uses `gt`.
 
-- **Trimmed offsets from 0.10 to 0.93 LSB over eight samples, not fixed.** The ratio codes found sit two or three steps from what the DC mismatch asks. The mirrors' charge per pulse moves with the mismatch sample (source q from -0.76 to +1.92 fC and sink q from -2.87 to -0.08 fC over four samples at tt, against -0.03 and -0.61 fC nominal), which over the seven pulses of a conversion reaches about 0.6 LSB, and the ratio search at T129 would take it up. A likely carrier is the step of the copy drain at each hand-over, set by the threshold mismatch between the output cascode, its dummy and the replica path; it has not been isolated yet.
+- **Trimmed offsets from 0.10 to 0.93 LSB over eight samples, not fixed.** The ratio codes found sit two or three steps from what the DC mismatch asks. The mirrors' charge per pulse moves with the mismatch sample (source q from -0.76 to +1.92 fC and sink q from -2.87 to -0.08 fC over four samples at tt, against -0.03 and -0.61 fC nominal), which over the seven pulses of a conversion reaches about 0.6 LSB, and the ratio search at T129 would take it up. The carrier is the threshold mismatch between the output cascode M4 and its dummy M5, which share the amplifier output. In a scratch copy of the mirror bench at tt (not committed), a 5 mV source in series with M4's gate moved q by 0.45 fC (source) and 0.95 fC (sink) and the 64-period charge by 0.3 %, while 5 mV on the replica precharge moved q by only 0.03 to 0.06 fC. At the kit's threshold mismatch the two 5/1 um and 4/1 um cascodes differ by about 6 mV sigma, which accounts for the 1.2 fC. Larger cascodes would need about 64 times the gate area, whose switched gate charge the amplifier cannot take, so the fix is a hand-over that does not move the copy drain, such as steering at the cascode's drain with a dummy held at the output's level.
 
 ## Sequencer and bench include
 
