@@ -164,7 +164,7 @@ lappend rows [list tap \
     tap]
 
 # FLOORPLAN
-set x0 1.0
+set x0 0.4
 set gap 0.5                ;# field between diffusions in a row
 set tapwidth 0.6
 set pitch 0.46             ;# track pitch in the channels
@@ -220,7 +220,8 @@ for {set k 0} {$k < $nrows} {incr k} {
 }
 set ytop [expr {$cursor + 0.3}]
 
-# Nets on more than one track, and every port or probed net, get a metal 3 spine at the right
+# Nets on more than one track, and every port or probed net, get a metal 3 spine over the
+# right end of the rows, clear of C1
 set count [dict create]
 foreach key [array names track] {
     foreach net [dict keys $track($key)] {dict incr count $net}
@@ -230,13 +231,12 @@ set spines $probed
 dict for {net n} $count {
     if {$n > 1 && $net ni $spines} {lappend spines $net}
 }
-set xspine [expr {$right + 1.5}]
+set xright [expr {$right + 0.5}]
 set i 0
 foreach net $spines {
-    set spine($net) [expr {$xspine + 0.8 * $i}]
+    set spine($net) [expr {$right - 0.8 * ([llength $spines] - $i)}]
     incr i
 }
-set xright [expr {$xspine + 0.8 * [llength $spines] + 0.5}]
 
 # DEVICES AND THEIR DROPS
 # Every via a track collects widens the span that the track is drawn over.
@@ -306,7 +306,8 @@ foreach id [array names span_lo] {
     set x1 [expr {$span_lo($id) - 0.16}]
     set x2 [expr {$span_hi($id) + 0.16}]
     if {[info exists spine($net)]} {
-        set x2 [expr {$spine($net) + 0.185}]
+        set x1 [expr {min($x1, $spine($net) - 0.185)}]
+        set x2 [expr {max($x2, $spine($net) + 0.185)}]
         via2 $spine($net) $y
     }
     rect m2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
