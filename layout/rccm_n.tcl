@@ -68,99 +68,100 @@ proc stripe {x nf l j} {expr {$x - [span $nf $l] / 2.0 + 0.145 + $j * ($l + 0.29
 proc finger {x nf l i} {expr {[stripe $x $nf $l $i] + 0.145 + $l / 2.0}}
 
 # ROWS
-# A device is {type w l nf stripes gates}: one net per source/drain stripe, left to right
-# ("-" for a stripe shared only inside a series pair), and one gate net or one per finger.
-# Every row hangs its stripes down to tracks in the channel below and its gates up to
-# tracks in the channel above; tap columns join the stripes' tracks like a device.
+# A device is {type w l nf stripes gates}, with one net for each source or drain stripe
+# from the left ("-" inside a series pair) and one gate net, or one for each finger.
+# Stripes drop to tracks in the channel under their row and gates rise to the channel
+# over it. A tap column joins its row's tracks like a device.
 proc dummy {type w l} {
     set bulk [expr {[string match p* $type] ? "vdda" : "vssa"}]
     list $type $w $l 1 [list $bulk $bulk] $bulk
 }
 
-set stacka [list nfet_01v8 8 20 2 {vssa ma vssa}]
-set stackb [list nfet_01v8 8 20 2 {vssa mb vssa}]
-set topa [list nfet_01v8 8 20 2 {ma a ma}]
-set topb [list nfet_01v8 8 20 2 {mb b mb}]
-set stackdummy [dummy nfet_01v8 8 20]
-
+# MOS CAPACITORS
+# CF on ref and CR on rep, under C1
 set rows [list \
     [list tap {nfet_01v8_lvt 20 20 6 {vssa vssa vssa vssa vssa vssa vssa} ref} tap] \
     [list tap {nfet_01v8_lvt 20 20 6 {vssa vssa vssa vssa vssa vssa vssa} rep} tap] \
 ]
 
 # COMMON CENTROID STACKS
-# M1 (reference) and M2 (copy) units in ABBA over two rows for each level, the bottom
-# level (M1a, M2a) below the top level (M1b, M2b); a shorted L = 20 dummy closes each row.
+# M1 (reference) and M2 (copy) units in ABBA over two rows for each level of the stacks,
+# M1a and M2a in the lower two. A dummy of L = 20 with every terminal on vssa closes each row.
+set lowerref {nfet_01v8 8 20 2 {vssa stack_ref vssa} ref}
+set lowercopy {nfet_01v8 8 20 2 {vssa stack_copy vssa} ref}
+set upperref {nfet_01v8 8 20 2 {stack_ref a stack_ref} ref}
+set uppercopy {nfet_01v8 8 20 2 {stack_copy b stack_copy} ref}
+set stackdummy [dummy nfet_01v8 8 20]
 lappend rows \
-    [list tap $stackdummy [concat $stacka ref] [concat $stackb ref] $stackdummy tap] \
-    [list tap $stackdummy [concat $stackb ref] [concat $stacka ref] $stackdummy tap] \
-    [list tap $stackdummy [concat $topa ref] [concat $topb ref] $stackdummy tap] \
-    [list tap $stackdummy [concat $topb ref] [concat $topa ref] $stackdummy tap]
+    [list tap $stackdummy $lowerref $lowercopy $stackdummy tap] \
+    [list tap $stackdummy $lowercopy $lowerref $stackdummy tap] \
+    [list tap $stackdummy $upperref $uppercopy $stackdummy tap] \
+    [list tap $stackdummy $uppercopy $upperref $stackdummy tap]
 
 # AMPLIFIER LOADS
 # M9/M10 and R9/R10 each as ABBA fingers of half width about a shared source.
-set load [dummy nfet_01v8_lvt 0.5 8]
+set loaddummy [dummy nfet_01v8_lvt 0.5 8]
 lappend rows [list tap \
     {nfet_01v8 1 2 1 {pb vssa} ref} \
     {nfet_01v8 0.5 4 1 {dump vssa} dump} \
-    tap $load {nfet_01v8_lvt 0.5 8 4 {ma9 vssa amp vssa ma9} ma9} $load \
-    tap $load {nfet_01v8_lvt 0.5 8 4 {rl vssa rep vssa rl} rl} $load tap]
+    tap $loaddummy {nfet_01v8_lvt 0.5 8 4 {mirror vssa amp vssa mirror} mirror} $loaddummy \
+    tap $loaddummy {nfet_01v8_lvt 0.5 8 4 {rep_mirror vssa rep vssa rep_mirror} rep_mirror} $loaddummy tap]
 
 # NMOS CASCODES AND SWITCHES
 # R2 in two fingers about a tap column. M4 and M5 share the source b in one diffusion
 # between two dummies.
-set cascode [dummy nfet_01v8_lvt 4 1]
-set inv {nfet_01v8 0.5 0.15 1}
-set slow {nfet_01v8 0.42 0.5 1}
+set cascodedummy [dummy nfet_01v8_lvt 4 1]
+set inverter {nfet_01v8 0.5 0.15 1}
+set delay {nfet_01v8 0.42 0.5 1}
 lappend rows [list tap \
     {nfet_01v8 8 14 1 {vssa br} ref} tap {nfet_01v8 8 14 1 {br vssa} ref} tap \
     {nfet_01v8_lvt 5 0.5 8 {a ref a ref a ref a ref a} ref} \
-    $cascode {nfet_01v8_lvt 4 1 2 {out b dump} {go gd}} $cascode \
-    {nfet_01v8_lvt 4 1 1 {rd br} rep} \
+    $cascodedummy {nfet_01v8_lvt 4 1 2 {out b dump} {go gd}} $cascodedummy \
+    {nfet_01v8_lvt 4 1 1 {rep_diode br} rep} \
     tap \
     {nfet_01v8_lvt 2 0.15 1 {go amp} ao} \
-    {nfet_01v8_lvt 2 0.15 1 {go so} dl2b} \
-    {nfet_01v8_lvt 4 0.15 1 {so rep} enp} \
+    {nfet_01v8_lvt 2 0.15 1 {go go_switch} dl2b} \
+    {nfet_01v8_lvt 4 0.15 1 {go_switch rep} enp} \
     {nfet_01v8 1 2 2 {go - vssa} {dl2b enb}} \
     {nfet_01v8_lvt 2 0.15 1 {gd amp} dl1b} \
-    {nfet_01v8_lvt 2 0.15 1 {gd sd} dl2} \
-    {nfet_01v8_lvt 4 0.15 1 {sd rep} enb} \
-    {nfet_01v8 1 0.15 1 {gd ud} dl2} \
-    {nfet_01v8 1 0.15 1 {ud vssa} enp} \
+    {nfet_01v8_lvt 2 0.15 1 {gd gd_switch} dl2} \
+    {nfet_01v8_lvt 4 0.15 1 {gd_switch rep} enb} \
+    {nfet_01v8 1 0.15 1 {gd gd_pulldown} dl2} \
+    {nfet_01v8 1 0.15 1 {gd_pulldown vssa} enp} \
     tap \
-    [concat $inv {{enb vssa} en}] [concat $inv {{enp vssa} enb}] \
-    [concat $slow {{d1 vssa} enb}] [concat $slow {{d2 vssa} d1}] [concat $slow {{dl1 vssa} d2}] \
-    [concat $inv {{dl1b vssa} dl1}] [concat $inv {{e2 vssa} dl1b}] [concat $inv {{e3 vssa} e2}] \
-    [concat $inv {{dl2 vssa} e3}] [concat $inv {{dl2b vssa} dl2}] \
-    [concat $inv {{aob vssa} dl1}] [concat $inv {{ao vssa} aob}] \
+    [concat $inverter {{enb vssa} en}] [concat $inverter {{enp vssa} enb}] \
+    [concat $delay {{delay1 vssa} enb}] [concat $delay {{delay2 vssa} delay1}] [concat $delay {{dl1 vssa} delay2}] \
+    [concat $inverter {{dl1b vssa} dl1}] [concat $inverter {{chain2 vssa} dl1b}] [concat $inverter {{chain3 vssa} chain2}] \
+    [concat $inverter {{dl2 vssa} chain3}] [concat $inverter {{dl2b vssa} dl2}] \
+    [concat $inverter {{aob vssa} dl1}] [concat $inverter {{ao vssa} aob}] \
     tap]
 
 # PMOS ROW
 # One well on vdda. The input pairs M7/M8 and R7/R8 as ABBA fingers about their tails.
-set pair [dummy pfet_01v8 2 4]
-set inv {pfet_01v8 1 0.15 1}
-set slow {pfet_01v8 0.42 0.5 1}
+set pairdummy [dummy pfet_01v8 2 4]
+set inverter {pfet_01v8 1 0.15 1}
+set delay {pfet_01v8 0.42 0.5 1}
 lappend rows [list tap \
     {pfet_01v8_lvt 5 4 2 {vdda dump vdda} pb} \
     {pfet_01v8_lvt 1 4 1 {tail vdda} pb} \
     {pfet_01v8_lvt 1 4 1 {pb vdda} pb} \
-    {pfet_01v8_lvt 4 4 1 {rd vdda} rd} \
-    {pfet_01v8_lvt 2 4 1 {rtail vdda} pb} \
-    tap $pair {pfet_01v8 2 4 4 {ma9 tail amp tail ma9} {a b b a}} $pair \
-    tap $pair {pfet_01v8 2 4 4 {rl rtail rep rtail rl} {a br br a}} $pair \
+    {pfet_01v8_lvt 4 4 1 {rep_diode vdda} rep_diode} \
+    {pfet_01v8_lvt 2 4 1 {rep_tail vdda} pb} \
+    tap $pairdummy {pfet_01v8 2 4 4 {mirror tail amp tail mirror} {a b b a}} $pairdummy \
+    tap $pairdummy {pfet_01v8 2 4 4 {rep_mirror rep_tail rep rep_tail rep_mirror} {a br br a}} $pairdummy \
     tap \
     {pfet_01v8_hvt 1 0.15 1 {amp go} aob} \
-    {pfet_01v8_hvt 1 0.15 1 {so go} dl2} \
-    {pfet_01v8_hvt 4 0.15 1 {rep so} enb} \
+    {pfet_01v8_hvt 1 0.15 1 {go_switch go} dl2} \
+    {pfet_01v8_hvt 4 0.15 1 {rep go_switch} enb} \
     {pfet_01v8_hvt 1 0.15 1 {amp gd} dl1} \
-    {pfet_01v8_hvt 1 0.15 1 {sd gd} dl2b} \
-    {pfet_01v8_hvt 4 0.15 1 {rep sd} enp} \
+    {pfet_01v8_hvt 1 0.15 1 {gd_switch gd} dl2b} \
+    {pfet_01v8_hvt 4 0.15 1 {rep gd_switch} enp} \
     tap \
-    [concat $inv {{enb vdda} en}] [concat $inv {{enp vdda} enb}] \
-    [concat $slow {{d1 vdda} enb}] [concat $slow {{d2 vdda} d1}] [concat $slow {{dl1 vdda} d2}] \
-    [concat $inv {{dl1b vdda} dl1}] [concat $inv {{e2 vdda} dl1b}] [concat $inv {{e3 vdda} e2}] \
-    [concat $inv {{dl2 vdda} e3}] [concat $inv {{dl2b vdda} dl2}] \
-    [concat $inv {{aob vdda} dl1}] [concat $inv {{ao vdda} aob}] \
+    [concat $inverter {{enb vdda} en}] [concat $inverter {{enp vdda} enb}] \
+    [concat $delay {{delay1 vdda} enb}] [concat $delay {{delay2 vdda} delay1}] [concat $delay {{dl1 vdda} delay2}] \
+    [concat $inverter {{dl1b vdda} dl1}] [concat $inverter {{chain2 vdda} dl1b}] [concat $inverter {{chain3 vdda} chain2}] \
+    [concat $inverter {{dl2 vdda} chain3}] [concat $inverter {{dl2b vdda} dl2}] \
+    [concat $inverter {{aob vdda} dl1}] [concat $inverter {{ao vdda} aob}] \
     tap]
 
 # FLOORPLAN
@@ -169,7 +170,7 @@ set gap 0.5                ;# field between diffusions in a row
 set tapwidth 0.6
 set pitch 0.46             ;# track pitch in the channels
 
-# Row widths, heights and the nets each row needs in the channel below (stripes) and above (gates)
+# Row widths and heights, the nets of each row's stripes and of its gates
 set right 0
 set k 0
 foreach row $rows {
@@ -241,14 +242,14 @@ foreach net $spines {
 # DEVICES AND THEIR DROPS
 # Every via a track collects widens the span that the track is drawn over.
 proc reach {key net x} {
-    global span_lo span_hi
+    global leftmost rightmost
     set id "$key $net"
-    if {![info exists span_lo($id)]} {
-        set span_lo($id) $x
-        set span_hi($id) $x
+    if {![info exists leftmost($id)]} {
+        set leftmost($id) $x
+        set rightmost($id) $x
     }
-    set span_lo($id) [expr {min($span_lo($id), $x)}]
-    set span_hi($id) [expr {max($span_hi($id), $x)}]
+    set leftmost($id) [expr {min($leftmost($id), $x)}]
+    set rightmost($id) [expr {max($rightmost($id), $x)}]
 }
 
 for {set k 0} {$k < $nrows} {incr k} {
@@ -288,8 +289,8 @@ for {set k 0} {$k < $nrows} {incr k} {
         }
         set x [expr {$x + [span $nf $l] + $gap}]
     }
-    # Tap strip under the row on local interconnect only, so that the drops cross it;
-    # it joins the tap columns, which carry it to the tracks.
+    # The tap strip under the row is on local interconnect alone, so that the drops can
+    # cross it. The tap columns take it to the tracks.
     set kind [expr {$pwell($k) ? "nsd" : "psd"}]
     rect $kind $x0 $strip($k) [expr {$x - $gap}] [expr {$strip($k) + 0.5}]
     rect li $x0 $strip($k) [expr {$x - $gap}] [expr {$strip($k) + 0.5}]
@@ -300,27 +301,24 @@ for {set k 0} {$k < $nrows} {incr k} {
 }
 
 # TRACKS
-foreach id [array names span_lo] {
+foreach id [array names leftmost] {
     lassign $id key net
     set y [dict get $track($key) $net]
-    set x1 [expr {$span_lo($id) - 0.16}]
-    set x2 [expr {$span_hi($id) + 0.16}]
+    set x1 [expr {$leftmost($id) - 0.16}]
+    set x2 [expr {$rightmost($id) + 0.16}]
     if {[info exists spine($net)]} {
         set x1 [expr {min($x1, $spine($net) - 0.185)}]
         set x2 [expr {max($x2, $spine($net) + 0.185)}]
         via2 $spine($net) $y
+        lappend ends($net) $y
     }
     rect m2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
 }
 
-# SPINES
-foreach net $spines {
-    rect m3 [expr {$spine($net) - 0.2}] 0 [expr {$spine($net) + 0.2}] $ytop
-}
-
 # COMPENSATION CAPACITOR
 # C1 sits over the left end of the MOS capacitor rows, where only metal 1 and 2 run.
-# Its bottom plate takes vssa from the lowest track, its top plate leaves in metal 4.
+# Its bottom plate takes vssa from the lowest track and its top plate leaves in metal 4.
+# The generator stops a side at 30 um unless wmax and lmax are raised with it.
 set xcap $x0
 set ycap [expr {[dict get $track(0,sd) vssa] + 1.0}]
 box values [format %.3fum $xcap] [format %.3fum $ycap] [format %.3fum $xcap] [format %.3fum $ycap]
@@ -334,9 +332,21 @@ set yamp [expr {$ycap + 57.5}]
 rect m4 [expr {$xcap + 20.0}] [expr {$ycap + 55.0}] [expr {$xcap + 24.0}] [expr {$yamp + 0.5}]
 rect m4 [expr {$xcap + 20.0}] [expr {$yamp - 0.5}] [expr {$spine(amp) + 0.2}] [expr {$yamp + 0.5}]
 via3 $spine(amp) $yamp
+lappend ends(amp) $yamp
+
+# SPINES
+# out runs to the top edge towards the plate, the other ports to the bottom edge
+# towards the trim mirror.
+lappend ends(out) $ytop
+foreach net {en ref vdda vssa} {lappend ends($net) 0}
+foreach net $spines {
+    set low [expr {max(0, [tcl::mathfunc::min {*}$ends($net)] - 0.2)}]
+    set high [expr {min($ytop, [tcl::mathfunc::max {*}$ends($net)] + 0.2)}]
+    rect m3 [expr {$spine($net) - 0.2}] $low [expr {$spine($net) + 0.2}] $high
+    set middle($net) [expr {($low + $high) / 2.0}]
+}
 
 # PORTS
-# out on the top edge towards the plate, the rest on the bottom edge towards the trim mirror
 set i 0
 foreach net {out en ref vdda vssa} {
     set y [expr {$net eq "out" ? $ytop - 0.5 : 0}]
@@ -346,7 +356,7 @@ foreach net {out en ref vdda vssa} {
     port make [incr i]
 }
 foreach net {a b amp go ao aob gd rep} {
-    set y [expr {$ytop / 2.0}]
+    set y $middle($net)
     box values [format %.3fum [expr {$spine($net) - 0.2}]] [format %.3fum $y] \
         [format %.3fum [expr {$spine($net) + 0.2}]] [format %.3fum [expr {$y + 0.5}]]
     label $net center m3
