@@ -232,7 +232,6 @@ set spines $probed
 dict for {net n} $count {
     if {$n > 1 && $net ni $spines} {lappend spines $net}
 }
-set xright [expr {$right + 0.5}]
 set i 0
 foreach net $spines {
     set spine($net) [expr {$right - 0.8 * ([llength $spines] - $i)}]
@@ -362,6 +361,8 @@ foreach net {a b amp go ao aob gd rep} {
     label $net center m3
 }
 
-puts "rccm_n: [format %.2f $xright] x [format %.2f $ytop] um, [llength $spines] spines"
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts "rccm_n: [magic::i2u [expr {$x2 - $x1}]] x [magic::i2u [expr {$y2 - $y1}]] um, [llength $spines] spines"
 gds write rccm_n.gds
 quit -noprompt
