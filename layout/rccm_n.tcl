@@ -107,40 +107,19 @@ lappend rows [list tap \
     tap $loaddummy {nfet_01v8_lvt 0.5 8 4 {mirror vssa amp vssa mirror} mirror} $loaddummy \
     tap $loaddummy {nfet_01v8_lvt 0.5 8 4 {rep_mirror vssa rep vssa rep_mirror} rep_mirror} $loaddummy tap]
 
-# NMOS CASCODES AND SWITCHES
-# R2 in two fingers about a tap column. M4 and M5 share the source b in one diffusion
-# between two dummies.
+# NMOS CASCODES
+# M4 and M5 share the source b in one diffusion between two dummies. R2 in two fingers
+# about a tap column.
 set cascodedummy [dummy nfet_01v8_lvt 4 1]
-set inverter {nfet_01v8 0.5 0.15 1}
-set delay {nfet_01v8 0.42 0.5 1}
 lappend rows [list tap \
-    {nfet_01v8 8 14 1 {vssa br} ref} tap {nfet_01v8 8 14 1 {br vssa} ref} tap \
-    {nfet_01v8_lvt 5 0.5 8 {a ref a ref a ref a ref a} ref} \
     $cascodedummy {nfet_01v8_lvt 4 1 2 {out b dump} {go gd}} $cascodedummy \
     {nfet_01v8_lvt 4 1 1 {rep_diode br} rep} \
-    tap \
-    {nfet_01v8_lvt 2 0.15 1 {go amp} ao} \
-    {nfet_01v8_lvt 2 0.15 1 {go go_switch} dl2b} \
-    {nfet_01v8_lvt 4 0.15 1 {go_switch rep} enp} \
-    {nfet_01v8 1 2 2 {go - vssa} {dl2b enb}} \
-    {nfet_01v8_lvt 2 0.15 1 {gd amp} dl1b} \
-    {nfet_01v8_lvt 2 0.15 1 {gd gd_switch} dl2} \
-    {nfet_01v8_lvt 4 0.15 1 {gd_switch rep} enb} \
-    {nfet_01v8 1 0.15 1 {gd gd_pulldown} dl2} \
-    {nfet_01v8 1 0.15 1 {gd_pulldown vssa} enp} \
-    tap \
-    [concat $inverter {{enb vssa} en}] [concat $inverter {{enp vssa} enb}] \
-    [concat $delay {{delay1 vssa} enb}] [concat $delay {{delay2 vssa} delay1}] [concat $delay {{dl1 vssa} delay2}] \
-    [concat $inverter {{dl1b vssa} dl1}] [concat $inverter {{chain2 vssa} dl1b}] [concat $inverter {{chain3 vssa} chain2}] \
-    [concat $inverter {{dl2 vssa} chain3}] [concat $inverter {{dl2b vssa} dl2}] \
-    [concat $inverter {{aob vssa} dl1}] [concat $inverter {{ao vssa} aob}] \
-    tap]
+    {nfet_01v8_lvt 5 0.5 8 {a ref a ref a ref a ref a} ref} \
+    tap {nfet_01v8 8 14 1 {vssa br} ref} tap {nfet_01v8 8 14 1 {br vssa} ref} tap]
 
-# PMOS ROW
+# PMOS AMPLIFIERS
 # One well on vdda. The input pairs M7/M8 and R7/R8 as ABBA fingers about their tails.
 set pairdummy [dummy pfet_01v8 2 4]
-set inverter {pfet_01v8 1 0.15 1}
-set delay {pfet_01v8 0.42 0.5 1}
 lappend rows [list tap \
     {pfet_01v8_lvt 5 4 2 {vdda dump vdda} pb} \
     {pfet_01v8_lvt 1 4 1 {tail vdda} pb} \
@@ -149,19 +128,39 @@ lappend rows [list tap \
     {pfet_01v8_lvt 2 4 1 {rep_tail vdda} pb} \
     tap $pairdummy {pfet_01v8 2 4 4 {mirror tail amp tail mirror} {a b b a}} $pairdummy \
     tap $pairdummy {pfet_01v8 2 4 4 {rep_mirror rep_tail rep rep_tail rep_mirror} {a br br a}} $pairdummy \
+    tap]
+
+# GATE SWITCHES
+# The switches, I1 and I2 in two rows of their own at the left end, near M4 and M5, each
+# pfet over its nfet (the space stands for U1 and U2). Wiring on these nets and on go and gd
+# moves the mirror's memory figure: the first cut, with every spine at the right, moved it
+# by 9 %.
+set inverter {nfet_01v8 0.5 0.15 1}
+lappend rows [list tap \
+    {nfet_01v8_lvt 2 0.15 1 {go amp} ao} \
+    {nfet_01v8_lvt 2 0.15 1 {go go_switch} dl2b} \
+    {nfet_01v8_lvt 4 0.15 1 {go_switch rep} enp} \
+    {nfet_01v8_lvt 2 0.15 1 {gd amp} dl1b} \
+    {nfet_01v8_lvt 2 0.15 1 {gd gd_switch} dl2} \
+    {nfet_01v8_lvt 4 0.15 1 {gd_switch rep} enb} \
+    {nfet_01v8 1 2 2 {go - vssa} {dl2b enb}} \
+    {nfet_01v8 1 0.15 1 {gd gd_pulldown} dl2} \
+    {nfet_01v8 1 0.15 1 {gd_pulldown vssa} enp} \
     tap \
+    [concat $inverter {{enb vssa} en}] [concat $inverter {{enp vssa} enb}] \
+    tap]
+
+set inverter {pfet_01v8 1 0.15 1}
+lappend rows [list tap \
     {pfet_01v8_hvt 1 0.15 1 {amp go} aob} \
     {pfet_01v8_hvt 1 0.15 1 {go_switch go} dl2} \
     {pfet_01v8_hvt 4 0.15 1 {rep go_switch} enb} \
     {pfet_01v8_hvt 1 0.15 1 {amp gd} dl1} \
     {pfet_01v8_hvt 1 0.15 1 {gd_switch gd} dl2b} \
     {pfet_01v8_hvt 4 0.15 1 {rep gd_switch} enp} \
+    {space 7.83} \
     tap \
     [concat $inverter {{enb vdda} en}] [concat $inverter {{enp vdda} enb}] \
-    [concat $delay {{delay1 vdda} enb}] [concat $delay {{delay2 vdda} delay1}] [concat $delay {{dl1 vdda} delay2}] \
-    [concat $inverter {{dl1b vdda} dl1}] [concat $inverter {{chain2 vdda} dl1b}] [concat $inverter {{chain3 vdda} chain2}] \
-    [concat $inverter {{dl2 vdda} chain3}] [concat $inverter {{dl2b vdda} dl2}] \
-    [concat $inverter {{aob vdda} dl1}] [concat $inverter {{ao vdda} aob}] \
     tap]
 
 # FLOORPLAN
@@ -183,6 +182,10 @@ foreach row $rows {
         if {$item eq "tap"} {
             lappend below [expr {$p ? "vdda" : "vssa"}]
             set x [expr {$x + $tapwidth + $gap}]
+            continue
+        }
+        if {[lindex $item 0] eq "space"} {
+            set x [expr {$x + [lindex $item 1]}]
             continue
         }
         lassign $item type w l nf stripes gates
@@ -221,20 +224,23 @@ for {set k 0} {$k < $nrows} {incr k} {
 }
 set ytop [expr {$cursor + 0.3}]
 
-# Nets on more than one track, and every port or probed net, get a metal 3 spine over the
-# right end of the rows, clear of C1
+# Nets on more than one track, and every port or probed net, get a metal 3 spine. vdda,
+# ref, vssa, out and amp run over the right end of the rows, clear of C1, with ref between
+# the supplies. Every other spine runs beside its own vias.
 set count [dict create]
 foreach key [array names track] {
     foreach net [dict keys $track($key)] {dict incr count $net}
 }
-set probed {out en ref vdda vssa a b amp go ao aob gd rep}
-set spines $probed
+set bank {vdda ref vssa out amp}
+set local {}
 dict for {net n} $count {
-    if {$n > 1 && $net ni $spines} {lappend spines $net}
+    if {$net ni $bank && ($n > 1 || $net in {en a b go ao aob gd rep enb dl1 dl1b dl2 dl2b})} {
+        lappend local $net
+    }
 }
 set i 0
-foreach net $spines {
-    set spine($net) [expr {$right - 0.8 * ([llength $spines] - $i)}]
+foreach net $bank {
+    set spine($net) [expr {$right - 0.8 * ([llength $bank] - $i)}]
     incr i
 }
 
@@ -264,6 +270,10 @@ for {set k 0} {$k < $nrows} {incr k} {
             via1 $xc $yt
             reach "$k,sd" $net $xc
             set x [expr {$x + $tapwidth + $gap}]
+            continue
+        }
+        if {[lindex $item 0] eq "space"} {
+            set x [expr {$x + [lindex $item 1]}]
             continue
         }
         lassign $item type w l nf stripes gates
@@ -299,6 +309,111 @@ for {set k 0} {$k < $nrows} {incr k} {
     }
 }
 
+# DELAY CHAIN
+# D1 to D3 and E1 to E5 as one strip over the top channel, each pfet over its nfet with the
+# gates joined straight across and each output carried in metal 2 to the next input, so
+# that the weak delay inverters drive little more than the next gate. E6 and E7 (aob, ao)
+# follow at its end. enb comes in, and the outputs that the switches need leave on spines
+# that start in the strip.
+set chain {
+    delay1 {0.42 0.42 0.5} delay2 {0.42 0.42 0.5} dl1 {0.42 0.42 0.5} dl1b {0.5 1 0.15}
+    chain2 {0.5 1 0.15} chain3 {0.5 1 0.15} dl2 {0.5 1 0.15} dl2b {0.5 1 0.15}
+    aob {0.5 1 0.15} ao {0.5 1 0.15}
+}
+set ybase [expr {$ytop + 0.5}]          ;# vssa rail
+set yn [expr {$ybase + 1.0}]            ;# bottom of the nfets
+set yp [expr {$yn + 2.5}]               ;# bottom of the pfets
+set lane [expr {$yn + 1.3}]             ;# links from each output to the next input
+set exit [expr {$yn + 1.75}]            ;# spines leave the outputs here
+set x [expr {$x0 + 1.5}]
+set xstart $x
+set previous {}
+set input enb
+foreach {net size} $chain {
+    lassign $size wn wp l
+    if {$net eq "aob"} {set x [expr {$x + 0.6}]}   ;# room for the bridge beside dl2b's spine
+    set x [expr {$x + [span 1 $l] / 2.0}]
+    place [generate nfet_01v8 w $wn l $l nf 1] $x [expr {$yn + $wn / 2.0}]
+    place [generate pfet_01v8 w $wp l $l nf 1 topc 0 botc 1] $x [expr {$yp + $wp / 2.0}]
+    set xs [stripe $x 1 $l 0]
+    set xd [stripe $x 1 $l 1]
+    rect m1 [expr {$xs - 0.115}] [expr {$ybase + 0.25}] [expr {$xs + 0.115}] [expr {$yn + 0.1}]
+    rect m1 [expr {$xs - 0.115}] [expr {$yp + $wp - 0.1}] [expr {$xs + 0.115}] [expr {$yp + 1.75}]
+    rect m1 [expr {$x - 0.085}] [expr {$yn + $wn + 0.2}] [expr {$x + 0.085}] [expr {$yp - 0.2}]
+    rect m1 [expr {$x - 0.63}] [expr {$lane - 0.16}] [expr {$x + 0.085}] [expr {$lane + 0.16}]
+    via1 [expr {$x - 0.5}] $lane
+    via1 $xd [expr {$yn + $wn / 2.0}]
+    via1 $xd [expr {$yp + $wp / 2.0}]
+    rect m2 [expr {$xd - 0.14}] [expr {$yn + $wn / 2.0}] [expr {$xd + 0.14}] [expr {$yp + $wp / 2.0}]
+    if {$previous eq ""} {
+        via2 [expr {$x - 0.5}] $lane
+        set spine($input) [expr {$x - 0.5}]
+        lappend ends($input) $lane
+    } elseif {$net eq "aob"} {
+        # E6 takes dl1 over a metal 3 bridge above the strip, clear of the spines below it
+        set bridge [expr {$yp + 2.6}]
+        via2 [expr {$x - 0.5}] $lane
+        rect m3 [expr {$x - 0.7}] [expr {$lane - 0.2}] [expr {$x - 0.3}] [expr {$bridge + 0.2}]
+        rect m3 [expr {$spine(dl1) - 0.2}] [expr {$bridge - 0.2}] [expr {$x - 0.3}] [expr {$bridge + 0.2}]
+        lappend ends(dl1) $bridge
+    } else {
+        rect m2 [expr {$previous - 0.14}] [expr {$lane - 0.14}] [expr {$x - 0.5}] [expr {$lane + 0.14}]
+    }
+    if {$net in {dl1 dl1b dl2 dl2b aob ao}} {
+        via2 $xd $exit
+        set spine($net) $xd
+        lappend ends($net) $exit
+    }
+    set previous $xd
+    set x [expr {$x + [span 1 $l] / 2.0 + 0.6}]
+}
+set xend [expr {$x - 0.6}]
+tap p $xstart $ybase $xend [expr {$ybase + 0.5}]
+tap n $xstart [expr {$yp + 1.5}] $xend [expr {$yp + 2.0}]
+rect nwell [expr {$xstart - 0.5}] [expr {$yp - 0.9}] [expr {$xend + 0.5}] [expr {$yp + 2.4}]
+foreach {net y} [list vssa [expr {$ybase + 0.25}] vdda [expr {$yp + 1.75}]] {
+    rect m1 $xend [expr {$y - 0.25}] [expr {$spine($net) + 0.13}] [expr {$y + 0.25}]
+    via1 $spine($net) $y
+    via2 $spine($net) $y
+    lappend ends($net) $y
+}
+set ytop [expr {$yp + 3.3}]
+
+# Local spines take the free place nearest the middle of their vias, 0.8 um from any other,
+# on a 10 nm grid, and to the right of C1 if they reach down beside it.
+set xcap $x0
+set ycap [expr {[dict get $track(0,sd) vssa] + 1.0}]
+set captop [expr {$ycap + 57.0}]
+set capright [expr {$xcap + 58.5}]
+set placed {}
+foreach net $local {
+    if {[info exists spine($net)]} continue
+    set sum 0.0
+    set n 0
+    set low 1e9
+    foreach id [array names leftmost "* $net"] {
+        set sum [expr {$sum + ($leftmost($id) + $rightmost($id)) / 2.0}]
+        set low [expr {min($low, [dict get $track([lindex $id 0]) $net])}]
+        incr n
+    }
+    lappend placed [list $net [expr {round($sum / $n * 100) / 100.0}] $low]
+}
+set taken [lmap net [concat $bank {enb dl1 dl1b dl2 dl2b aob ao}] {set spine($net)}]
+foreach entry [lsort -real -index 1 $placed] {
+    lassign $entry net centre low
+    for {set step 0} {$step < 2000} {incr step} {
+        set x [expr {$centre + 0.1 * ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
+        set clear [expr {$low > $captop || $x > $capright}]
+        foreach other $taken {
+            if {abs($x - $other) < 0.79} {set clear 0; break}
+        }
+        if {$clear} break
+    }
+    set spine($net) $x
+    lappend taken $x
+}
+set spines [concat $bank $local]
+
 # TRACKS
 foreach id [array names leftmost] {
     lassign $id key net
@@ -318,8 +433,6 @@ foreach id [array names leftmost] {
 # C1 sits over the left end of the MOS capacitor rows, where only metal 1 and 2 run.
 # Its bottom plate takes vssa from the lowest track and its top plate leaves in metal 4.
 # The generator stops a side at 30 um unless wmax and lmax are raised with it.
-set xcap $x0
-set ycap [expr {[dict get $track(0,sd) vssa] + 1.0}]
 box values [format %.3fum $xcap] [format %.3fum $ycap] [format %.3fum $xcap] [format %.3fum $ycap]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c1 w 56 l 56 wmax 56 lmax 56
 select top cell
@@ -334,10 +447,10 @@ via3 $spine(amp) $yamp
 lappend ends(amp) $yamp
 
 # SPINES
-# out runs to the top edge towards the plate, the other ports to the bottom edge
-# towards the trim mirror.
-lappend ends(out) $ytop
-foreach net {en ref vdda vssa} {lappend ends($net) 0}
+# out and en run to the top edge, towards the plate and the logic, and the other ports to
+# the bottom edge, towards the trim mirror.
+foreach net {out en} {lappend ends($net) $ytop}
+foreach net {ref vdda vssa} {lappend ends($net) 0}
 foreach net $spines {
     set low [expr {max(0, [tcl::mathfunc::min {*}$ends($net)] - 0.2)}]
     set high [expr {min($ytop, [tcl::mathfunc::max {*}$ends($net)] + 0.2)}]
@@ -348,7 +461,7 @@ foreach net $spines {
 # PORTS
 set i 0
 foreach net {out en ref vdda vssa} {
-    set y [expr {$net eq "out" ? $ytop - 0.5 : 0}]
+    set y [expr {$net in {out en} ? $ytop - 0.5 : 0}]
     box values [format %.3fum [expr {$spine($net) - 0.2}]] [format %.3fum $y] \
         [format %.3fum [expr {$spine($net) + 0.2}]] [format %.3fum [expr {$y + 0.5}]]
     label $net center m3
