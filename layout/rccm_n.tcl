@@ -107,34 +107,13 @@ lappend rows [list tap \
     tap $loaddummy {nfet_01v8_lvt 0.5 8 4 {mirror vssa amp vssa mirror} mirror} $loaddummy \
     tap $loaddummy {nfet_01v8_lvt 0.5 8 4 {rep_mirror vssa rep vssa rep_mirror} rep_mirror} $loaddummy tap]
 
-# NMOS CASCODES
-# M4 and M5 share the source b in one diffusion between two dummies. R2 in two fingers
-# about a tap column.
+# NMOS CASCODES AND SWITCHES
+# The gate switches, I1 and I2 at the left end, next to M4 and M5, each pfet in the row
+# above over its nfet (the space there stands for U1 and U2). Wiring on these nets and on
+# go and gd moves the mirror's memory figure: the first cut, with every spine at the right,
+# moved it by 9 %. M4 and M5 share the source b in one diffusion between two dummies, and
+# R2 is split in two fingers about a tap column.
 set cascodedummy [dummy nfet_01v8_lvt 4 1]
-lappend rows [list tap \
-    $cascodedummy {nfet_01v8_lvt 4 1 2 {out b dump} {go gd}} $cascodedummy \
-    {nfet_01v8_lvt 4 1 1 {rep_diode br} rep} \
-    {nfet_01v8_lvt 5 0.5 8 {a ref a ref a ref a ref a} ref} \
-    tap {nfet_01v8 8 14 1 {vssa br} ref} tap {nfet_01v8 8 14 1 {br vssa} ref} tap]
-
-# PMOS AMPLIFIERS
-# One well on vdda. The input pairs M7/M8 and R7/R8 as ABBA fingers about their tails.
-set pairdummy [dummy pfet_01v8 2 4]
-lappend rows [list tap \
-    {pfet_01v8_lvt 5 4 2 {vdda dump vdda} pb} \
-    {pfet_01v8_lvt 1 4 1 {tail vdda} pb} \
-    {pfet_01v8_lvt 1 4 1 {pb vdda} pb} \
-    {pfet_01v8_lvt 4 4 1 {rep_diode vdda} rep_diode} \
-    {pfet_01v8_lvt 2 4 1 {rep_tail vdda} pb} \
-    tap $pairdummy {pfet_01v8 2 4 4 {mirror tail amp tail mirror} {a b b a}} $pairdummy \
-    tap $pairdummy {pfet_01v8 2 4 4 {rep_mirror rep_tail rep rep_tail rep_mirror} {a br br a}} $pairdummy \
-    tap]
-
-# GATE SWITCHES
-# The switches, I1 and I2 in two rows of their own at the left end, near M4 and M5, each
-# pfet over its nfet (the space stands for U1 and U2). Wiring on these nets and on go and gd
-# moves the mirror's memory figure: the first cut, with every spine at the right, moved it
-# by 9 %.
 set inverter {nfet_01v8 0.5 0.15 1}
 lappend rows [list tap \
     {nfet_01v8_lvt 2 0.15 1 {go amp} ao} \
@@ -148,9 +127,16 @@ lappend rows [list tap \
     {nfet_01v8 1 0.15 1 {gd_pulldown vssa} enp} \
     tap \
     [concat $inverter {{enb vssa} en}] [concat $inverter {{enp vssa} enb}] \
-    tap]
+    tap \
+    $cascodedummy {nfet_01v8_lvt 4 1 2 {out b dump} {go gd}} $cascodedummy \
+    {nfet_01v8_lvt 4 1 1 {rep_diode br} rep} \
+    {nfet_01v8_lvt 5 0.5 8 {a ref a ref a ref a ref a} ref} \
+    tap {nfet_01v8 8 14 1 {vssa br} ref} tap {nfet_01v8 8 14 1 {br vssa} ref} tap]
 
+# PMOS SWITCHES AND AMPLIFIERS
+# One well on vdda. The input pairs M7/M8 and R7/R8 as ABBA fingers about their tails.
 set inverter {pfet_01v8 1 0.15 1}
+set pairdummy [dummy pfet_01v8 2 4]
 lappend rows [list tap \
     {pfet_01v8_hvt 1 0.15 1 {amp go} aob} \
     {pfet_01v8_hvt 1 0.15 1 {go_switch go} dl2} \
@@ -161,6 +147,14 @@ lappend rows [list tap \
     {space 7.83} \
     tap \
     [concat $inverter {{enb vdda} en}] [concat $inverter {{enp vdda} enb}] \
+    tap \
+    {pfet_01v8_lvt 5 4 2 {vdda dump vdda} pb} \
+    {pfet_01v8_lvt 1 4 1 {tail vdda} pb} \
+    {pfet_01v8_lvt 1 4 1 {pb vdda} pb} \
+    {pfet_01v8_lvt 4 4 1 {rep_diode vdda} rep_diode} \
+    {pfet_01v8_lvt 2 4 1 {rep_tail vdda} pb} \
+    tap $pairdummy {pfet_01v8 2 4 4 {mirror tail amp tail mirror} {a b b a}} $pairdummy \
+    tap $pairdummy {pfet_01v8 2 4 4 {rep_mirror rep_tail rep rep_tail rep_mirror} {a br br a}} $pairdummy \
     tap]
 
 # FLOORPLAN
@@ -447,8 +441,8 @@ via3 $spine(amp) $yamp
 lappend ends(amp) $yamp
 
 # SPINES
-# out and en run to the top edge, towards the plate and the logic, and the other ports to
-# the bottom edge, towards the trim mirror.
+# out (facing the plate) and en leave at the top edge, the other ports at the bottom edge,
+# which faces the trim mirror.
 foreach net {out en} {lappend ends($net) $ytop}
 foreach net {ref vdda vssa} {lappend ends($net) 0}
 foreach net $spines {
