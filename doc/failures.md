@@ -90,3 +90,7 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **vssa in pieces.** Separate tap strips left vssa split in LVS. One continuous vssa bus in metal 1 ties every strip.
 - **Commands shadowed by the script's procedures.** Procedures named `join` and `down` replaced Tcl's and Magic's own commands of those names. They were renamed.
 - **`box values` printed no coordinates in batch mode.** The script places every device and wire at coordinates it computes from the block origin, and reads nothing back from Magic.
+- **Latch-up tap distance in Magic's rules.** With tap columns only at the row ends, the middle of each 127 um row of L = 20 fingers in the sink mirror lay about 60 um from a tap, against 15 um. A tap strip on local interconnect under every row, joined to the tap columns, fixed it, and R2 was split about a tap column.
+- **MIM capacitor clamped to 30 um a side.** The device generator drew a 30 x 30 um capacitor for `w 56 l 56` without a warning. Passing `wmax 56 lmax 56` draws the full size.
+- **Wiring on the enable timing nets moved the sink's memory figure from -0.08 % to -8.8 % at tt.** Long parallel tracks and a shared spine bank loaded the minimum-size and delay inverters, mostly through coupling between complementary nets, and slowed the enable sequence by several nanoseconds. The delay chain is drawn as a strip with direct links and every spine lies beside its own vias, which brought the drawn sink within 0.5 to 0.8 points of the schematic (+0.44 % at tt, +0.72 % at ss_cold in scratch decks).
+- **GDS deleted as an intermediate file.** make removed build/layout/CELL.gds after extraction while the cell was not in DRAWN, whose GDS files are kept by `.SECONDARY`. Every drawn cell is listed in DRAWN.
