@@ -93,6 +93,7 @@ proc track {net x1 x2 y} {
     if {[info exists ::spine($net)]} {
         set x2 [expr {$::spine($net) + 0.185}]
         via2 $::spine($net) $y
+        lappend ::reach($net) $y
     }
     rect m2 [expr {$x1 - 0.16}] [expr {$y - 0.14}] [expr {$x2 + 0.16}] [expr {$y + 0.14}]
 }
@@ -103,14 +104,19 @@ proc strap {net x y} {
     rect m1 $x [expr {$y - 0.21}] [expr {$xs + 0.13}] [expr {$y + 0.21}]
     via1 $xs $y
     via2 $xs $y
+    lappend ::reach($net) $y
 }
 
 # CHANNEL
 # Nets that leave a row go down to metal 3 spines on the right of the block.
 set channel 170.0
+# The vssa spine separates the analog nets from the logic.
 set spines {
-    vdda ref a b net1 net2 br rep amp net4 net5 net7 net8 out go gd net3 nb net6
-    en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao net13 net15 vssa
+    vdda ref a b net1 net2 br rep amp net4 net5 net7 net8 nb net6 net3 out go gd net13 net15
+    vssa en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao
+}
+set quiet {
+    a b ref br rep amp go gd out net3 net4 net5 net6 net7 net8 nb net13 net15
 }
 set i 0
 foreach net $spines {
@@ -142,8 +148,9 @@ lappend xgroup [expr {[lindex $xgroup 0] + [span 4 16] + $gap}]
 lappend xdummy [expr {[lindex $xgroup 1] + [span 4 16] / 2.0 + $gap + [span 1 16] / 2.0}]
 set xr [expr {[lindex $xdummy 1] + [span 1 16] / 2.0}]
 set pitch 18.4
-set arraytracks {vdda 0 net1 1 net2 2 a 3 b 4 ref 5}
-proc ay {y net} {expr {$y - 2.5 + [dict get $::arraytracks $net]}}
+# tracks spread over the diffusion, vdda between the amplifier's inputs
+set arraytracks {net2 0 b 1 vdda 2 a 3 net1 4 ref 5}
+proc ay {y net} {expr {$y - 6.5 + 2.6 * [dict get $::arraytracks $net]}}
 
 for {set r 0} {$r < 5} {incr r} {
     set y [expr {10.0 + $r * $pitch}]
@@ -246,6 +253,20 @@ proc smallrow {x y kind tapnet spacing devices} {
         foreach net $stripes {if {$net ni $sd} {lappend sd $net}}
         foreach net $gatenets {if {$net ni $gates && $net ni $stripes} {lappend gates $net}}
     }
+    # analog tracks, the tap net's track as a shield, then the logic; analog gates outermost
+    set analog {}
+    set logic {}
+    foreach net $sd {
+        if {$net eq $tapnet} continue
+        if {$net in $::quiet} {lappend analog $net} else {lappend logic $net}
+    }
+    set sd [concat $analog $tapnet $logic]
+    set analog {}
+    set logic {}
+    foreach net $gates {
+        if {$net in $::quiet} {lappend analog $net} else {lappend logic $net}
+    }
+    set gates [concat $logic $analog]
     set k 0
     foreach net $sd {set ysd($net) [expr {$y + 1.15 + 0.46 * $k}]; incr k}
     set ytop [expr {$y + 1.15 + 0.46 * ($k - 1) + 0.75 + $wmax}]
@@ -421,19 +442,31 @@ via3 $spine(vdda) [expr {$cy + 30.25}]
 foreach x {-0.86 30.2} {
     rect m4 [expr {$cx + $x - 0.26}] [expr {$cy - 30.5}] [expr {$cx + $x + 0.26}] [expr {$cy - 29.5}]
 }
-rect m4 [expr {$cx - 1.12}] [expr {$cy - 30.5}] [expr {$cx + 30.46}] [expr {$cy - 30.0}]
-rect m4 [expr {$cx + 29.94}] [expr {$cy - 0.25}] [expr {$spine(amp) + 0.165}] [expr {$cy + 0.25}]
-via3 $spine(amp) $cy
+# the bottom plates leave along the lower edge, over the thick row's vssa tap and no signal
+rect m4 [expr {$cx - 1.12}] [expr {$cy - 30.5}] [expr {$spine(amp) + 0.165}] [expr {$cy - 30.0}]
+via3 $spine(amp) [expr {$cy - 30.25}]
+lappend reach(amp) [expr {$cy - 30.25}]
+lappend reach(vdda) [expr {$cy + 30.25}]
 set top [expr {max($top, $cy + 30.7)}]
 
 # SPINES
+# Each spine spans its own vias only, except for the ports: ref and the supplies reach the
+# bottom edge, out and en the top edge.
+set bottom {ref vdda vssa}
+set upper {out en}
 foreach net $spines {
-    rect m3 [expr {$spine($net) - 0.2}] 0 [expr {$spine($net) + 0.2}] $top
+    set y1 [expr {$net in $bottom ? 0 : [tcl::mathfunc::min {*}$reach($net)] - 0.3}]
+    set y2 [expr {$net in $upper ? $top : [tcl::mathfunc::max {*}$reach($net)] + 0.3}]
+    rect m3 [expr {$spine($net) - 0.2}] $y1 [expr {$spine($net) + 0.2}] $y2
+    set span($net) [list $y1 $y2]
 }
 
 # PORTS AND NAMED NETS
 foreach net {out en ref vdda vssa a b amp go ao aob gd rep} {
-    box values [format %.3fum [expr {$spine($net) - 0.2}]] 0 [format %.3fum [expr {$spine($net) + 0.2}]] 0.5um
+    lassign $span($net) y1 y2
+    set y [expr {$net in $upper ? $y2 - 0.5 : $y1}]
+    box values [format %.3fum [expr {$spine($net) - 0.2}]] [format %.3fum $y] \
+        [format %.3fum [expr {$spine($net) + 0.2}]] [format %.3fum [expr {$y + 0.5}]]
     label $net center m3
 }
 set i 0
