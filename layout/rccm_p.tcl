@@ -20,6 +20,13 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# via2 on a vertical metal 2 line, no wider than the line
+proc via2v {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
 proc via3 {x y} {
     rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
@@ -110,10 +117,9 @@ proc strap {net x y} {
 # CHANNEL
 # Nets that leave a row go down to metal 3 spines on the right of the block.
 set channel 170.0
-# The vssa spine separates the analog nets from the logic.
 set spines {
-    vdda ref a b net1 net2 br rep amp net4 net5 net7 net8 nb net6 net3 out go net13 net15 gd
-    vssa en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao
+    vdda ref a b net1 net2 br rep amp net4 net5 net7 net8 nb net6 net3 out go gd
+    vssa en
 }
 set i 0
 foreach net $spines {
@@ -259,12 +265,14 @@ proc arrange {nets order tapnet} {
 # SMALL DEVICE ROWS
 # Diffusion tops on one line, drain and source stripes down to tracks below the row, gates up
 # to tracks above it, tap strips under the lowest track and over the highest. A device is
-# {def nf l w stripe-nets gate-nets}; a gate net equal to its stripe's net is tied there.
+# {def nf l w stripe-nets gate-nets}; a gate net equal to its stripe's net is tied there, and
+# {to x} moves on to x.
 proc smallrow {x y kind tapnet spacing devices} {
     set wmax 0
     set sd {}
     set gates {}
     foreach device $devices {
+        if {[lindex $device 0] eq "to"} continue
         lassign $device def nf l w stripes gatenets
         set wmax [expr {max($wmax, $w)}]
         foreach net $stripes {if {$net ni $sd} {lappend sd $net}}
@@ -295,6 +303,10 @@ proc smallrow {x y kind tapnet spacing devices} {
 
     set users [dict create]
     foreach device $devices {
+        if {[lindex $device 0] eq "to"} {
+            set x [lindex $device 1]
+            continue
+        }
         lassign $device def nf l w stripes gatenets
         set up [lift $def]
         set xc [expr {$x + [span $nf $l] / 2.0}]
@@ -362,41 +374,10 @@ smallrow $xs [expr {$ytap + 1.8}] mvp vssa 0.33 [list \
     [list $end 1 4 2 {vssa vssa} vssa] \
 ]
 
-# NMOS: tails and bias, then the enable inverters and the gate switches
-set inv_n [generate nfet_01v8 w 0.5 l 0.15 nf 1]
-set delay_n [generate nfet_01v8 w 0.42 l 0.5 nf 1]
-set switch_n [generate nfet_01v8_lvt w 1 l 0.15 nf 1]
-set wide_n [generate nfet_01v8_lvt w 4 l 0.15 nf 1]
-smallrow $xs [expr {$rowtop + 1.0}] p vssa 0.6 [list \
-    [list [generate nfet_01v8 w 0.5 l 4 nf 1] 1 4 0.5 {net3 vssa} net3] \
-    [list [generate nfet_01v8 w 2 l 4 nf 1] 1 4 2 {net5 vssa} nb] \
-    [list [generate nfet_01v8 w 1 l 4 nf 1] 1 4 1 {nb vssa} nb] \
-    [list [generate nfet_01v8 w 2 l 4 nf 1] 1 4 2 {net6 vssa} net6] \
-    [list [generate nfet_01v8 w 8 l 4 nf 1] 1 4 8 {net8 vssa} nb] \
-    [list $inv_n 1 0.15 0.5 {enb vssa} en] \
-    [list $inv_n 1 0.15 0.5 {enp vssa} enb] \
-    [list $delay_n 1 0.5 0.42 {net9 vssa} enb] \
-    [list $delay_n 1 0.5 0.42 {net10 vssa} net9] \
-    [list $delay_n 1 0.5 0.42 {dl1 vssa} net10] \
-    [list $inv_n 1 0.15 0.5 {dl1b vssa} dl1] \
-    [list $inv_n 1 0.15 0.5 {net11 vssa} dl1b] \
-    [list $inv_n 1 0.15 0.5 {net12 vssa} net11] \
-    [list $inv_n 1 0.15 0.5 {dl2 vssa} net12] \
-    [list $inv_n 1 0.15 0.5 {dl2b vssa} dl2] \
-    [list $inv_n 1 0.15 0.5 {aob vssa} dl1] \
-    [list $inv_n 1 0.15 0.5 {ao vssa} aob] \
-    [list $switch_n 1 0.15 1 {go amp} ao] \
-    [list $switch_n 1 0.15 1 {go net13} dl2b] \
-    [list $wide_n 1 0.15 4 {net13 rep} enp] \
-    [list $switch_n 1 0.15 1 {gd amp} dl1b] \
-    [list $switch_n 1 0.15 1 {gd net15} dl2] \
-    [list $wide_n 1 0.15 4 {net15 rep} enb] \
-]
-
 # PMOS loads in ABBA between dummies, the output cascode beside its twin on a shared b stripe
 set load [generate pfet_01v8_lvt w 1 l 8 nf 4]
 set end [generate pfet_01v8_lvt w 1 l 8 nf 1]
-smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
+smallrow $xs [expr {$rowtop + 1.5}] n vdda 0.6 [list \
     [list $end 1 8 1 {vdda vdda} vdda] \
     [list $load 4 8 1 {net4 vdda amp vdda net4} net4] \
     [list $end 1 8 1 {vdda vdda} vdda] \
@@ -405,40 +386,161 @@ smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
     [list [generate pfet_01v8_lvt w 5 l 1 nf 1] 1 1 5 {net6 br} rep] \
 ]
 
-# PMOS: replica loads, then the enable inverters and the gate switches, on the same well
-set inv_p [generate pfet_01v8 w 1 l 0.15 nf 1]
-set delay_p [generate pfet_01v8 w 0.42 l 0.5 nf 1]
-set switch_p [generate pfet_01v8_hvt w 1 l 0.15 nf 1]
-set wide_p [generate pfet_01v8_hvt w 4 l 0.15 nf 1]
-set long_p [generate pfet_01v8_hvt w 1 l 0.35 nf 1]
-smallrow $xs [expr {$rowtop + 0.3}] n vdda 0.6 [list \
+# NMOS tails and bias
+smallrow $xs [expr {$rowtop + 1.2}] p vssa 0.6 [list \
+    [list [generate nfet_01v8 w 0.5 l 4 nf 1] 1 4 0.5 {net3 vssa} net3] \
+    [list [generate nfet_01v8 w 2 l 4 nf 1] 1 4 2 {net5 vssa} nb] \
+    [list [generate nfet_01v8 w 1 l 4 nf 1] 1 4 1 {nb vssa} nb] \
+    [list [generate nfet_01v8 w 2 l 4 nf 1] 1 4 2 {net6 vssa} net6] \
+    [list [generate nfet_01v8 w 8 l 4 nf 1] 1 4 8 {net8 vssa} nb] \
+]
+
+# Replica loads
+smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
     [list $end 1 8 1 {vdda vdda} vdda] \
     [list $load 4 8 1 {net7 vdda rep vdda net7} net7] \
     [list $end 1 8 1 {vdda vdda} vdda] \
-    [list $inv_p 1 0.15 1 {enb vdda} en] \
-    [list $inv_p 1 0.15 1 {enp vdda} enb] \
-    [list $delay_p 1 0.5 0.42 {net9 vdda} enb] \
-    [list $delay_p 1 0.5 0.42 {net10 vdda} net9] \
-    [list $delay_p 1 0.5 0.42 {dl1 vdda} net10] \
-    [list $inv_p 1 0.15 1 {dl1b vdda} dl1] \
-    [list $inv_p 1 0.15 1 {net11 vdda} dl1b] \
-    [list $inv_p 1 0.15 1 {net12 vdda} net11] \
-    [list $inv_p 1 0.15 1 {dl2 vdda} net12] \
-    [list $inv_p 1 0.15 1 {dl2b vdda} dl2] \
-    [list $inv_p 1 0.15 1 {aob vdda} dl1] \
-    [list $inv_p 1 0.15 1 {ao vdda} aob] \
-    [list $switch_p 1 0.15 1 {amp go} aob] \
-    [list $switch_p 1 0.15 1 {net13 go} dl2] \
-    [list $wide_p 1 0.15 4 {rep net13} enb] \
-    [list $long_p 1 0.35 1 {net14 vdda} enp] \
-    [list $long_p 1 0.35 1 {go net14} dl2] \
-    [list $switch_p 1 0.15 1 {amp gd} dl1] \
-    [list $switch_p 1 0.15 1 {net15 gd} dl2b] \
-    [list $wide_p 1 0.15 4 {rep net15} enp] \
-    [list $switch_p 1 0.15 1 {net16 vdda} enb] \
-    [list $switch_p 1 0.15 1 {gd net16} dl2b] \
 ]
-set top $rowtop
+
+# ENABLE LOGIC AND GATE SWITCHES
+# Standard-cell style: nfets on a vssa rail, pfets under a vdda rail, gates facing a band of
+# metal 3 tracks. Every logic net stays inside the block because the minimum inverters were
+# sized for their own loads: routed through the channel, dl1 came 30 ns late.
+# A column is {n-device n-stripes n-gate p-device p-stripes p-gate}, either half may be empty.
+set band {en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao net13 net14 net15 net16 rep go amp gd}
+set leaving {en rep go amp gd}
+set xb 122.0
+set yb [expr {$rowtop + 1.2}]
+set yn [expr {$yb + 4.82}]
+set yp [expr {$yn + 1.1 + 0.65 * ([llength $band] - 1) + 1.1}]
+set k 0
+foreach net $band {set yband($net) [expr {$yn + 1.1 + 0.65 * $k}]; incr k}
+
+proc drop {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc column {x n nstripes ngate p pstripes pgate} {
+    global yn yp yb yband users
+    set l 0
+    foreach def [list $n $p] {if {$def ne ""} {set l [expr {max($l, $::length($def))}]}}
+    set xgn $x
+    set xc [expr {$x + 0.5 + 0.145 + $l / 2.0}]
+    set xleft [stripe $xc 1 $l 0]
+    set xright [stripe $xc 1 $l 1]
+    set xgp [expr {$xright + 0.5}]
+    set xnext [expr {$xright + 0.6}]
+    set lines {}
+    if {$n ne ""} {
+        set w $::width($n)
+        place $n $xc [expr {$yn - $w / 2.0}]
+        # vias on the two stripes staggered where the device is tall enough
+        foreach net $nstripes xs [list $xleft $xright] j {0 1} {
+            if {$net eq "vssa"} {
+                rect m1 [expr {$xs - 0.115}] [expr {$yb + 0.3}] [expr {$xs + 0.115}] [expr {$yn - $w + 0.05}]
+            } else {
+                set yv [expr {$yn - 0.21 - ($w > 0.9 ? 0.45 * $j : 0)}]
+                via1 $xs $yv
+                dict lappend lines $xs $net $yv
+            }
+        }
+        rect m1 [expr {$xgn - 0.085}] [expr {$yn + 0.16}] [expr {$xc + 0.1}] [expr {$yn + 0.39}]
+        rect m1 [expr {$xgn - 0.085}] [expr {$yn + 0.16}] [expr {$xgn + 0.085}] [expr {$yband($ngate) + 0.16}]
+        drop $xgn $yband($ngate)
+        dict lappend users $ngate $xgn
+    }
+    if {$p ne ""} {
+        set w $::width($p)
+        place $p $xc [expr {$yp + $w / 2.0}]
+        foreach net $pstripes xs [list $xleft $xright] j {0 1} {
+            if {$net eq "vdda"} {
+                rect m1 [expr {$xs - 0.115}] [expr {$yp + $w - 0.05}] [expr {$xs + 0.115}] [expr {$yp + 4.5}]
+            } else {
+                set yv [expr {$yp + 0.21 + ($w > 0.9 ? 0.45 * $j : 0)}]
+                via1 $xs $yv
+                dict lappend lines $xs $net $yv
+            }
+        }
+        if {$pgate eq $ngate} {
+            rect m1 [expr {$xgn - 0.085}] [expr {$yp - 0.435}] [expr {$xc + 0.1}] [expr {$yp - 0.205}]
+            rect m1 [expr {$xgn - 0.085}] [expr {$yn + 0.16}] [expr {$xgn + 0.085}] [expr {$yp - 0.205}]
+        } else {
+            rect m1 [expr {$xc - 0.1}] [expr {$yp - 0.435}] [expr {$xgp + 0.085}] [expr {$yp - 0.205}]
+            rect m1 [expr {$xgp - 0.085}] [expr {$yband($pgate) - 0.16}] [expr {$xgp + 0.085}] [expr {$yp - 0.205}]
+            drop $xgp $yband($pgate)
+            dict lappend users $pgate $xgp
+            set xnext [expr {$xgp + 0.6}]
+        }
+    }
+    # drain and switch terminals: one metal 2 line per stripe through the band
+    dict for {xs ends} $lines {
+        set net [lindex $ends 0]
+        set ys [concat $yband($net) [lmap {name yv} $ends {set yv}]]
+        rect m2 [expr {$xs - 0.14}] [expr {[tcl::mathfunc::min {*}$ys] - 0.13}] \
+            [expr {$xs + 0.14}] [expr {[tcl::mathfunc::max {*}$ys] + 0.13}]
+        via2v $xs $yband($net)
+        dict lappend users $net $xs
+    }
+    return $xnext
+}
+
+proc logicdevice {type w l} {
+    set def [generate $type w $w l $l nf 1 {*}[expr {[string match p* $type] ? {topc 0 botc 1} : {}}]]
+    set ::width($def) $w
+    set ::length($def) $l
+    return $def
+}
+set inv_n [logicdevice nfet_01v8 0.5 0.15]
+set inv_p [logicdevice pfet_01v8 1 0.15]
+set delay_n [logicdevice nfet_01v8 0.42 0.5]
+set delay_p [logicdevice pfet_01v8 0.42 0.5]
+set switch_n [logicdevice nfet_01v8_lvt 1 0.15]
+set switch_p [logicdevice pfet_01v8_hvt 1 0.15]
+set wide_n [logicdevice nfet_01v8_lvt 4 0.15]
+set wide_p [logicdevice pfet_01v8_hvt 4 0.15]
+set long_p [logicdevice pfet_01v8_hvt 1 0.35]
+# p-only columns of a series pull-up
+set users [dict create]
+set x $xb
+foreach {n p in out} [list \
+    $inv_n $inv_p en enb  $inv_n $inv_p enb enp \
+    $delay_n $delay_p enb net9  $delay_n $delay_p net9 net10  $delay_n $delay_p net10 dl1 \
+    $inv_n $inv_p dl1 dl1b  $inv_n $inv_p dl1b net11  $inv_n $inv_p net11 net12 \
+    $inv_n $inv_p net12 dl2  $inv_n $inv_p dl2 dl2b  $inv_n $inv_p dl1 aob  $inv_n $inv_p aob ao] {
+    set x [column $x $n [list vssa $out] $in $p [list vdda $out] $in]
+}
+foreach {n p a b ngate pgate} [list \
+    $switch_n $switch_p go amp ao aob \
+    $switch_n $switch_p go net13 dl2b dl2 \
+    $wide_n $wide_p net13 rep enp enb \
+    "" $long_p net14 vdda "" enp \
+    "" $long_p go net14 "" dl2 \
+    $switch_n $switch_p gd amp dl1b dl1 \
+    $switch_n $switch_p gd net15 dl2 dl2b \
+    $wide_n $wide_p net15 rep enb enp \
+    "" $switch_p net16 vdda "" enb \
+    "" $switch_p gd net16 "" dl2b] {
+    set x [column $x $n [list $a $b] $ngate $p [list $a $b] $pgate]
+}
+set xe $x
+dict for {net xs} $users {
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    if {$net in $leaving} {
+        set x2 [expr {$xe + 0.2}]
+        via2 $x2 $yband($net)
+        track $net $x2 $x2 $yband($net)
+    }
+    rect m3 [expr {$x1 - 0.165}] [expr {$yband($net) - 0.165}] [expr {$x2 + 0.165}] [expr {$yband($net) + 0.165}]
+}
+tap p $xb $yb $xe [expr {$yb + 0.42}]
+strap vssa $xe [expr {$yb + 0.21}]
+set yrail [expr {$yp + 4.5}]
+tap n $xb $yrail $xe [expr {$yrail + 0.42}]
+strap vdda $xe [expr {$yrail + 0.21}]
+rect nwell [expr {$xb - 0.4}] [expr {$yp - 1.0}] [expr {$xe + 0.4}] [expr {$yrail + 0.8}]
+set top [expr {$yrail + 0.42}]
 
 # COMPENSATION CAPACITOR
 # C1 as four 28 um plates, beside the small rows so that no signal runs under its bottom plate.
@@ -483,7 +585,13 @@ foreach net $spines {
 }
 
 # PORTS AND NAMED NETS
-foreach net {out en ref vdda vssa a b amp go ao aob gd rep} {
+foreach net {ao aob} {
+    set x [tcl::mathfunc::min {*}[dict get $users $net]]
+    box values [format %.3fum [expr {$x - 0.15}]] [format %.3fum [expr {$yband($net) - 0.15}]] \
+        [format %.3fum [expr {$x + 0.15}]] [format %.3fum [expr {$yband($net) + 0.15}]]
+    label $net center m3
+}
+foreach net {out en ref vdda vssa a b amp go gd rep} {
     lassign $span($net) y1 y2
     set y [expr {$net in $upper ? $y2 - 0.5 : $y1}]
     box values [format %.3fum [expr {$spine($net) - 0.2}]] [format %.3fum $y] \
