@@ -118,7 +118,7 @@ proc strap {net x y} {
 # Nets that leave a row go down to metal 3 spines on the right of the block.
 set channel 170.0
 set spines {
-    vdda ref a b net1 net2 br rep amp net4 net5 net7 net8 nb net6 net3 out go gd
+    vdda ref a b net1 net2 br rep amp net4 net5 net7 net8 nb net6 net3 out
     vssa en
 }
 set i 0
@@ -374,14 +374,13 @@ smallrow $xs [expr {$ytap + 1.8}] mvp vssa 0.33 [list \
     [list $end 1 4 2 {vssa vssa} vssa] \
 ]
 
-# PMOS loads in ABBA between dummies, the output cascode beside its twin on a shared b stripe
+# PMOS loads in ABBA between dummies, bias and replica cascode
 set load [generate pfet_01v8_lvt w 1 l 8 nf 4]
 set end [generate pfet_01v8_lvt w 1 l 8 nf 1]
 smallrow $xs [expr {$rowtop + 1.5}] n vdda 0.6 [list \
     [list $end 1 8 1 {vdda vdda} vdda] \
     [list $load 4 8 1 {net4 vdda amp vdda net4} net4] \
     [list $end 1 8 1 {vdda vdda} vdda] \
-    [list [generate pfet_01v8_lvt w 5 l 1 nf 2] 2 1 5 {out b net3} {go gd}] \
     [list [generate pfet_01v8_lvt w 1 l 4 nf 1] 1 4 1 {nb vdda} ref] \
     [list [generate pfet_01v8_lvt w 5 l 1 nf 1] 1 1 5 {net6 br} rep] \
 ]
@@ -405,10 +404,12 @@ smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
 # ENABLE LOGIC AND GATE SWITCHES
 # Standard-cell style: nfets on a vssa rail, pfets under a vdda rail, gates facing a band of
 # metal 3 tracks. Every logic net stays inside the block because the minimum inverters were
-# sized for their own loads: routed through the channel, dl1 came 30 ns late.
+# sized for their own loads: routed through the channel, dl1 came 30 ns late. The output
+# cascode M4 and its twin M5 sit at the end, so that go and gd stay inside too and the
+# precharge from rep still completes before ao.
 # A column is {n-device n-stripes n-gate p-device p-stripes p-gate}, either half may be empty.
-set band {en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao net13 net14 net15 net16 rep go amp gd}
-set leaving {en rep go amp gd}
+set band {b rep net13 net14 net15 net16 en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao net3 gd amp go out}
+set leaving {b rep en net3 amp out}
 set xb 122.0
 set yb [expr {$rowtop + 1.2}]
 set yn [expr {$yb + 4.82}]
@@ -455,7 +456,7 @@ proc column {x n nstripes ngate p pstripes pgate} {
         place $p $xc [expr {$yp + $w / 2.0}]
         foreach net $pstripes xs [list $xleft $xright] j {0 1} {
             if {$net eq "vdda"} {
-                rect m1 [expr {$xs - 0.115}] [expr {$yp + $w - 0.05}] [expr {$xs + 0.115}] [expr {$yp + 4.5}]
+                rect m1 [expr {$xs - 0.115}] [expr {$yp + $w - 0.05}] [expr {$xs + 0.115}] [expr {$yp + 5.5}]
             } else {
                 set yv [expr {$yp + 0.21 + ($w > 0.9 ? 0.45 * $j : 0)}]
                 via1 $xs $yv
@@ -500,7 +501,7 @@ set switch_p [logicdevice pfet_01v8_hvt 1 0.15]
 set wide_n [logicdevice nfet_01v8_lvt 4 0.15]
 set wide_p [logicdevice pfet_01v8_hvt 4 0.15]
 set long_p [logicdevice pfet_01v8_hvt 1 0.35]
-# p-only columns of a series pull-up
+set cascode [logicdevice pfet_01v8_lvt 5 1]
 set users [dict create]
 set x $xb
 foreach {n p in out} [list \
@@ -520,7 +521,9 @@ foreach {n p a b ngate pgate} [list \
     $switch_n $switch_p gd net15 dl2 dl2b \
     $wide_n $wide_p net15 rep enb enp \
     "" $switch_p net16 vdda "" enb \
-    "" $switch_p gd net16 "" dl2b] {
+    "" $switch_p gd net16 "" dl2b \
+    "" $cascode out b "" go \
+    "" $cascode b net3 "" gd] {
     set x [column $x $n [list $a $b] $ngate $p [list $a $b] $pgate]
 }
 set xe $x
@@ -536,7 +539,7 @@ dict for {net xs} $users {
 }
 tap p $xb $yb $xe [expr {$yb + 0.42}]
 strap vssa $xe [expr {$yb + 0.21}]
-set yrail [expr {$yp + 4.5}]
+set yrail [expr {$yp + 5.5}]
 tap n $xb $yrail $xe [expr {$yrail + 0.42}]
 strap vdda $xe [expr {$yrail + 0.21}]
 rect nwell [expr {$xb - 0.4}] [expr {$yp - 1.0}] [expr {$xe + 0.4}] [expr {$yrail + 0.8}]
@@ -585,13 +588,13 @@ foreach net $spines {
 }
 
 # PORTS AND NAMED NETS
-foreach net {ao aob} {
+foreach net {ao aob go gd} {
     set x [tcl::mathfunc::min {*}[dict get $users $net]]
     box values [format %.3fum [expr {$x - 0.15}]] [format %.3fum [expr {$yband($net) - 0.15}]] \
         [format %.3fum [expr {$x + 0.15}]] [format %.3fum [expr {$yband($net) + 0.15}]]
     label $net center m3
 }
-foreach net {out en ref vdda vssa a b amp go gd rep} {
+foreach net {out en ref vdda vssa a b amp rep} {
     lassign $span($net) y1 y2
     set y [expr {$net in $upper ? $y2 - 0.5 : $y1}]
     box values [format %.3fum [expr {$spine($net) - 0.2}]] [format %.3fum $y] \
