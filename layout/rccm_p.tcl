@@ -242,26 +242,6 @@ tap n $xl [expr {$ytap - 0.21}] $xend [expr {$ytap + 0.21}]
 strap vdda $xend $ytap
 rect nwell [expr {$xl - 1.2}] -0.2 [expr {$xr + 1.2}] [expr {$ytap + 0.6}]
 
-# Track order in a row: the nets of an order list as listed, each shield a line of the tap net,
-# then the rest. The cascode gates go and gd swing 0.7 V at every edge, so they have shields
-# on both sides and see amp, rep and ref alike.
-set sdorder {net3 net4 net5 nb net6 net7 net8 br b out amp rep shield go net13 net15 gd shield}
-set gateorder {nb ref rep shield go gd shield}
-
-proc arrange {nets order tapnet} {
-    set arranged {}
-    foreach net $order {
-        if {$net eq "shield" ? [lindex $arranged end] ne "shield" : $net in $nets} {
-            lappend arranged $net
-        }
-    }
-    foreach net $nets {
-        if {$net ni $order && $net ne $tapnet} {lappend arranged $net}
-    }
-    if {"shield" ni $arranged} {lappend arranged shield}
-    return $arranged
-}
-
 # SMALL DEVICE ROWS
 # Diffusion tops on one line, drain and source stripes down to tracks below the row, gates up
 # to tracks above it, tap strips under the lowest track and over the highest. A device is
@@ -278,28 +258,12 @@ proc smallrow {x y kind tapnet spacing devices} {
         foreach net $stripes {if {$net ni $sd} {lappend sd $net}}
         foreach net $gatenets {if {$net ni $gates && $net ni $stripes} {lappend gates $net}}
     }
-    set sd [arrange $sd $::sdorder $tapnet]
-    set gates [arrange $gates $::gateorder $tapnet]
-    set shields {}
+    set sd [concat $tapnet [lsearch -all -inline -not -exact $sd $tapnet]]
     set k 0
-    foreach net $sd {
-        set yk [expr {$y + 1.15 + 0.46 * $k}]
-        if {$net ne "shield"} {
-            set ysd($net) $yk
-        } elseif {[info exists ysd($tapnet)]} {
-            lappend shields $yk
-        } else {
-            set ysd($tapnet) $yk
-        }
-        incr k
-    }
+    foreach net $sd {set ysd($net) [expr {$y + 1.15 + 0.46 * $k}]; incr k}
     set ytop [expr {$y + 1.15 + 0.46 * ($k - 1) + 0.75 + $wmax}]
     set k 0
-    foreach net $gates {
-        set yk [expr {$ytop + 1.1 + 0.46 * $k}]
-        if {$net eq "shield"} {lappend shields $yk} else {set yg($net) $yk}
-        incr k
-    }
+    foreach net $gates {set yg($net) [expr {$ytop + 1.1 + 0.46 * $k}]; incr k}
 
     set users [dict create]
     foreach device $devices {
@@ -347,7 +311,6 @@ proc smallrow {x y kind tapnet spacing devices} {
         track $net [::tcl::mathfunc::min {*}$xs] [::tcl::mathfunc::max {*}$xs] $yt
     }
     set x0 [expr {[::tcl::mathfunc::min {*}[lmap {key xs} $users {::tcl::mathfunc::min {*}$xs}]] - 0.4}]
-    foreach yk $shields {track $tapnet $x0 $xend $yk}
     tap $kind $x0 $y [expr {$xend + 0.2}] [expr {$y + 0.42}]
     strap $tapnet [expr {$xend + 0.2}] [expr {$y + 0.21}]
     set ytap [expr {$ytop + 1.1 + 0.46 * max([llength $gates] - 1, 0) + 0.4}]
