@@ -371,7 +371,7 @@ smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
 # cascode M4 and its twin M5 sit at the end, so that go and gd stay inside too and the
 # precharge from rep still completes before ao.
 # A column is {n-device n-stripes n-gate p-device p-stripes p-gate}, either half may be empty.
-set band {b rep net13 net14 net15 net16 en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao net3 gd amp go out}
+set band {b net13 net14 net15 net16 en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao rep gd net3 amp out go}
 set leaving {b rep en net3 amp out}
 set xb 122.0
 set yb [expr {$rowtop + 1.2}]
