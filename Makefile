@@ -55,7 +55,7 @@ clean:
 # Magic's own extraction with the fingers merged back into devices.
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-DRAWN := trim_mirror
+DRAWN := trim_mirror rccm_p rccm_n
 .PHONY: layout
 .SECONDARY: $(DRAWN:%=build/layout/%.gds)
 layout: $(DRAWN:%=build/layout/%.spice)

@@ -33,16 +33,16 @@ xsink vc snk_en snk_ref vdda vssa rccm_n
 xcompare vc vr strobe cmp vdda vssa comparator
 
 * WIRE LOADS
-* Estimates before layout. The reference plate's wiring follows the DAC plate's.
-* The mirrors' off drains add 3 fF to vc alone (4.245 pF against 4.242 pF at tt),
-* so 0.07 % of the strobe's common-mode kick is left as a differential error.
+* Estimates for the blocks still simulated from their schematics. The trim
+* mirror and both mirrors are drawn, and their extracted netlists carry the
+* wiring on iref, src_ref and snk_ref. The reference plate's wiring follows the
+* DAC plate's. The mirrors' off drains add 3 fF to vc alone (4.245 pF against
+* 4.242 pF at tt), so 0.07 % of the strobe's common-mode kick is left as a
+* differential error.
 cwire_vc vc vssa 40f
 cwire_vr vr vssa 40f
 cwire_vin vin vssa 20f
 cwire_vth vth vssa 20f
-cwire_iref iref vssa 20f
-cwire_src_ref src_ref vssa 10f
-cwire_snk_ref snk_ref vssa 10f
 cwire_cmp cmp vssa 10f
 cwire_track track vssd 15f
 cwire_src_en src_en vssd 10f
