@@ -94,3 +94,8 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **MIM capacitor clamped to 30 um a side.** The device generator drew a 30 x 30 um capacitor for `w 56 l 56` without a warning. Passing `wmax 56 lmax 56` draws the full size.
 - **Wiring on the enable timing nets moved the sink's memory figure from -0.08 % to -8.8 % at tt.** Long parallel tracks and a shared spine bank loaded the minimum-size and delay inverters, mostly through coupling between complementary nets, and slowed the enable sequence by several nanoseconds. The delay chain is drawn as a strip with direct links and every spine lies beside its own vias, which brought the drawn sink within 0.5 to 0.8 points of the schematic (+0.44 % at tt, +0.72 % at ss_cold in scratch decks).
 - **GDS deleted as an intermediate file.** make removed build/layout/CELL.gds after extraction while the cell was not in DRAWN, whose GDS files are kept by `.SECONDARY`. Every drawn cell is listed in DRAWN.
+- **MIM capacitor in the source mirror.** The same 30 um clamp applies, so the source mirror's C1 is a 2 x 2 array of 28 um plates. The generator joins plates only within a column, so metal 4 bars join the columns. The extra perimeter adds 43 fF (0.7 %).
+- **via3 without a cut.** A via3 painted at its 0.2 um cut size wrote no cut to the GDS, because Magic's contact types cover the cut and its enclosure (0.32 um for via3), and C1 floated in LVS. The contact is painted at full size.
+- **Latch-up rules with a track band beside a row.** Magic's LU.2 and LU.3 failed where a row's track band sat between the row and its only tap. Each row has a tap strip on both sides.
+- **Two n-wells 0.4 um apart.** Two PMOS rows with wells of their own broke nwell.2a and hvi.5. They share one well.
+- **Enable logic routed through the analog channel.** Routing the source mirror's logic nets through the spine channel like the analog nets (about 90 fF each) made dl1 about 30 ns late, which gave 8.8 fC per pulse and -2.2 % memory at tt, while DRC, LVS and the regulation row all passed. Only the transient mirror bench showed it. The logic is drawn as one block with cell-style local wiring, with M4 and M5 at its end so that go and gd never leave it (15 fF each instead of 58 fF). The drawn source still gives -0.35 fC at tt and -1.38 % memory at ff_hot against -0.09 fC and -0.36 % on the schematic, because even 2 to 20 fF slows the minimum-size inverters and the L = 0.5 um delay stages.
