@@ -64,17 +64,18 @@ and the tests, including the whole sign-off, run with:
 
 ## Tools
 
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp for d_cosim), xschem, Tcl 8.6 with tcllib, GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command. signoff's last line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp for d_cosim), xschem, Magic 8.3, Tcl 8.6 with tcllib, GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command. The layout pictures (`make layout_png`) need KLayout's Python module under `PYTHON_EXE`. signoff's last line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf schematics and symbols; `leaves.tcl` types out the three mirror leaves from their device tables |
+| xschem | leaf schematics and symbols; `leaves.tcl` types out the trim mirror's regular array |
+| layout | Magic Tcl scripts of the three drawn blocks, the extraction and the finger merge |
 | spice | the hand-written core and the bench include that runs the sequencer through d_cosim |
 | rtl | the sequencer |
 | trim | the production trim procedure and its transistor back end |
 | benches | ngspice decks and the command benches |
 | signoff | the configuration, the copied limits and the pending list |
 | tests | Tcl tests, test cases and planted faults |
-| doc | design review and design failures |
+| doc | design review, design failures, crossings, mismatch records and layout pictures |
