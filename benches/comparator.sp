@@ -1,5 +1,7 @@
 comparator between two held 4 pF plates
 .param vth=0.85 diff=1m qstart=0
+.param timing=1
+.csparam timing={timing}
 .csparam vsupply={vdd}
 
 * SUPPLIES
@@ -104,6 +106,10 @@ if railed
 end
 set centre = $&centre
 
+* The offset row over mismatch samples leaves the timing cases out, to save CI time.
+set cases = 0
+if timing > 0
+
 * RESOLVE TIME, KICK, CHARGE LEFT AND ENERGY
 * The output latch starts at the opposite decision. The held differences are
 * taken about the threshold found above, so that a sample whose offset is
@@ -112,7 +118,6 @@ set centre = $&centre
 * short time.
 * Resolve time, kick and energy come from the 1 mV cases, the charge left from
 * all four.
-set cases = 0
 foreach size 1e-3 0.4
   foreach sign 1 -1
     let case_diff = $centre + $size*$sign
@@ -191,6 +196,8 @@ if $cases eq 4
   echo "kick_mv = $&kick_worst"
   echo "left_lsb = $&left_worst"
   echo "energy_pj = $&energy_worst"
+end
+
 end
 
 * READ LEVEL
