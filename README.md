@@ -16,39 +16,54 @@ snap-pulse is an 8-bit, 100 kS/s successive-approximation ADC hard macro on SKY1
   clk, rst_n, start --[snap_pulse_seq]--> track, src_en, snk_en, strobe, code[7:0], done, busy
 ```
 
-The enable of each mirror steers a current that never stops between the output cascode and a dummy cascode, so the regulation amplifier always drives one cascode gate and the per-pulse charge error stays near 0.2 fC.
+The enable of each mirror steers a current that never stops between the output cascode and a dummy cascode, so the regulation amplifier always drives one cascode gate. The incoming gate is precharged from a replica loop before it is handed to the amplifier.
 
 ## Results
 
-Schematic-level transistors with estimated wire loads, from the CI run of commit 9d1952c on a clean clone on 2026-12-24 (`bash .ci/run` with an empty HOME, 18 minutes on 8 cores), whose verdict was SIGNOFF OPEN. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process.
+From `signoff run signoff/snap_pulse.toml` at commit c6ccc59 in the project folder (46 minutes on 6 to 8 cores), whose verdict was SIGNOFF OPEN; the CI run is given below. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches and the comparator from their schematics; "schematic" means that the bench holds only schematic blocks.
 
-| Row | Limit | Worst figure | Where | Verdict |
-|---|---|---|---|---|
-| static_typical | 1 LSB | 0 LSB | tt | met |
-| static_corners | 3 LSB | 2 LSB | ff_hot (ss_cold 1, tt 0) | met |
-| source_regulation | 1 % | 0.039 % | ff_hot, 1.62 V | met (stretch 0.2 % met) |
-| sink_regulation | 1 % | 0.0020 % | ss_cold, 1.62 V | met (stretch 0.2 % met) |
-| source_loop_stability | 45 deg | 89.8 deg | tt | met |
-| sink_loop_stability | 45 deg | 89.9 deg | ff_hot | met |
-| gain_trim_low / high | -15 % / +15 % | -15.11 % / +15.12 % | ss_cold | met |
-| gain_trim_step | 1 % | 0.994 % | ff_hot | met |
-| ratio_trim_low / high | -4.5 % / +4.5 % | -4.63 % / +4.85 % | tt | met |
-| ratio_trim_step | 0.7 % | 0.671 % | ff_hot | met |
-| comparator_resolve | 5 ns | 3.89 ns | ss_cold | met |
-| offset_trimmed | +-0.5 LSB | 0.125 LSB | ff_hot | met |
-| offset_drift | +-1 LSB | -0.574 LSB | ss_cold, 125 C, 1.98 V | met |
-| gain_error_drift | +-4 LSB | 3.59 LSB | ss_cold, 125 C, 1.98 V | met |
-| trim_covers_mismatch | +-0.5 LSB | 7 of 8 samples 0.03 to 0.34 LSB; sample 1 runs the ratio search off its range | tt, 27 C, 1.8 V | not met, pending |
-| analog_power | 60 uW | 26.7 uW | tt | met |
-| model_agreement, dnl, inl, missing_codes | | not built | | pending |
-| trim_procedure, trim_procedure_bad_reading | | not built | | pending |
-| sequencer_bench, sequencer_reset, flow rows | | not built | | pending |
+| Row | Limit | Worst figure | Where | Level | Verdict |
+|---|---|---|---|---|---|
+| static_typical | 1 LSB | 0 LSB | tt | extracted | met |
+| static_corners | 3 LSB | 1 LSB | ss_cold | extracted | met |
+| source_regulation | 1 % | 0.0067 % | ff_hot, 1.62 V | extracted | met (stretch 0.2 % met) |
+| sink_regulation | 1 % | 0.0011 % | ss_cold, 1.62 V | extracted | met (stretch 0.2 % met) |
+| source_loop_stability | 45 deg | 88.4 deg | ff_hot | extracted | met |
+| sink_loop_stability | 45 deg | 88.7 deg | ff_hot | extracted | met |
+| gain_trim_low / high | -15 % / +15 % | -15.04 % / +15.03 % | ff_hot | extracted | met |
+| gain_trim_step | 1 % | 0.980 % | ss_cold | extracted | met |
+| ratio_trim_low / high | -4.5 % / +4.5 % | -4.58 % / +4.79 % | ss_cold | extracted | met |
+| ratio_trim_step | 0.7 % | 0.664 % | ff_hot | extracted | met |
+| comparator_resolve | 5 ns | 3.02 ns | ss_cold | schematic | met |
+| offset_trimmed | +-0.5 LSB | 0.489 LSB | ff_hot | extracted | met, within 20 % of the limit |
+| offset_drift | +-1 LSB | 0.730 LSB | ff_hot, -40 C, 1.62 V | extracted | met |
+| gain_error_drift | +-4 LSB | -2.07 LSB | ss_cold, 125 C, 1.62 V | extracted | met |
+| trim_covers_mismatch | +-0.5 LSB | 0.713 LSB (eight samples from -0.37 to +0.71) | tt, sample 1 | extracted | missed, pending |
+| analog_power | 60 uW | 48.1 uW (47.7 uW from the schematics) | tt | extracted | met, within 20 % of the limit |
+| model_agreement, dnl, inl, missing_codes | | not built | | | pending |
+| trim_procedure, trim_procedure_bad_reading | | not built | | | pending |
+| sequencer_bench, sequencer_reset, flow rows | | not built | | | pending |
 
-The trim found gain codes 15 at tt, 27 at ss_cold and 4 at ff_hot, none at an end of the range. The mirror bench's per-pulse charge error q at 1.62 V stayed within 0.19 fC at every corner (source -0.18 to +0.10 fC, sink -0.19 to +0.07 fC).
+The project's own rows, the block budgets that the converter's rows rest on:
 
-Not yet built, and listed in `signoff/pending`: the real-number model (DNL, INL, missing codes, model agreement), the tester bench, the sequencer's own bench and flow, and the layout. The comparator's offset sigma over ten mismatch samples (`signoff sim signoff/snap_pulse.toml comparator --corner tt --samples 10`) was 0.24 mV against the 0.5 mV budget; other draws of ten gave up to 0.59 mV, so the budget is not yet shown with margin.
+| Row | Limit | Worst figure | Where | Level | Verdict |
+|---|---|---|---|---|---|
+| comparator_charge_left | 0.005 LSB | 0.0018 LSB | ss_cold | schematic | met |
+| comparator_kick | 0.3125 mV | 0.221 mV | ff_hot | schematic | met |
+| comparator_offset_sigma | 0.3 mV | 0.448 mV over 30 samples | tt | schematic | missed, pending |
+| source_memory | +-0.1 % | -1.41 % | ff_hot, 1.98 V | extracted | missed, pending |
+| sink_memory | +-0.1 % | +0.74 % | ss_cold, 1.62 V | extracted | missed, pending |
+| source_charge_error | +-0.15 fC | +0.75 fC | ff_hot, 1.98 V | extracted | missed, pending |
+| sink_charge_error | +-0.15 fC | -1.53 fC | ff_hot, 1.98 V | extracted | missed, pending |
+| mirror_ratio_drift | +-0.2 % | 0.015 % | ff_hot, 1.62 V | extracted | met |
+| mirror_ratio_sigma | 0.5 % | 0.295 % over 8 samples | tt | extracted | met |
+| source_copy_sigma / sink_copy_sigma | 0.3 % | 0.178 % / 0.171 % over 8 samples | tt | extracted | met |
 
-One transistor-level conversion at typical takes 9.8 to 12.0 s of one core on this machine (`make convert` at 0.6 V and 1.1 V, model load included), against the 12 s budget.
+Over 30 samples (`make mismatch`, recorded in doc/mismatch.md with the drawn blocks extracted) the sink-to-source ratio has 0.464 % sigma, the trim mirror's own ratio 0.235 %, and the copies 0.281 % (source) and 0.168 % (sink). The comparator's offset sigma over 30 samples is 0.448 mV (`signoff sim signoff/snap_pulse.toml comparator --corner tt --samples 30`), against 0.3 mV. Each block's shortest bench at the crossings is recorded in doc/crossings.md (`make crossings`), and the mismatch samples away from their trim in doc/mismatch_drift.md (`make mismatch-drift`).
+
+The redrawn mirrors raised the analog power from 26.7 to 47.7 uW at tt on the schematics, because each mirror now runs a replica loop and the sink a clamp beside its copy path. The mirrors' charge per pulse and their memory miss their budgets, on the schematics and more so once drawn, because the enable chain's small inverters are slowed by the wiring. Over mismatch the charge per pulse also moves by about 1.2 fC sigma, through the threshold mismatch between the output cascode and its dummy, and that is the likely cause of the spread of the trimmed offsets. Both are in `signoff/pending` with their figures, and doc/failures.md gives the runs behind them.
+
+One transistor-level conversion with the three blocks extracted takes 23 s of one core at ss_cold and 28 s at tt, with other runs on the machine (one `ngspice -b` run of a conversion deck of the sign-off run, model load included), against 21 s at ss_cold with the mirrors from their schematics.
 
 ## Use
 
