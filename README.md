@@ -59,7 +59,7 @@ The project's own rows, the block budgets that the converter's rows rest on:
 | mirror_ratio_sigma | 0.5 % | 0.295 % over 8 samples | tt | extracted | met |
 | source_copy_sigma / sink_copy_sigma | 0.3 % | 0.178 % / 0.171 % over 8 samples | tt | extracted | met |
 
-Over 30 samples (`make mismatch`, recorded in doc/mismatch.md with the drawn blocks extracted) the sink-to-source ratio has 0.464 % sigma, the trim mirror's own ratio 0.235 %, and the copies 0.281 % (source) and 0.168 % (sink). The comparator's offset sigma over 30 samples is 0.448 mV (`signoff sim signoff/snap_pulse.toml comparator --corner tt --samples 30`), against 0.3 mV. Each block's shortest bench at the crossings is recorded in doc/crossings.md (`make crossings`), and the mismatch samples away from their trim in doc/mismatch_drift.md (`make mismatch-drift`).
+Over 30 samples (`make mismatch`, recorded in doc/mismatch.md with the drawn blocks extracted) the sink-to-source ratio has 0.464 % sigma, the trim mirror's own ratio 0.235 %, and the copies 0.281 % (source) and 0.168 % (sink). The comparator's offset sigma over 30 samples is 0.448 mV (`signoff sim signoff/snap_pulse.toml comparator --corner tt --samples 30`), against 0.3 mV. Each block's shortest bench at the crossings is recorded in doc/crossings.md (`make crossings`), and the mismatch samples away from their trim in doc/mismatch_drift.md (`make mismatch-drift`): trimmed at 27 C and 1.8 V, they read offsets up to 1.04 LSB at -40 C and 1.62 V and gain errors down to -3.42 LSB at 125 C and 1.98 V.
 
 The redrawn mirrors raised the analog power from 26.7 to 47.7 uW at tt on the schematics. Each mirror now runs a replica loop with its own amplifier, and the sink a clamp current source; the share of each was not measured. The mirrors' charge per pulse and their memory miss their budgets, on the schematics and more so once drawn, because the enable chain's small inverters are slowed by the wiring. Over mismatch the charge per pulse also moves by about 1.2 fC sigma, through the threshold mismatch between the output cascode and its dummy, and that is the likely cause of the spread of the trimmed offsets. Both are in `signoff/pending` with their figures, and doc/failures.md gives the runs behind them.
 
