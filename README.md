@@ -20,7 +20,7 @@ The enable of each mirror steers a current that never stops between the output c
 
 ## Results
 
-From `signoff run signoff/snap_pulse.toml` at commit c6ccc59 in the project folder (46 minutes on 6 to 8 cores), whose verdict was SIGNOFF OPEN; the CI run is given below. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches and the comparator from their schematics; "schematic" means that the bench holds only schematic blocks.
+From the CI run of commit 8d128cf on a clean clone in a folder beside the project (`bash .ci/run` with an empty HOME, 39.5 minutes on 8 cores and 263 minutes of CPU, so about 135 minutes on 2 cores), whose verdicts were SIGNOFF OPEN for the converter and SIGNOFF PASS for the three drawn blocks (trim_mirror, rccm_p, rccm_n: DRC, LVS, extraction and their rows). Both times miss the aims of 30 minutes on 8 cores and 100 minutes on 2 (ci_time in `signoff/pending`). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches and the comparator from their schematics; "schematic" means that the bench holds only schematic blocks.
 
 | Row | Limit | Worst figure | Where | Level | Verdict |
 |---|---|---|---|---|---|
