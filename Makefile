@@ -60,7 +60,7 @@ DRAWN := trim_mirror rccm_p rccm_n
 .SECONDARY: $(DRAWN:%=build/layout/%.gds)
 layout: $(DRAWN:%=build/layout/%.spice)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1

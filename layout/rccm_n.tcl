@@ -2,70 +2,8 @@ drc off
 snap internal
 load rccm_n -silent
 
-# HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc tap {kind x1 y1 x2 y2} {
-    rect [dict get {p psd n nsd} $kind] $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    set inner [list [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]]
-    rect [dict get {p psc n nsc} $kind] {*}$inner
-    rect mcon {*}$inner
-}
-
-# One generated cell per device size, placed by the centre of its diffusion
-proc generate {type args} {
-    if {[info exists ::cells([list $type {*}$args])]} {return $::cells([list $type {*}$args])}
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type probe guard 0 topc 1 botc 0 {*}$args
-    select top cell
-    edit
-    select cell probe
-    set def [instance list celldef]
-    delete
-    load $def
-    box values -200um -200um 200um 200um
-    select area nfet,nfetlvt,pfet,pfetlvt,pfethvt
-    lassign [select bbox] x1 y1 x2 y2
-    set ::origin($def) [list [magic::i2u [expr {($x1 + $x2) / 2.0}]] [magic::i2u [expr {($y1 + $y2) / 2.0}]]]
-    select clear
-    load rccm_n
-    set ::cells([list $type {*}$args]) $def
-    return $def
-}
-
-proc place {def x y} {
-    lassign $::origin($def) cx cy
-    box values 0 0 0 0
-    getcell $def child 0 0 parent [format %.3fum [expr {$x - $cx}]] [format %.3fum [expr {$y - $cy}]]
-    select clear
-}
-
-proc span {nf l} {expr {$nf * ($l + 0.29) + 0.29}}
-proc stripe {x nf l j} {expr {$x - [span $nf $l] / 2.0 + 0.145 + $j * ($l + 0.29)}}
-proc finger {x nf l i} {expr {[stripe $x $nf $l $i] + 0.145 + $l / 2.0}}
+set device_options {topc 1 botc 0}
+source [file join [file dirname [info script]] devices.tcl]
 
 # ROWS
 # A device is {type w l nf stripes gates}, with one net for each source or drain stripe
@@ -437,7 +375,7 @@ for {set i 0} {$i < 8} {incr i} {via2 [expr {$xcap + 2.4 + 0.74 * $i}] $yv}
 set yamp [expr {$ycap + 57.5}]
 rect m4 [expr {$xcap + 20.0}] [expr {$ycap + 55.0}] [expr {$xcap + 24.0}] [expr {$yamp + 0.5}]
 rect m4 [expr {$xcap + 20.0}] [expr {$yamp - 0.5}] [expr {$spine(amp) + 0.2}] [expr {$yamp + 0.5}]
-via3 $spine(amp) $yamp
+via3 $spine(amp) $yamp 0.2
 lappend ends(amp) $yamp
 
 # SPINES

@@ -2,80 +2,8 @@ drc off
 snap internal
 load rccm_p -silent
 
-# HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# via2 on a vertical metal 2 line, no wider than the line
-proc via2v {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# Tap strip on local interconnect and metal 1: p, mvp (beside thick-oxide devices) or n
-proc tap {kind x1 y1 x2 y2} {
-    rect [dict get {p psd mvp mvpsd n nsd} $kind] $x1 $y1 $x2 $y2
-    rect li $x1 $y1 $x2 $y2
-    set inner [list [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]]
-    rect [dict get {p psc mvp mvpsc n nsc} $kind] {*}$inner
-    rect m1 $x1 $y1 $x2 $y2
-    rect mcon {*}$inner
-}
-
-# One generated cell per device size, placed by the centre of its diffusion
-proc generate {type args} {
-    set key [list $type {*}$args]
-    if {[info exists ::made($key)]} {return $::made($key)}
-    box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type probe guard 0 botc 0 {*}$args
-    select top cell
-    edit
-    select cell probe
-    set def [instance list celldef]
-    delete
-    load $def
-    box values -200um -200um 200um 200um
-    select area nfet,nfetlvt,mvnfet,pfet,pfetlvt,pfethvt
-    lassign [select bbox] x1 y1 x2 y2
-    set ::origin($def) [list [magic::i2u [expr {($x1 + $x2) / 2.0}]] [magic::i2u [expr {($y1 + $y2) / 2.0}]]]
-    select clear
-    load rccm_p
-    set ::made($key) $def
-    return $def
-}
-
-proc place {def x y} {
-    lassign $::origin($def) cx cy
-    box values 0 0 0 0
-    getcell $def child 0 0 parent [format %.3fum [expr {$x - $cx}]] [format %.3fum [expr {$y - $cy}]]
-    select clear
-}
-
-# Stripe j and finger i of a device of nf fingers of length l centred on x
-proc stripe {x nf l j} {expr {$x - ($nf * ($l + 0.29) + 0.29) / 2.0 + 0.145 + $j * ($l + 0.29)}}
-proc finger {x nf l i} {expr {[stripe $x $nf $l $i] + 0.145 + $l / 2.0}}
-proc span {nf l} {expr {$nf * ($l + 0.29) + 0.29}}
+set device_options {botc 0}
+source [file join [file dirname [info script]] devices.tcl]
 
 # Gate contacts sit 0.16 um above the diffusion, 0.045 um more on a pfet
 proc lift {def} {expr {[string match *pfet* $def] ? 0.045 : 0.0}}

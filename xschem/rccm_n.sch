@@ -91,7 +91,9 @@ with a diode to vdda, b moved between the two
 states with the supply and q reached -1 fC at 1.98 V} 740 -500 0 0 0.15 0.15 {}
 
 T {REGULATION AMPLIFIER} 840 -700 0 0 0.3 0.3 {}
-T {Holds b at a. The inputs sit near 0.2 V, so the pair is PMOS.} 840 -670 0 0 0.18 0.18 {}
+T {Holds b at a. The inputs sit near 0.2 V, so the pair is PMOS. The threshold mismatch of M4
+against M5 steps b at each hand-over, which this slow loop recovers over microseconds: q moves
+0.19 fC per mV.} 840 -670 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -520 0 0 {name=M11 L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 960 -520 0 1 {name=l15 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1000 -550 0 0 {name=l16 sig_type=std_logic lab=vdda}

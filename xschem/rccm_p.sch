@@ -84,8 +84,9 @@ T {dummy load, holds the dummy drain near
 0.9 V, the middle of the output span} 640 -150 0 0 0.15 0.15 {}
 
 T {REGULATION AMPLIFIER} 840 -680 0 0 0.3 0.3 {}
-T {Holds b at a. C1 makes the loop slow on purpose: the only charge the amplifier output
-takes at an edge is the residue of the replica precharge.} 840 -650 0 0 0.18 0.18 {}
+T {Holds b at a. C1 makes the loop slow on purpose: at an edge the amplifier output takes only the
+residue of the replica precharge. The threshold mismatch of M4 against M5 (about 7 mV sigma) still
+steps b at each hand-over, and this loop takes microseconds to recover it: q moves 0.09 fC per mV.} 840 -650 0 0 0.18 0.18 {}
 N 920 -430 920 -460 {lab=vdda}
 N 920 -460 1120 -460 {lab=vdda}
 N 1120 -460 1120 -430 {lab=vdda}

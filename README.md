@@ -86,7 +86,7 @@ ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp for d_cosim),
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and symbols; `leaves.tcl` types out the trim mirror's regular array |
-| layout | Magic Tcl scripts of the three drawn blocks, the extraction and the finger merge |
+| layout | Magic Tcl scripts of the three drawn blocks and their shared drawing helpers, the extraction and the finger merge |
 | spice | the hand-written core and the bench include that runs the sequencer through d_cosim |
 | rtl | the sequencer |
 | trim | the production trim procedure and its transistor back end |

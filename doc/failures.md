@@ -29,6 +29,8 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **Enable state at the transient's operating point.** ngspice reported that it took the enable source's DC value (high) for the transient's operating point. The enable's DC level is now a parameter, set low before every transient.
 - **Results lost between analyses.** ngspice drops `let` vectors at the next analysis, so the benches keep results in the const plot or in `set` variables.
 
+- **Output current far from a rectangle, not fixed.** In a scratch run of one 8-period pulse of the drawn mirrors at tt, 1.62 V (the mirror bench's deck from the CI run, not committed), the source current reached 1.55 uA 5 ns after the edge and its final 1.70 uA only about 40 ns later, and the sink was still settling at the end of the 62.5 ns pulse. The copy drain b dipped 2 mV at turn-on and 5 mV at turn-off and came back with the slow regulation loop. This is the memory and the nonlinear charge per pulse that the mirror rows miss.
+
 ## Trim mirror, second cut
 
 - **2 % sigma of ratio mismatch.** The first cut ran its legs and copy devices in weak inversion. The reference legs and the source mirror are now long stacks in strong inversion (gm/Id 4 to 6), which gave 0.165 % sigma of the trim mirror's own sink-to-source ratio over 30 samples at tt.
@@ -55,6 +57,8 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **1 mV threshold shift after a large decision.** The node between a gated pull-up and its cross-coupled pfet stayed high after the winning side's decision and leaked away for tens of nanoseconds. Weak nfets gated by dn and dp empty it between strobes; a clocked reset did the same but cost 1.9 pJ of crowbar current.
 - **0.067 LSB left on the plate after a 0.4 V decision at ss_cold.** The 1/0.5 um precharge pfets had not returned the drains to vdda at the read, and the pair's drain overlap held the difference on the plate. The precharge pfets are 6/0.5 um.
 - **0.007 LSB left on the plate that no device explained.** At the default reltol of 1e-3 the plate kept a numerical step after a 0.4 V decision, with or without the sample switches. The comparator bench runs at reltol 1e-4, where the step is under 0.001 LSB.
+
+- **Comparator bench voided by one mismatch sample.** Sample 17 has 1.18 mV of offset, so the 1 mV timing cases decided the wrong way, the crossing measure found nothing, and the whole run gave no offset either. The bench now finds the threshold first and times the decisions 1 mV about it, and it measures the crossing only once the read shows the decision.
 
 ## Converter
 
