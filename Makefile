@@ -125,3 +125,9 @@ crossings: $(CROSSED:%=build/records/crossings/%.md)
 build/records/crossings/%.md: all benches/crossings.tcl benches/crossing.tcl
 	@mkdir -p build/records/crossings
 	tclsh benches/crossings.tcl signoff/snap_pulse.toml $* build/records/crossings
+
+# SEQUENCER FLOW
+# The stock OpenROAD flow and its timing at slow and fast corners, into build/flow
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl

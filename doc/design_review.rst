@@ -112,8 +112,9 @@ stands in ``signoff/pending``.
      - high
      - The decision is read two clocks after the strobe, which costs eight
        clocks a conversion and leaves 15.6 ns for the loop.
-     - the sequencer timing in every converter run; flow constraints on the
-       strobe and cmp ports come with the flow (pending)
+     - the sequencer timing in every converter run; the strobe and cmp port
+       budgets in the flow's SDC, held by ``flow_setup_slack`` and
+       ``flow_hold_slack``
    * - M1
      - Copy pairs in weak inversion (gm/Id near 30) gave 1.5 to 2 % sigma of
        copy mismatch and 2.3 % of sink-to-source mismatch; one of eight

@@ -63,8 +63,10 @@ if {[catch {
     foreach corner [dict keys $libraries] {
         lappend setup [file join $reports setup_$corner.rpt]
         lappend hold [file join $reports hold_$corner.rpt]
-        puts [format "%s corner: setup slack %.3f ns, hold slack %.3f ns" $corner \
-            [flow_reports::slack_of [lindex $setup end]] [flow_reports::slack_of [lindex $hold end]]]
+        puts [format "%s corner: setup slack %.3f ns, hold slack %.3f ns, strobe output %.3f ns, cmp input %.3f ns" \
+            $corner [flow_reports::slack_of [lindex $setup end]] [flow_reports::slack_of [lindex $hold end]] \
+            [flow_reports::slack_of [file join $reports strobe_$corner.rpt]] \
+            [flow_reports::slack_of [file join $reports cmp_$corner.rpt]]]
     }
     set setup_slack [flow_reports::worst_slack $setup]
     set hold_slack [flow_reports::worst_slack $hold]

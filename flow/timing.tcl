@@ -24,6 +24,12 @@ report_to setup_$corner.rpt {
 report_to hold_$corner.rpt {
     report_checks -path_delay min -group_path_count 5 -digits 3 -fields {slew cap input_pins}
 }
+report_to strobe_$corner.rpt {
+    report_checks -path_delay max -to [get_ports strobe] -digits 3
+}
+report_to cmp_$corner.rpt {
+    report_checks -path_delay max -from [get_ports cmp] -digits 3
+}
 report_to check_$corner.rpt {
     check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
 }

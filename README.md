@@ -42,7 +42,10 @@ From the CI run of commit 8d128cf on a clean clone in a folder beside the projec
 | analog_power | 60 uW | 48.1 uW (47.7 uW from the schematics) | tt | extracted | met, within 20 % of the limit |
 | model_agreement, dnl, inl, missing_codes | | not built | | | pending |
 | trim_procedure, trim_procedure_bad_reading | | not built | | | pending |
-| sequencer_bench, sequencer_reset, flow rows | | not built | | | pending |
+| sequencer_bench, sequencer_reset | | not built | | | pending |
+| flow_setup_slack | 0 ns | 0.475 ns | slow Liberty | routed layout | met |
+| flow_hold_slack | 0 ns | 0.191 ns | fast Liberty | routed layout | met |
+| flow_route_violations | 0 | 0 | | routed layout | met |
 
 The project's own rows, the block budgets that the converter's rows rest on:
 
@@ -63,6 +66,8 @@ Over 30 samples (`make mismatch`, recorded in doc/mismatch.md with the drawn blo
 
 The redrawn mirrors raised the analog power from 26.7 to 47.7 uW at tt on the schematics. Each mirror now runs a replica loop with its own amplifier, and the sink a clamp current source; the share of each was not measured. The mirrors' charge per pulse and their memory miss their budgets, on the schematics and more so once drawn, because the enable chain's small inverters are slowed by the wiring. Over mismatch the charge per pulse also moves by about 1.2 fC sigma, through the threshold mismatch between the output cascode and its dummy, and that is the likely cause of the spread of the trimmed offsets. Both are in `signoff/pending` with their figures, and doc/failures.md gives the runs behind them.
 
+The flow rows come from `taskset -c 2,3 signoff sim signoff/snap_pulse.toml flow --corner tt` (101 s on two cores), not from the CI run. The sequencer went through the stock OpenROAD flow on sky130hd at 128 MHz with a 5 % derate: 164 cells on a 65.7 um square die, with no router violation. Its tightest paths are the strobe and cmp port budgets of the comparator loop, and doc/flow.md gives the settings, the budgets and the slack at each corner.
+
 One transistor-level conversion with the three blocks extracted takes 23 s of one core at ss_cold and 28 s at tt, with other runs on the machine (one `ngspice -b` run of a conversion deck of the sign-off run, model load included), against 21 s at ss_cold with the mirrors from their schematics.
 
 ## Use
@@ -79,7 +84,7 @@ and the tests, including the whole sign-off, run with:
 
 ## Tools
 
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp for d_cosim), xschem, Magic 8.3, Tcl 8.6 with tcllib, GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command. The layout pictures (`make layout_png`) need KLayout's Python module under `PYTHON_EXE`. signoff's last line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp for d_cosim), xschem, Magic 8.3, Tcl 8.6 with tcllib, the OpenROAD flow scripts under `FLOW_HOME` (with yosys, OpenROAD and KLayout), GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command. The layout pictures (`make layout_png`) need KLayout's Python module under `PYTHON_EXE`. signoff's last line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
 
@@ -93,4 +98,5 @@ ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp for d_cosim),
 | benches | ngspice decks and the command benches |
 | signoff | the configuration, the copied limits and the pending list |
 | tests | Tcl tests, test cases and planted faults |
-| doc | design review, design failures, crossings, mismatch records and layout pictures |
+| flow | the sequencer's configuration and constraints for the stock OpenROAD flow, and the script that runs and times it |
+| doc | design review, design failures, crossings, mismatch records, the sequencer's place and route, and layout pictures |
