@@ -22,10 +22,12 @@ file delete -force $orfs $reports
 file mkdir $orfs $reports
 
 # STOCK FLOW
+# From the run's folder, where the flow leaves its stray files too
 set ::env(SNAP_ROOT) $root
 set started [clock seconds]
+cd $work
 if {[catch {
-    exec make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
+    exec make -f [file join $::env(FLOW_HOME) Makefile] DESIGN_CONFIG=[file join $root flow config.mk] \
         WORK_HOME=$orfs >& [file join $work flow.log]
 } message]} {
     fail "the stock flow stopped, see [file join $work flow.log]: [lindex [split $message \n] 0]"
