@@ -1,5 +1,3 @@
-# Run by openroad for one corner: SNAP_ODB, SNAP_SPEF, SNAP_LIB, SNAP_SDC,
-# SNAP_CORNER and SNAP_REPORTS come from the environment.
 read_db $::env(SNAP_ODB)
 read_liberty $::env(SNAP_LIB)
 read_spef $::env(SNAP_SPEF)
