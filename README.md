@@ -66,7 +66,7 @@ Over 30 samples (`make mismatch`, recorded in doc/mismatch.md with the drawn blo
 
 The redrawn mirrors raised the analog power from 26.7 to 47.7 uW at tt on the schematics. Each mirror now runs a replica loop with its own amplifier, and the sink a clamp current source; the share of each was not measured. The mirrors' charge per pulse and their memory miss their budgets, on the schematics and more so once drawn, because the enable chain's small inverters are slowed by the wiring. Over mismatch the charge per pulse also moves by about 1.2 fC sigma, through the threshold mismatch between the output cascode and its dummy, and that is the likely cause of the spread of the trimmed offsets. Both are in `signoff/pending` with their figures, and doc/failures.md gives the runs behind them.
 
-The flow rows come from `taskset -c 2,3 signoff sim signoff/snap_pulse.toml flow --corner tt` (101 s on two cores), not from the CI run. The sequencer went through the stock OpenROAD flow on sky130hd at 128 MHz with a 5 % derate: 164 cells on a 65.7 um square die, with no router violation. Its tightest paths are the strobe and cmp port budgets of the comparator loop, and doc/flow.md gives the settings, the budgets and the slack at each corner.
+The flow rows come from `taskset -c 2,3 signoff sim signoff/snap_pulse.toml flow --corner tt` (93 s on two cores at commit 46f2add), not from the CI run. The sequencer went through the stock OpenROAD flow on sky130hd at 128 MHz with a 5 % derate: 164 cells on a 65.7 um square die, with no router violation. Its tightest paths are the strobe and cmp port budgets of the comparator loop, and doc/flow.md gives the settings, the budgets and the slack at each corner.
 
 One transistor-level conversion with the three blocks extracted takes 23 s of one core at ss_cold and 28 s at tt, with other runs on the machine (one `ngspice -b` run of a conversion deck of the sign-off run, model load included), against 21 s at ss_cold with the mirrors from their schematics.
 

@@ -40,15 +40,17 @@ Hold on cmp is checked against the strobe's own edge (multicycle hold of 1) with
 
 ## Results
 
-From `taskset -c 2,3 signoff sim signoff/snap_pulse.toml flow --corner tt` on two cores: 1.6 minutes for the flow and 101 s for the whole bench. The bench also prints the slack of the strobe output and the cmp input at each corner.
+From `taskset -c 2,3 signoff sim signoff/snap_pulse.toml flow --corner tt` at commit 46f2add on two cores: 1.5 minutes for the flow and 93 s for the whole bench.
 
 | Figure | Slow | Fast | Row |
 |---|---|---|---|
 | setup slack (ns) | 0.475 | 1.420 | flow_setup_slack, 0.475 met |
 | hold slack (ns) | 0.663 | 0.191 | flow_hold_slack, 0.191 met |
+| strobe output, setup slack (ns) | 0.571 | 1.468 | |
+| cmp input, setup slack (ns) | 0.475 | 1.420 | |
 | router violations | 0 | | flow_route_violations, met |
 
-The worst setup path is the cmp budget at the slow corner (cmp to `src_en`, 0.475 ns of slack against its 2.0 ns). The strobe output has 0.571 ns of slack against its 2.0 ns at the slow corner. The worst hold path is between two state registers at the fast corner.
+The worst setup path is the cmp budget at the slow corner (cmp to `src_en`, 0.475 ns of slack against its 2.0 ns), and the strobe output follows with 0.571 ns against its 2.0 ns. The worst hold path is between two state registers at the fast corner.
 
 | Layout | Value |
 |---|---|
