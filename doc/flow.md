@@ -59,7 +59,7 @@ The worst setup path is the cmp budget at the slow corner (cmp to `src_en`, 0.47
 | standard cells | 164 (35 registers, 87 multi-input gates, 14 inverters, 20 repair buffers, 8 clock buffers and inverters) |
 | cell area | 1944 um2, 62 % of the core after repair |
 
-The flow also routed with no violation at 35 % (die 76.96 um square) and at 65 % (die 58.60 um square, 78 % of the core after repair). We kept 50 % to leave room for repair buffers if the sequencer grows.
+The flow also routed with no violation at 35 % (die 76.96 um square) and at 65 % (die 58.60 um square, 78 % of the core after repair), with `CORE_UTILIZATION` set on make's command line. We kept 50 % to leave room for repair buffers if the sequencer grows.
 
 ## Bench
 
