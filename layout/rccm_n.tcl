@@ -51,7 +51,7 @@ lappend rows [list tap \
 # go and gd moves the mirror's memory figure: the first cut, with every spine at the right,
 # moved it by 9 %. M4 and M5 share the source b in one diffusion between two dummies, and
 # R2 is split in two fingers about a tap column.
-set cascodedummy [dummy nfet_01v8_lvt 4 1]
+set cascodedummy [dummy nfet_01v8_lvt 8 2]
 set inverter {nfet_01v8 0.5 0.15 1}
 lappend rows [list tap \
     {nfet_01v8_lvt 2 0.15 1 {go amp} ao} \
@@ -66,8 +66,8 @@ lappend rows [list tap \
     tap \
     [concat $inverter {{enb vssa} en}] [concat $inverter {{enp vssa} enb}] \
     tap \
-    $cascodedummy {nfet_01v8_lvt 4 1 2 {out b dump} {go gd}} $cascodedummy \
-    {nfet_01v8_lvt 4 1 1 {rep_diode br} rep} \
+    $cascodedummy {nfet_01v8_lvt 8 2 2 {out b dump} {go gd}} $cascodedummy \
+    {nfet_01v8_lvt 8 2 1 {rep_diode br} rep} \
     {nfet_01v8_lvt 5 0.5 8 {a ref a ref a ref a ref a} ref} \
     tap {nfet_01v8 8 14 1 {vssa br} ref} tap {nfet_01v8 8 14 1 {br vssa} ref} tap]
 

@@ -273,7 +273,7 @@ smallrow $xs [expr {$rowtop + 1.5}] n vdda 0.6 [list \
     [list $load 4 8 1 {net4 vdda amp vdda net4} net4] \
     [list $end 1 8 1 {vdda vdda} vdda] \
     [list [generate pfet_01v8_lvt w 1 l 4 nf 1] 1 4 1 {nb vdda} ref] \
-    [list [generate pfet_01v8_lvt w 5 l 1 nf 1] 1 1 5 {net6 br} rep] \
+    [list [generate pfet_01v8_lvt w 10 l 2 nf 1] 1 2 10 {net6 br} rep] \
 ]
 
 # NMOS tails and bias
@@ -301,9 +301,10 @@ smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
 # A column is {n-device n-stripes n-gate p-device p-stripes p-gate}, either half may be empty.
 set band {b net13 net14 net15 net16 en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao rep gd net3 amp out go}
 set leaving {b rep en net3 amp out}
-set xb 122.0
+set xb 120.0
 set yb [expr {$rowtop + 1.2}]
 set yn [expr {$yb + 4.82}]
+set prow 10.5  ;# p devices up to the 10 um cascodes, then the vdda rail
 set yp [expr {$yn + 1.1 + 0.65 * ([llength $band] - 1) + 1.1}]
 set k 0
 foreach net $band {set yband($net) [expr {$yn + 1.1 + 0.65 * $k}]; incr k}
@@ -347,7 +348,7 @@ proc column {x n nstripes ngate p pstripes pgate} {
         place $p $xc [expr {$yp + $w / 2.0}]
         foreach net $pstripes xs [list $xleft $xright] j {0 1} {
             if {$net eq "vdda"} {
-                rect m1 [expr {$xs - 0.115}] [expr {$yp + $w - 0.05}] [expr {$xs + 0.115}] [expr {$yp + 5.5}]
+                rect m1 [expr {$xs - 0.115}] [expr {$yp + $w - 0.05}] [expr {$xs + 0.115}] [expr {$yp + $::prow}]
             } else {
                 set yv [expr {$yp + 0.21 + ($w > 0.9 ? 0.45 * $j : 0)}]
                 via1 $xs $yv
@@ -392,7 +393,7 @@ set switch_p [logicdevice pfet_01v8_hvt 1 0.15]
 set wide_n [logicdevice nfet_01v8_lvt 4 0.15]
 set wide_p [logicdevice pfet_01v8_hvt 4 0.15]
 set long_p [logicdevice pfet_01v8_hvt 1 0.35]
-set cascode [logicdevice pfet_01v8_lvt 5 1]
+set cascode [logicdevice pfet_01v8_lvt 10 2]
 set users [dict create]
 set x $xb
 foreach {n p in out} [list \
@@ -430,7 +431,7 @@ dict for {net xs} $users {
 }
 tap p $xb $yb $xe [expr {$yb + 0.42}]
 strap vssa $xe [expr {$yb + 0.21}]
-set yrail [expr {$yp + 5.5}]
+set yrail [expr {$yp + $prow}]
 tap n $xb $yrail $xe [expr {$yrail + 0.42}]
 strap vdda $xe [expr {$yrail + 0.21}]
 rect nwell [expr {$xb - 0.4}] [expr {$yp - 1.0}] [expr {$xe + 0.4}] [expr {$yrail + 0.8}]

@@ -59,15 +59,16 @@ N 420 -380 620 -380 {lab=b}
 N 620 -380 620 -420 {lab=b}
 C {devices/lab_pin.sym} 420 -380 0 1 {name=l8 sig_type=std_logic lab=b}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -450 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -450 0 0 {name=M4 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -450 0 0 {name=l9 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 380 -450 0 1 {name=l10 sig_type=std_logic lab=go}
 T {output cascode, low Vt for headroom
-at 0.45 V out; L = 1 for gain, so b
-moves less with the output voltage} 440 -470 0 0 0.15 0.15 {}
+at 0.45 V out; 16 um2 so that its threshold
+mismatch against M5, which steps b at every
+hand-over, halves q's spread over mismatch} 440 -470 0 0 0.15 0.15 {}
 N 420 -480 420 -540 {lab=out}
 C {devices/iopin.sym} 420 -540 3 0 {name=p4 lab=out}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -450 0 0 {name=M5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -450 0 0 {name=M5 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -450 0 0 {name=l11 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 580 -450 0 1 {name=l12 sig_type=std_logic lab=gd}
 T {dummy cascode, equal to M4} 640 -440 0 0 0.15 0.15 {}
@@ -171,7 +172,7 @@ T {replica copy, the copy's W/L in one device} 1640 -190 0 0 0.15 0.15 {}
 N 1620 -230 1620 -250 {lab=br}
 N 1620 -250 1620 -270 {lab=br}
 C {devices/lab_pin.sym} 1620 -250 0 0 {name=l40 sig_type=std_logic lab=br}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -300 0 0 {name=R4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -300 0 0 {name=R4 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -300 0 1 {name=l41 sig_type=std_logic lab=rep}
 C {devices/lab_pin.sym} 1620 -300 0 0 {name=l42 sig_type=std_logic lab=vssa}
 T {replica cascode, equal to M4} 1640 -300 0 0 0.15 0.15 {}

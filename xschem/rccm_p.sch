@@ -61,15 +61,16 @@ N 420 -320 620 -320 {lab=b}
 N 620 -320 620 -280 {lab=b}
 C {devices/lab_pin.sym} 420 -320 0 1 {name=l8 sig_type=std_logic lab=b}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=M4 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -250 0 0 {name=M4 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -250 0 0 {name=l9 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 380 -250 0 1 {name=l10 sig_type=std_logic lab=go}
-T {output cascode. One 5 um finger at L = 1:
-0.26 nA off at ff_hot with its gate at vdda,
-saturated at 1.25 V out from 1.62 V} 440 -250 0 0 0.15 0.15 {}
+T {output cascode, 20 um2 in one finger: its
+threshold mismatch against M5 steps b at every
+hand-over, so the area halves q's spread over
+mismatch; saturated at 1.25 V out from 1.62 V} 440 -250 0 0 0.15 0.15 {}
 N 420 -220 420 -160 {lab=out}
 C {devices/iopin.sym} 420 -160 1 0 {name=p4 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -250 0 0 {name=M5 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -250 0 0 {name=M5 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -250 0 0 {name=l11 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 580 -250 0 1 {name=l12 sig_type=std_logic lab=gd}
 T {dummy cascode, equal to M4} 640 -290 0 0 0.15 0.15 {}
@@ -85,7 +86,7 @@ T {dummy load, holds the dummy drain near
 
 T {REGULATION AMPLIFIER} 840 -680 0 0 0.3 0.3 {}
 T {Holds b at a. C1 makes the loop slow on purpose: at an edge the amplifier output takes only the
-residue of the replica precharge. The threshold mismatch of M4 against M5 (about 7 mV sigma) still
+residue of the replica precharge. The threshold mismatch of M4 against M5 (about 3.5 mV sigma at 10/2 um) still
 steps b at each hand-over, and this loop takes microseconds to recover it: q moves 0.09 fC per mV.} 840 -650 0 0 0.18 0.18 {}
 N 920 -430 920 -460 {lab=vdda}
 N 920 -460 1120 -460 {lab=vdda}
@@ -161,7 +162,7 @@ T {replica copy, the copy's W/L in one device} 1640 -390 0 0 0.15 0.15 {}
 N 1620 -370 1620 -350 {lab=br}
 N 1620 -350 1620 -330 {lab=br}
 C {devices/lab_pin.sym} 1620 -350 0 0 {name=l36 sig_type=std_logic lab=br}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=R4 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=R4 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -300 0 1 {name=l37 sig_type=std_logic lab=rep}
 C {devices/lab_pin.sym} 1620 -300 0 0 {name=l38 sig_type=std_logic lab=vdda}
 T {replica cascode, equal to M4 and at its
