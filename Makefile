@@ -125,3 +125,12 @@ crossings: $(CROSSED:%=build/records/crossings/%.md)
 build/records/crossings/%.md: all benches/crossings.tcl benches/crossing.tcl
 	@mkdir -p build/records/crossings
 	tclsh benches/crossings.tcl signoff/snap_pulse.toml $* build/records/crossings
+
+# MODEL CONVERSION: make model-convert VIN=0.9, with the ideal parameters unless
+# PARAMS names another file, at GAIN and RATIO (16 and 8 unless given)
+PARAMS ?= tests/cases/model_ideal.params
+GAIN ?= 16
+RATIO ?= 8
+.PHONY: model-convert
+model-convert:
+	tclsh model/convert.tcl $(PARAMS) $(GAIN) $(RATIO) $(VIN)

@@ -100,3 +100,42 @@ proc model::codes {output count} {
     }
     return $codes
 }
+
+# Value of one parameter in a parameter file, as the list of its numbers
+proc model::parameter {params name} {
+    set in [open $params]
+    set lines [split [read $in] \n]
+    close $in
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {[lindex $words 0] eq $name} {
+            return [lrange $words 1 end]
+        }
+    }
+    error "model: $params has no $name"
+}
+
+# A copy of a parameter file with some parameters changed (a dict of name to value)
+proc model::variant {params path changes} {
+    set in [open $params]
+    set lines [split [string trimright [read $in] \n] \n]
+    close $in
+    set done {}
+    set out [open $path w]
+    foreach line $lines {
+        set name [lindex [regexp -all -inline {\S+} [lindex [split $line #] 0]] 0]
+        if {$name ne "" && [dict exists $changes $name]} {
+            set line "$name [dict get $changes $name]"
+            lappend done $name
+        }
+        puts $out $line
+    }
+    close $out
+    foreach name [dict keys $changes] {
+        if {$name ni $done} {
+            file delete $path
+            error "model: $params has no $name to change"
+        }
+    }
+    return $path
+}

@@ -118,4 +118,14 @@ test convert-gain-range {a gain code out of range fails} -body {
     model::convert $ideal 32 8 0.9 $work
 } -returnCodes error -result {model: gain code '32' is not a whole number from 0 to 31}
 
+test variant-changes {a variant changes only the named parameters} -body {
+    set path [model::variant $ideal [file join $work variant.params] {comparator_offset 1e-3 sink_charge -2e-16}]
+    list [model::parameter $path comparator_offset] [model::parameter $path sink_charge] \
+        [model::parameter $path source_charge] [llength [model::parameter $path source_current]]
+} -result {1e-3 -2e-16 0 32}
+
+test variant-unknown {a variant of a parameter the file lacks fails} -body {
+    model::variant $ideal [file join $work variant.params] {plate_leakage 1}
+} -returnCodes error -match glob -result {*has no plate_leakage to change}
+
 cleanupTests

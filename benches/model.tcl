@@ -1,0 +1,100 @@
+source [file join [file dirname [file normalize [info script]]] lib point.tcl]
+source [file join $root benches lib model_point.tcl]
+source [file join $root model linearity.tcl]
+source [file join $root trim tester_model.tcl]
+
+set lsb [expr {0.8 / 256.0}]
+set vth 0.85
+set points_per_code 16
+set tone_points 1024
+set tone_cycles 509
+set tone_amplitude_lsb 124
+
+# Comparator offset sigma: the larger of the 0.3 mV budget and the 30-sample run
+# (signoff sim signoff/snap_pulse.toml comparator --corner tt --samples 30), 0.448 mV.
+set offset_sigma [expr {max(0.3e-3, 0.448e-3)}]
+
+# The charge per pulse of both mirrors at one sign and then the other, at the
+# larger of the 0.15 fC budget and the extracted charges.
+set charge_budget 0.15e-15
+
+proc figures {variant params trim_params} {
+    global lsb vth points_per_code tone_points tone_cycles tone_amplitude_lsb
+    set dir [file join [point::env DIR] model_run]
+
+    set tester [tester_model::open [dict create params $trim_params dir $dir]]
+    set trim [snap_trim::run $tester]
+    {*}$tester close
+    set gain [dict get $trim gain]
+    set ratio [dict get $trim ratio]
+
+    set codes [model::convert $params $gain $ratio [linearity::ramp_volts $vth $lsb $points_per_code] $dir]
+    set ramp [linearity::ramp $codes]
+    set codes [model::convert $params $gain $ratio \
+        [linearity::tone_volts $vth $lsb $tone_points $tone_cycles $tone_amplitude_lsb] $dir]
+    set sndr [linearity::sndr $codes $tone_cycles]
+
+    puts "${variant}_gain_code = $gain"
+    puts "${variant}_ratio_code = $ratio"
+    set result [dict create dnl_lsb [dict get $ramp dnl_lsb] inl_lsb [dict get $ramp inl_lsb] \
+        missing_codes [dict get $ramp missing_codes] sndr_db $sndr]
+    foreach name {dnl_lsb inl_lsb sndr_db} {
+        puts [format "%s_%s = %.4f" $variant $name [dict get $result $name]]
+    }
+    puts "${variant}_missing_codes = [dict get $result missing_codes]"
+    return $result
+}
+
+if {[catch {
+    puts "# Every figure below comes from the real-number model (model/snap_pulse_model.sv)"
+    puts "# with parameters extracted from block runs at this point and at the trim condition."
+    set trim_params [model_point::parameters 1]
+    if {[model_point::at_trim_condition]} {
+        set point_params $trim_params
+    } else {
+        set point_params [model_point::parameters]
+    }
+
+    set charge $charge_budget
+    foreach name {source_charge sink_charge} {
+        set charge [expr {max($charge, abs([model::parameter $point_params $name]))}]
+    }
+    set offset_point [model::parameter $point_params comparator_offset]
+    set offset_trim [model::parameter $trim_params comparator_offset]
+
+    set variants [dict create \
+        nominal {} \
+        offset_plus [list comparator_offset [expr {$offset_sigma * 3}]] \
+        offset_minus [list comparator_offset [expr {$offset_sigma * -3}]] \
+        charge_plus [list source_charge $charge sink_charge $charge] \
+        charge_minus [list source_charge [expr {-$charge}] sink_charge [expr {-$charge}]]]
+    puts [format "model_offset_sigma_mv = %.4f" [expr {$offset_sigma * 1e3}]]
+    puts [format "model_charge_fc = %.4f" [expr {$charge * 1e15}]]
+
+    set results {}
+    set work [file join [point::env DIR] model_run]
+    file mkdir $work
+    dict for {variant change} $variants {
+        # An offset variant moves the extracted offset of each condition by the same amount.
+        set point_change $change
+        set trim_change $change
+        if {[dict exists $change comparator_offset]} {
+            set shift [dict get $change comparator_offset]
+            dict set point_change comparator_offset [expr {$offset_point + $shift}]
+            dict set trim_change comparator_offset [expr {$offset_trim + $shift}]
+        }
+        set params [model::variant $point_params [file join $work $variant.params] $point_change]
+        set trim_variant [model::variant $trim_params [file join $work ${variant}_trim.params] $trim_change]
+        dict set results $variant [figures $variant $params $trim_variant]
+    }
+
+    set worst [linearity::worst $results {dnl_lsb inl_lsb missing_codes sndr_db}]
+    puts "# Worst of the five model variants"
+    puts [format "dnl_lsb = %.4f" [dict get $worst dnl_lsb]]
+    puts [format "inl_lsb = %.4f" [dict get $worst inl_lsb]]
+    puts "missing_codes = [expr {int([dict get $worst missing_codes])}]"
+    puts [format "sndr_db = %.3f" [dict get $worst sndr_db]]
+} message]} {
+    puts stderr "model bench failed: $message"
+    exit 1
+}

@@ -1,0 +1,85 @@
+# Real-number model
+
+The model (`model/snap_pulse_model.sv`, module `snap_pulse_model`) is the analog core written as its equations around the sequencer's own RTL, which is compiled beside it and instantiated unchanged. It runs in Icarus (`iverilog -g2012`), which carries `vin`, `vth` and `iref` as real ports. Every number in it comes from a parameter file: the ideal converter in `tests/cases/model_ideal.params`, or a file extracted from block runs at one corner and condition by `model/extract.tcl`.
+
+## Ports
+
+| Port | Direction | Unit | Meaning |
+|---|---|---|---|
+| vin, vth | in, real | V | input and threshold |
+| iref | in, real | A | reference current; the current tables scale with it |
+| clk, rst_n, start | in | | as at the sequencer |
+| gain_code[4:0], ratio_code[3:0] | in | | trim codes, read at every clock period |
+| code[7:0], done, busy | out | | from the sequencer |
+
+The parameter `PARAMS` names the parameter file (default `snap_pulse_model.params`). A plusarg `+model_params=FILE` overrides it, so that one simulation image serves every file.
+
+## Equations
+
+While track is high the DAC plate follows vin and the reference plate follows vth. On the fall of track each plate takes its hold pedestal, and a normal draw of sigma `noise_sigma` (seeded by `noise_seed`) is added to the DAC plate, so it lands on their difference:
+
+    vc = vin + dac_pedestal + noise_sigma * n,   vr = vth + ref_pedestal
+
+At every rising clock edge, each enable that was high in the period just ended moves the DAC plate by its mirror current times the measured period over the plate capacitance:
+
+    I_source = source_current[gain] * source_ratio[ratio] * (iref / reference_current) * s_source
+    vc += I_source * T / plate_capacitance              (source, charges)
+    vc -= I_sink * T / plate_capacitance                (sink, discharges)
+
+The first period of a pulse also adds `source_charge` (or removes `sink_charge`) over the plate capacitance. When a pulse ends, its mirror's memory factor moves by the memory per pulse, `s += source_memory`, so the next pulse of the same mirror carries the change. Both factors return to 1 at the fall of track.
+
+On the rising strobe the comparator takes the overdrive `v = vc - vr - comparator_offset` and decides `cmp = (v >= 0)` after
+
+    t(v) = comparator_resolve + comparator_tau * ln(comparator_overdrive / |v|)
+
+clamped at zero. A decision that arrives after the next strobe is dropped, and one at `v = 0` with a non-zero tau never arrives. The output latch then keeps the last decision, so the sequencer reads the previous level, never X, whenever the resolve time runs past its read two clocks after the strobe.
+
+The ideal file has 1.6 uA on 4 pF at codes 16 and 8, which moves the plate exactly 1 LSB per clock period, and no offset, q, memory, pedestal or noise. Its transfer is code = floor(x + 128), clipped to 0..255, with x the input above vth in LSB. An input exactly on a transition can land on either side through rounding.
+
+## Parameters
+
+One `name value...` per line, `#` starts a comment. A missing, unknown, repeated or garbled line, or a table of the wrong length, stops the simulation with an error.
+
+| Name | Unit | Values | Where it is measured |
+|---|---|---|---|
+| reference_current | A | 1 | iref of the block runs (1.6 uA) |
+| plate_capacitance | F | 1 | AC current into the held DAC plate of the core at 1 MHz, switch open, mirrors off |
+| source_current, sink_current | A | 32, by gain code | operating points of trim_mirror, rccm_p and rccm_n with the outputs held at 0.85 V, ratio code 8, scaled to the pulse current of the train at the centre codes |
+| source_ratio, sink_ratio | | 16, by ratio code | the same operating points at gain code 16, against ratio code 8 |
+| source_charge, sink_charge | C | 1 | intercept of the least-squares line through the charges of the train's pulses (64 to 1 periods and an 8-period probe, 3 clocks apart) into plates held at 0.85 V; positive moves the plate further in the pulse's own direction |
+| source_memory, sink_memory | | 1 | the train's probe current 5 to 60 ns after its edge against the first pulse's, minus 1, over the seven pulses before it |
+| comparator_offset | V | 1 | held plate difference at which the decision flips, in place in the core, bisected over +-8 mV in 10 transients |
+| comparator_resolve | s | 1 | clock edge of the strobe to the output's mid level at 1 mV of overdrive about that threshold, in place |
+| comparator_overdrive | V | 1 | the overdrive of comparator_resolve (1 mV) |
+| comparator_tau | s | 1 | from the resolve times at 1 mV and 0.1 mV |
+| dac_pedestal, ref_pedestal | V | 1 | each plate against its source two clocks after the fall of track, in place, at 0.85 V |
+| noise_sigma | V | 1 | an estimate: the .noise output of the plate difference while both switches track through 1 kohm, integrated from 1 kHz to 100 GHz |
+| noise_seed | | 1 | seed of the sampled noise |
+
+The current tables are two sweeps, not all 512 code pairs. The trim mirror scales both references with the gain code and splits them with the ratio code, so a current is the product of the two. The extraction also runs the four corner code pairs and writes the worst product error into the file's comments (0.003 % at tt on the schematics).
+
+## Running it
+
+A single conversion with the ideal parameters, or with the file and codes given:
+
+    make model-convert VIN=0.9
+    make model-convert VIN=0.9 PARAMS=path/to.params GAIN=18 RATIO=7
+
+Benches source `model/model.tcl`. `model::convert PARAMS GAIN RATIO VOLTS ?DIR?` returns one code per input voltage, from one Icarus run with vth at 0.85 V, iref at 1.6 uA and a 128 MHz clock. It builds the simulation image in DIR (or a temporary folder) and fails on a conversion whose done never rose or whose code has an unknown bit. `trim/tester_model.tcl` puts the production trim on the model with the verbs apply, codes and read.
+
+## Linearity
+
+`model/linearity.tcl` holds the measurements of the `model` bench:
+
+- DNL, INL and missing codes come from a ramp of 16 points per code from code 0 to 255, through the code histogram. Code widths are taken against their mean over codes 1 to 254, so DNL and INL are endpoint figures, and INL is given at the transitions into codes 1 to 255.
+- SNDR comes from a coherent tone of 509 cycles in 1024 points at 124 LSB of amplitude, through a radix-2 FFT without a window: the tone's bin against every other bin but DC. The model holds its input at the fall of track, so a near-Nyquist tone tests the static transfer and the sampled noise only.
+
+The `model` bench (`signoff sim signoff/snap_pulse.toml model --corner tt`) extracts the parameters at the trim condition (27 C, 1.8 V, the point's process and sample) and at the point, trims every variant at the trim condition with the production procedure, and measures it at the point. Its figures are the worst of five variants:
+
+| Variant | Change |
+|---|---|
+| nominal | none |
+| offset_plus, offset_minus | comparator offset moved by +-3 sigma, sigma the larger of the 0.3 mV budget and the 30-sample comparator run (0.448 mV) |
+| charge_plus, charge_minus | both mirrors' charge per pulse at + and - the larger of the 0.15 fC budget and the extracted charges |
+
+The `static` bench converts its eight inputs on the model too, with parameters extracted at the point and the trim codes found on the transistors, and prints the largest code difference as `model_diff_lsb`.
