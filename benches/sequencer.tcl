@@ -1,4 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model model.tcl]
 
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
     set dir $::env(SIGNOFF_DIR)
@@ -19,27 +20,9 @@ proc give_up {message} {
 # The ideal converter with a comparator that needs 2 ns plus 3 ns per factor e of
 # overdrive below 1 mV, so it misses the read (two periods, 15.6 ns) below about 11 uV.
 proc slow_comparator {ideal path} {
-    set in [open $ideal]
-    set lines [split [read $in] \n]
-    close $in
-    set replaced 0
-    set out {}
-    foreach line $lines {
-        if {[regexp {^\s*comparator_resolve\s} $line]} {
-            set line "comparator_resolve 2e-9"
-            incr replaced
-        } elseif {[regexp {^\s*comparator_tau\s} $line]} {
-            set line "comparator_tau 3e-9"
-            incr replaced
-        }
-        lappend out $line
+    if {[catch {model::variant $ideal $path {comparator_resolve 2e-9 comparator_tau 3e-9}} message]} {
+        give_up $message
     }
-    if {$replaced != 2} {
-        give_up "$ideal has no single comparator_resolve and comparator_tau lines to replace"
-    }
-    set handle [open $path w]
-    puts -nonewline $handle [join $out \n]
-    close $handle
 }
 
 # One Icarus run; returns the value printed under each name, and stops the bench

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model model.tcl]
 source [file join $root benches lib trim_target.tcl]
 source [file join $root tests lib fake_converter.tcl]
 
@@ -184,7 +185,7 @@ test planted-missing-line {a file without comparator_offset is an error} -body {
     puts $out "source_current 1e-6\nsink_current 1e-6"
     close $out
     trim_target::planted $path [file join $scratch c.params] 0 0 0
-} -returnCodes error -match glob -result {*has no single comparator_offset line}
+} -returnCodes error -match glob -result {*has no comparator_offset to change}
 
 test planted-garbled-current {a current that is no number is an error} -body {
     set path [file join $scratch garbled.params]

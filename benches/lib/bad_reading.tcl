@@ -41,9 +41,9 @@ proc bad_reading::call {name verb args} {
         history {
             return [dict get $state history]
         }
-        forget {
+        close {
             namespace delete ::bad_reading::$name
-            return
+            return [{*}$tester close]
         }
         default {
             return [{*}$tester $verb {*}$args]

@@ -138,42 +138,18 @@ proc trim_target::ideal {convert {gain_codes 32} {ratio_codes 16}} {
 # sink-to-source half-mismatch), and the comparator offset set in LSB.
 proc trim_target::planted {ideal path gain ratio offset_lsb} {
     variable lsb_v
-    set in [open $ideal]
-    set lines [split [read $in] \n]
-    close $in
-
-    set seen {}
-    set out {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
-        set name [lindex $words 0]
-        switch -- $name {
-            source_current - sink_current {
-                set scale [expr {(1 + $gain) * ($name eq "sink_current" ? 1 + $ratio : 1 - $ratio)}]
-                set values {}
-                foreach value [lrange $words 1 end] {
-                    if {![string is double -strict $value]} {
-                        error "$ideal: $name has '$value', not a current"
-                    }
-                    lappend values [format %.6g [expr {$value * $scale}]]
-                }
-                set line "$name [join $values]"
-                dict incr seen $name
+    set changes {}
+    foreach name {source_current sink_current} sign {-1 1} {
+        set scale [expr {(1 + $gain) * (1 + $sign * $ratio)}]
+        set values {}
+        foreach value [model::parameter $ideal $name] {
+            if {![string is double -strict $value]} {
+                error "$ideal: $name has '$value', not a current"
             }
-            comparator_offset {
-                set line "comparator_offset [format %.6g [expr {$offset_lsb * $lsb_v}]]"
-                dict incr seen $name
-            }
+            lappend values [format %.6g [expr {$value * $scale}]]
         }
-        lappend out $line
+        dict set changes $name $values
     }
-    foreach name {source_current sink_current comparator_offset} {
-        if {![dict exists $seen $name] || [dict get $seen $name] != 1} {
-            error "$ideal has no single $name line"
-        }
-    }
-    set handle [open $path w]
-    puts -nonewline $handle [join $out \n]
-    close $handle
-    return $path
+    dict set changes comparator_offset [format %.6g [expr {$offset_lsb * $lsb_v}]]
+    return [model::variant $ideal $path $changes]
 }
