@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model model.tcl]
+source [file join $root benches lib sim_log.tcl]
 
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
     set dir $::env(SIGNOFF_DIR)
@@ -45,24 +46,15 @@ proc simulate {dir name sources defines names} {
         give_up "$name did not run to its end (log $log): [lrange [split $output \n] end-5 end]"
     }
 
-    set figures {}
+    # The first 40 complaints; the log keeps them all.
+    set shown 0
     foreach line [split $output \n] {
-        if {[regexp {^(FAIL|ERROR|\S+ unknown )} $line]} {
+        if {[regexp {^(FAIL|ERROR|\S+ unknown )} $line] && [incr shown] <= 40} {
             puts $line
         }
-        foreach figure $names {
-            if {[regexp "^$figure = (\\d+)\$" $line -> value]} {
-                if {[dict exists $figures $figure]} {
-                    give_up "$name printed $figure twice (log $log)"
-                }
-                dict set figures $figure $value
-            }
-        }
     }
-    foreach figure $names {
-        if {![dict exists $figures $figure]} {
-            give_up "$name printed no '$figure = N' (log $log)"
-        }
+    if {[catch {sim_log::figures $output $names $log} figures]} {
+        give_up $figures
     }
     return $figures
 }
