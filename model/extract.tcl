@@ -31,15 +31,18 @@ proc extract::deck {dir title header netlist root body control {core 0}} {
     return $path
 }
 
-# Runs a deck in its folder and returns its log lines; any failure names the deck.
+# Runs a deck in its folder and returns the lines of its output; any failure
+# names the deck. ngspice's notes go to their own file, because they can land in
+# the middle of an echoed line.
 proc extract::simulate {deck} {
     set log [file rootname $deck].log
+    set notes [file rootname $deck].notes
     set here [pwd]
     cd [file dirname $deck]
-    set failed [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+    set failed [catch {exec ngspice -b [file tail $deck] > $log 2> $notes} message]
     cd $here
     if {$failed} {
-        error "extract: ngspice failed on $deck: $message (log $log)"
+        error "extract: ngspice failed on $deck: $message (log $log, notes $notes)"
     }
     set in [open $log]
     set lines [split [read $in] \n]
@@ -59,13 +62,17 @@ proc extract::rows {lines tag count deck} {
             error "extract: $deck printed '$line', not $count values"
         }
         foreach value $values {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            if {![is_number $value]} {
                 error "extract: $deck printed '$line', not $count numbers"
             }
         }
         lappend rows $values
     }
     return $rows
+}
+
+proc extract::is_number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
 proc extract::row {lines tag count deck} {
@@ -272,36 +279,59 @@ echo @@train $&source_first $&source_probe $&sink_first $&sink_probe
         dict set charges $index [list $source [expr {-$sink}]]
     }
 
-    # Least-squares line through the charges, each taken back to the first
-    # pulse's current
-    set period [expr {$clock_ns * 1e-9}]
     set result {}
     foreach name {source sink} column {0 1} {
-        set sx 0.0
-        set sy 0.0
-        set sxx 0.0
-        set sxy 0.0
-        foreach index {1 2 3 4 5 6 7 8} width {64 32 16 8 4 2 1 8} {
+        set train {}
+        foreach index {1 2 3 4 5 6 7 8} {
             if {![dict exists $charges $index]} {
                 error "extract: $deck gave no charge for pulse $index"
             }
-            set charge [expr {[lindex [dict get $charges $index] $column]
-                / (1 + [dict get $memory $name] * ($index - 1))}]
-            set x [expr {$width * $period}]
-            set sx [expr {$sx + $x}]
-            set sy [expr {$sy + $charge}]
-            set sxx [expr {$sxx + $x * $x}]
-            set sxy [expr {$sxy + $x * $charge}]
+            lappend train [lindex [dict get $charges $index] $column]
         }
-        set current [expr {(8 * $sxy - $sx * $sy) / (8 * $sxx - $sx * $sx)}]
-        if {$current <= 0} {
-            error "extract: $deck gave no $name current from its pulses"
-        }
-        dict set result ${name}_pulse_current $current
-        dict set result ${name}_charge [expr {($sy - $current * $sx) / 8}]
+        set fit [charge_fit $train [expr {$clock_ns * 1e-9}] [dict get $memory $name]]
+        dict set result ${name}_pulse_current [dict get $fit current]
+        dict set result ${name}_charge [dict get $fit charge]
+        dict set result ${name}_residual [dict get $fit residual]
         dict set result ${name}_memory [dict get $memory $name]
     }
     return $result
+}
+
+# Least-squares line Q(N) = I N T + q through the charges of the train's eight
+# pulses (64 to 1 periods, then 8), each first taken back to the first pulse's
+# current by its memory. Returns a dict: current, charge and residual (the
+# largest distance of a pulse from the line).
+proc extract::charge_fit {charges period memory} {
+    set widths {64 32 16 8 4 2 1 8}
+    if {[llength $charges] != 8} {
+        error "extract: [llength $charges] train charges, not 8"
+    }
+    set points {}
+    foreach charge $charges width $widths index {0 1 2 3 4 5 6 7} {
+        if {![is_number $charge]} {
+            error "extract: train charge '$charge' is not a number"
+        }
+        lappend points [list [expr {$width * $period}] [expr {$charge / (1 + $memory * $index)}]]
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set current [expr {(8 * $sxy - $sx * $sy) / (8 * $sxx - $sx * $sx)}]
+    set charge [expr {($sy - $current * $sx) / 8}]
+    set residual 0.0
+    foreach point $points {
+        lassign $point x y
+        set residual [expr {max($residual, abs($y - $current * $x - $charge))}]
+    }
+    return [dict create current $current charge $charge residual $residual]
 }
 
 # CORE BENCH
@@ -537,6 +567,9 @@ proc extract::write {path values header} {
         [dict get $values product_error_pct]]
     puts $out [format "# Pulse current against the operating point: source %+.3f %%, sink %+.3f %%" \
         [dict get $values source_pulse_pct] [dict get $values sink_pulse_pct]]
+    puts $out [format "# Largest residual of the charge fit: source %.3f fC, sink %.3f fC" \
+        [expr {[dict get $values source_residual] * 1e15}] [expr {[dict get $values sink_residual] * 1e15}]]
+    puts $out [format "# Extraction time: %.0f s" [dict get $values seconds]]
     puts $out "reference_current 1.6e-6"
     foreach name {plate_capacitance source_current sink_current source_ratio sink_ratio
             source_charge sink_charge source_memory sink_memory comparator_offset

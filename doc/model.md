@@ -46,7 +46,7 @@ One `name value...` per line, `#` starts a comment. A missing, unknown, repeated
 | plate_capacitance | F | 1 | AC current into the held DAC plate of the core at 1 MHz, switch open, mirrors off |
 | source_current, sink_current | A | 32, by gain code | operating points of trim_mirror, rccm_p and rccm_n with the outputs held at 0.85 V, ratio code 8, scaled to the pulse current of the train at the centre codes |
 | source_ratio, sink_ratio | | 16, by ratio code | the same operating points at gain code 16, against ratio code 8 |
-| source_charge, sink_charge | C | 1 | intercept of the least-squares line through the charges of the train's pulses (64 to 1 periods and an 8-period probe, 3 clocks apart) into plates held at 0.85 V; positive moves the plate further in the pulse's own direction |
+| source_charge, sink_charge | C | 1 | intercept of the least-squares line through the charges of the train's pulses (64 to 1 periods and an 8-period probe, 3 clocks apart) into plates held at 0.85 V, each from its edge to the next pulse's edge and taken back to the first pulse's current by the memory; positive moves the plate further in the pulse's own direction |
 | source_memory, sink_memory | | 1 | the train's probe current 5 to 60 ns after its edge against the first pulse's, minus 1, over the seven pulses before it |
 | comparator_offset | V | 1 | held plate difference at which the decision flips, in place in the core, bisected over +-8 mV in 10 transients |
 | comparator_resolve | s | 1 | clock edge of the strobe to the output's mid level at 1 mV of overdrive about that threshold, in place |
@@ -55,6 +55,8 @@ One `name value...` per line, `#` starts a comment. A missing, unknown, repeated
 | dac_pedestal, ref_pedestal | V | 1 | each plate against its source two clocks after the fall of track, in place, at 0.85 V |
 | noise_sigma | V | 1 | an estimate: the .noise output of the plate difference while both switches track through 1 kohm, integrated from 1 kHz to 100 GHz |
 | noise_seed | | 1 | seed of the sampled noise |
+
+Note that the charge per pulse is the charge that arrives before the next pulse, as in a conversion. The mirror rows' q waits for the whole tail of a fresh pulse, so the two differ where a mirror settles slowly.
 
 The current tables are two sweeps, not all 512 code pairs. The trim mirror scales both references with the gain code and splits them with the ratio code, so a current is the product of the two. The extraction also runs the four corner code pairs and writes the worst product error into the file's comments (0.003 % at tt on the schematics).
 
