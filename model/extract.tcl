@@ -242,12 +242,13 @@ vhold_sink hold_sink 0 @LEVEL@
 rhold_source hold_source plate_source 1
 rhold_sink hold_sink plate_sink 1
 }]
-    # The train's edges sit 3.7 ps off the clock grid, because edges on the grid
-    # stalled the solver at the 4-period fall.
+    # The train's edges sit 3.7 ps off the clock grid and the step is held to 10 ps,
+    # because the solver stalled at the 4-period fall on the grid, and at the
+    # 2-period fall of the drawn mirrors with a 50 ps step.
     set edges {25.0037 548.4412 821.8787 970.3162 1056.2537 1110.9412 1150.0037 1181.2537}
     set control {
 save vsource#branch vsink#branch
-tran 20p 1265n 0 50p
+tran 10p 1265n 0 10p
 meas tran source_first integ vsource#branch from=30n to=85n
 meas tran source_probe integ vsource#branch from=1186.25n to=1241.25n
 meas tran sink_first integ vsink#branch from=30n to=85n
