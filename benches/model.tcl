@@ -5,7 +5,7 @@ source [file join $root trim tester_model.tcl]
 
 set lsb [expr {0.8 / 256.0}]
 set vth 0.85
-set points_per_code 16
+set points_per_code 20
 set tone_points 1024
 set tone_cycles 509
 set tone_amplitude_lsb 124
