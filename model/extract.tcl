@@ -337,13 +337,14 @@ proc extract::charge_fit {charges period memory} {
 
 # CORE BENCH
 # The core at the centre codes with its digital inputs from bench sources through
-# kit buffers, as the converter sees them. Track falls on edge 16 and the strobe
-# rises on edge 18, both 0.41 ns late; the enables stay low.
+# kit buffers, as the converter sees them. Track falls on edge 4 and the strobe
+# rises on edge 6, both 0.41 ns late; the enables stay low. The plates start
+# settled from the operating point, so a short track is enough.
 proc extract::core_bench {} {
     variable clock_ns
     variable edge_delay_ns
-    return [string map [list @TRACK@ [expr {16 * $clock_ns + $edge_delay_ns}] \
-        @STROBE@ [expr {18 * $clock_ns + $edge_delay_ns}] @PERIOD@ $clock_ns] {
+    return [string map [list @TRACK@ [expr {4 * $clock_ns + $edge_delay_ns}] \
+        @STROBE@ [expr {6 * $clock_ns + $edge_delay_ns}] @PERIOD@ $clock_ns] {
 .param difference=0 qstart=0
 vdda vdda 0 {vdd}
 vssa vssa 0 0
@@ -417,8 +418,9 @@ echo @@capacitance $&capacitance
 # t(v) = resolve + tau ln(1 mV / v).
 proc extract::comparator {dir header netlist root} {
     variable clock_ns
-    set edge [expr {18 * $clock_ns}]
-    set read [expr {20 * $clock_ns + 0.41}]
+    variable edge_delay_ns
+    set edge [expr {6 * $clock_ns}]
+    set read [expr {8 * $clock_ns + $edge_delay_ns}]
     set control [string map [list @EDGE@ $edge @READ@ $read @STOP@ [expr {$read + 1}]] {
 save v(xcore.vc) v(xcore.vr) v(cmp)
 let half = vddd / 2
