@@ -85,3 +85,17 @@ The `model` bench (`signoff sim signoff/snap_pulse.toml model --corner tt`) extr
 | charge_plus, charge_minus | both mirrors' charge per pulse at + and - the larger of the 0.15 fC budget and the extracted charges |
 
 The `static` bench converts its eight inputs on the model too, with parameters extracted at the point and the trim codes found on the transistors, and prints the largest code difference as `model_diff_lsb`.
+
+## Results
+
+At tt, with the trim mirror and both mirrors from their extracted layouts and the sample switches and the comparator from their schematics (`signoff sim signoff/snap_pulse.toml model --corner tt`, 7.5 minutes on one core with another run beside it, 6.4 of them for the extraction):
+
+| Variant | Gain, ratio code | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) |
+|---|---|---|---|---|---|
+| nominal | 18, 8 | 0.80 | 0.63 | 0 | 48.44 |
+| offset_plus | 18, 7 | 1.15 | 0.74 | 0 | 48.22 |
+| offset_minus | 18, 9 | 0.55 | 0.66 | 0 | 48.49 |
+| charge_plus | 16, 10 | 1.00 | 1.00 | 3 | 47.20 |
+| charge_minus | 19, 6 | 1.49 | 1.01 | 0 | 47.25 |
+
+The extracted charge per pulse at tt is -0.44 fC for the source and -2.04 fC for the sink, so the charge variants run at 2.04 fC, far beyond the 0.15 fC budget. The sink's charge fit leaves 1.2 fC of residual, because its current is still settling through the shorter pulses. The static bench at tt (`signoff sim signoff/snap_pulse.toml static --corner tt`) gave the same code as the transistors at all eight inputs (model_diff_lsb 0), with the transistor trim codes 18 and 9.
