@@ -36,7 +36,6 @@ module snap_pulse_model #(
   real ref_pedestal;
   real noise_sigma;
   integer noise_seed;
-  bit loaded = 0;
 
   // SEQUENCER
   logic track, src_en, snk_en, strobe;
@@ -103,7 +102,7 @@ module snap_pulse_model #(
 
   task load_parameters;
     int handle, line_number, count, first, last, index;
-    string line, name, word;
+    string line, name;
     string words[$];
     real values[$];
     bit seen[18];
@@ -208,7 +207,6 @@ module snap_pulse_model #(
         || noise_sigma < 0.0 || comparator_tau < 0.0)
       $fatal(1, "snap_pulse_model: %s: capacitance, reference current and overdrive must be positive, noise sigma and tau not negative",
              file_name);
-    loaded = 1;
   endtask
 
   initial load_parameters();
@@ -261,6 +259,8 @@ module snap_pulse_model #(
     if ($isunknown(src_en) || $isunknown(snk_en)) begin
       if (rst_n === 1'b1) $error("snap_pulse_model: unknown enable at %0t", $time);
     end else begin
+      if ((src_en || snk_en) && $isunknown({gain_code, ratio_code}))
+        $error("snap_pulse_model: unknown trim code in a pulse at %0t", $time);
       if (src_en) begin
         if (!source_was_on) dac_plate = dac_plate + source_charge / plate_capacitance;
         dac_plate = dac_plate + mirror_current(0) * period / plate_capacitance;
