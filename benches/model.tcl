@@ -17,16 +17,29 @@ set offset_sigma [expr {max(0.3e-3, 0.448e-3)}]
 # The charge per pulse of both mirrors at one sign and then the other, at the
 # larger of the 0.15 fC budget and the extracted charges.
 set charge_budget 0.15e-15
+set trim_failed 0
 
 proc figures {variant params trim_params} {
     global lsb vth points_per_code tone_points tone_cycles tone_amplitude_lsb
     set dir [file join [point::env DIR] model_run]
 
+    # A trim that runs off its range leaves the codes of its last reading. The
+    # variant is measured there for the record, and the bench fails at the end.
     set tester [tester_model::open [dict create params $trim_params dir $dir]]
-    set trim [snap_trim::run $tester]
+    if {[catch {snap_trim::run $tester} trim]} {
+        if {![string match "*ran off*" $trim]} {
+            error "trim of $variant failed: $trim"
+        }
+        puts stderr "trim of $variant failed: $trim"
+        puts "${variant}_trim_failed = 1"
+        lassign $snap_trim::last_codes gain ratio
+        set ::trim_failed 1
+    } else {
+        puts "${variant}_trim_failed = 0"
+        set gain [dict get $trim gain]
+        set ratio [dict get $trim ratio]
+    }
     {*}$tester close
-    set gain [dict get $trim gain]
-    set ratio [dict get $trim ratio]
 
     set codes [model::convert $params $gain $ratio [linearity::ramp_volts $vth $lsb $points_per_code] $dir]
     set ramp [linearity::ramp $codes]
@@ -96,5 +109,8 @@ if {[catch {
     puts [format "sndr_db = %.3f" [dict get $worst sndr_db]]
 } message]} {
     puts stderr "model bench failed: $message"
+    exit 1
+}
+if {$trim_failed} {
     exit 1
 }
