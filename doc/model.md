@@ -88,7 +88,9 @@ The `static` bench converts its eight inputs on the model too, with parameters e
 
 ## Results
 
-At tt, with the trim mirror and both mirrors from their extracted layouts and the sample switches and the comparator from their schematics (`signoff sim signoff/snap_pulse.toml model --corner tt`, 7.5 minutes on one core with another run beside it, 6.4 of them for the extraction):
+Both runs below had the trim mirror and both mirrors from their extracted layouts, and the sample switches and the comparator from their schematics. Each ran on one core with another run beside it.
+
+`signoff sim signoff/snap_pulse.toml model --corner tt` took 6.0 minutes, 4.9 of them for the one extraction (the point is the trim condition):
 
 | Variant | Gain, ratio code | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) |
 |---|---|---|---|---|---|
@@ -98,4 +100,18 @@ At tt, with the trim mirror and both mirrors from their extracted layouts and th
 | charge_plus | 16, 10 | 1.00 | 1.00 | 3 | 47.20 |
 | charge_minus | 19, 6 | 1.49 | 1.01 | 0 | 47.25 |
 
-The extracted charge per pulse at tt is -0.44 fC for the source and -2.04 fC for the sink, so the charge variants run at 2.04 fC, far beyond the 0.15 fC budget. The sink's charge fit leaves 1.2 fC of residual, because its current is still settling through the shorter pulses. The static bench at tt (`signoff sim signoff/snap_pulse.toml static --corner tt`) gave the same code as the transistors at all eight inputs (model_diff_lsb 0), with the transistor trim codes 18 and 9.
+`signoff sim signoff/snap_pulse.toml model --corner ss_cold` took 11.0 minutes, 4.8 and 5.2 of them for the extractions at the trim condition and at the point. The bench failed, because the gain search of two variants ran off the top of its range:
+
+| Variant | Gain, ratio code | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) |
+|---|---|---|---|---|---|
+| nominal | 30, 8 | 0.61 | 0.71 | 0 | 48.38 |
+| offset_plus | 30, 7 | 1.01 | 0.71 | 0 | 48.40 |
+| offset_minus | 31, 9, trim ran off | 0.79 | 0.69 | 0 | 48.37 |
+| charge_plus | 28, 10 | 1.00 | 1.02 | 3 | 47.21 |
+| charge_minus | 31, 7, trim ran off | 0.94 | 0.89 | 0 | 47.52 |
+
+The nominal model trims to gain code 30 of 31 at ss_cold, as the transistors do in the static bench, so half a step of extra offset or charge runs the gain search off its range.
+
+The extracted charge per pulse is -0.44 fC (source) and -2.04 fC (sink) at tt, and -0.81 and -2.37 fC at the ss_cold trim condition. The charge variants therefore run at 2.04 and 2.13 fC, far beyond the 0.15 fC budget. The fit leaves up to 1.5 fC of residual, because the sink current is still settling through the shorter pulses.
+
+The static bench gave the model's code equal to the transistors' at all eight inputs (model_diff_lsb 0) at tt, with the transistor trim codes 18 and 9, and at ss_cold, with 30 and 9 (`signoff sim signoff/snap_pulse.toml static --corner tt` and `--corner ss_cold`, 12.7 and 12.5 minutes).
