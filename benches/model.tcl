@@ -42,10 +42,14 @@ proc figures {variant params trim_params} {
     {*}$tester close
 
     set codes [model::convert $params $gain $ratio [linearity::ramp_volts $vth $lsb $points_per_code] $dir]
-    set ramp [linearity::ramp $codes]
+    if {[catch {linearity::ramp $codes} ramp]} {
+        error "$variant at gain $gain, ratio $ratio: $ramp"
+    }
     set codes [model::convert $params $gain $ratio \
         [linearity::tone_volts $vth $lsb $tone_points $tone_cycles $tone_amplitude_lsb] $dir]
-    set sndr [linearity::sndr $codes $tone_cycles]
+    if {[catch {linearity::sndr $codes $tone_cycles} sndr]} {
+        error "$variant at gain $gain, ratio $ratio: $sndr"
+    }
 
     puts "${variant}_gain_code = $gain"
     puts "${variant}_ratio_code = $ratio"

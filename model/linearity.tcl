@@ -143,13 +143,15 @@ proc linearity::sndr {codes cycles} {
     return [expr {10 * log10($signal / $rest)}]
 }
 
-# Inputs in volts of a ramp from code 0 to code 255 with points per code
+# Inputs in volts of a ramp with points per LSB, from 4 LSB below the ideal
+# transition into code 1 to 4 LSB above the one into code 255, so that a trimmed
+# converter's offset and gain error still leave both end codes in the ramp
 proc linearity::ramp_volts {vth lsb points} {
     set step [expr {$lsb / $points}]
     set volts {}
-    set count [expr {258 * $points}]
+    set count [expr {262 * $points}]
     for {set index 0} {$index < $count} {incr index} {
-        lappend volts [expr {$vth + (-129 * $lsb) + ($index + 0.5) * $step}]
+        lappend volts [expr {$vth + (-131 * $lsb) + ($index + 0.5) * $step}]
     }
     return $volts
 }

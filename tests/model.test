@@ -48,7 +48,7 @@ test ideal-transfer {the ideal model gives floor(x + 128) at every code} -body {
         }
     }
     list [llength $codes] $wrong
-} -result {1032 0}
+} -result {1048 0}
 
 test ideal-linearity {a fine ramp through the ideal model} -body {
     set codes [model::convert $ideal 16 8 [linearity::ramp_volts 0.85 $lsb 16] $work]
