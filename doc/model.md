@@ -88,30 +88,40 @@ The `static` bench converts its eight inputs on the model too, with parameters e
 
 ## Results
 
-Both runs below had the trim mirror and both mirrors from their extracted layouts, and the sample switches and the comparator from their schematics. Each ran on one core with another run beside it.
+Every run below had the trim mirror and both mirrors from their extracted layouts, and the sample switches and the comparator from their schematics. Each ran on one core with another run beside it. One extraction takes 4.7 to 5.2 minutes, most of it in the pulse train.
 
-`signoff sim signoff/snap_pulse.toml model --corner tt` took 6.0 minutes, 4.9 of them for the one extraction (the point is the trim condition):
+`signoff sim signoff/snap_pulse.toml model --corner tt` took 6.1 minutes, one extraction of them (the point is the trim condition):
 
 | Variant | Gain, ratio code | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) |
 |---|---|---|---|---|---|
-| nominal | 18, 8 | 0.80 | 0.63 | 0 | 48.44 |
-| offset_plus | 18, 7 | 1.15 | 0.74 | 0 | 48.22 |
-| offset_minus | 18, 9 | 0.55 | 0.66 | 0 | 48.49 |
+| nominal | 18, 8 | 0.80 | 0.64 | 0 | 48.44 |
+| offset_plus | 18, 7 | 1.20 | 0.73 | 0 | 48.22 |
+| offset_minus | 18, 9 | 0.60 | 0.64 | 0 | 48.49 |
 | charge_plus | 16, 10 | 1.00 | 1.00 | 3 | 47.20 |
-| charge_minus | 19, 6 | 1.49 | 1.01 | 0 | 47.25 |
+| charge_minus | 19, 6 | 1.48 | 1.02 | 0 | 47.25 |
 
-`signoff sim signoff/snap_pulse.toml model --corner ss_cold` took 11.0 minutes, 4.8 and 5.2 of them for the extractions at the trim condition and at the point. The bench failed, because the gain search of two variants ran off the top of its range:
+`signoff sim signoff/snap_pulse.toml model --corner ss_cold` took 11.1 minutes, with two extractions. The bench failed, because the gain search of two variants ran off the top of its range:
 
 | Variant | Gain, ratio code | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) |
 |---|---|---|---|---|---|
 | nominal | 30, 8 | 0.61 | 0.71 | 0 | 48.38 |
-| offset_plus | 30, 7 | 1.01 | 0.71 | 0 | 48.40 |
-| offset_minus | 31, 9, trim ran off | 0.79 | 0.69 | 0 | 48.37 |
-| charge_plus | 28, 10 | 1.00 | 1.02 | 3 | 47.21 |
-| charge_minus | 31, 7, trim ran off | 0.94 | 0.89 | 0 | 47.52 |
+| offset_plus | 30, 7 | 1.06 | 0.67 | 0 | 48.40 |
+| offset_minus | 31, 9, trim ran off | 0.84 | 0.69 | 0 | 48.37 |
+| charge_plus | 28, 10 | 1.00 | 0.97 | 3 | 47.21 |
+| charge_minus | 31, 7, trim ran off | 0.94 | 0.88 | 0 | 47.52 |
+
+`signoff sim signoff/snap_pulse.toml model --corner ff_hot` took 10.7 minutes:
+
+| Variant | Gain, ratio code | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) |
+|---|---|---|---|---|---|
+| nominal | 7, 8 | 0.83 | 0.66 | 0 | 48.28 |
+| offset_plus | 7, 7 | 1.28 | 0.84 | 0 | 48.40 |
+| offset_minus | 7, 9 | 0.54 | 0.54 | 0 | 48.39 |
+| charge_plus | 5, 10 | 1.00 | 0.98 | 3 | 47.42 |
+| charge_minus | 8, 6 | 1.46 | 1.07 | 0 | 46.71 |
 
 The nominal model trims to gain code 30 of 31 at ss_cold, as the transistors do in the static bench, so half a step of extra offset or charge runs the gain search off its range.
 
-The extracted charge per pulse is -0.44 fC (source) and -2.04 fC (sink) at tt, and -0.81 and -2.37 fC at the ss_cold trim condition. The charge variants therefore run at 2.04 and 2.13 fC, far beyond the 0.15 fC budget. The fit leaves up to 1.5 fC of residual, because the sink current is still settling through the shorter pulses.
+The extracted charge per pulse is -0.44 fC (source) and -2.04 fC (sink) at tt, and -0.81 and -2.37 fC at the ss_cold trim condition. The charge variants therefore run at 1.8 to 2.1 fC, far beyond the 0.15 fC budget. The fit leaves up to 1.5 fC of residual, because the sink current is still settling through the shorter pulses. With 20 points per code a figure moves in steps of 0.05 LSB, and a change of the ramp moves the noise draws, so DNL can move by a step between runs.
 
 The static bench gave the model's code equal to the transistors' at all eight inputs (model_diff_lsb 0) at tt, with the transistor trim codes 18 and 9, and at ss_cold, with 30 and 9 (`signoff sim signoff/snap_pulse.toml static --corner tt` and `--corner ss_cold`, 12.7 and 12.5 minutes).
