@@ -5,7 +5,7 @@ source [file join $root trim tester_model.tcl]
 
 set lsb [expr {0.8 / 256.0}]
 set vth 0.85
-set points_per_code 16
+set points_per_code 20
 set tone_points 1024
 set tone_cycles 509
 set tone_amplitude_lsb 124
@@ -17,22 +17,39 @@ set offset_sigma [expr {max(0.3e-3, 0.448e-3)}]
 # The charge per pulse of both mirrors at one sign and then the other, at the
 # larger of the 0.15 fC budget and the extracted charges.
 set charge_budget 0.15e-15
+set trim_failed 0
 
 proc figures {variant params trim_params} {
     global lsb vth points_per_code tone_points tone_cycles tone_amplitude_lsb
     set dir [file join [point::env DIR] model_run]
 
+    # A trim that runs off its range leaves the codes of its last reading. The
+    # variant is measured there for the record, and the bench fails at the end.
     set tester [tester_model::open [dict create params $trim_params dir $dir]]
-    set trim [snap_trim::run $tester]
+    if {[catch {snap_trim::run $tester} trim]} {
+        if {![string match "*ran off*" $trim]} {
+            error "trim of $variant failed: $trim"
+        }
+        puts stderr "trim of $variant failed: $trim"
+        puts "${variant}_trim_failed = 1"
+        lassign $snap_trim::last_codes gain ratio
+        set ::trim_failed 1
+    } else {
+        puts "${variant}_trim_failed = 0"
+        set gain [dict get $trim gain]
+        set ratio [dict get $trim ratio]
+    }
     {*}$tester close
-    set gain [dict get $trim gain]
-    set ratio [dict get $trim ratio]
 
     set codes [model::convert $params $gain $ratio [linearity::ramp_volts $vth $lsb $points_per_code] $dir]
-    set ramp [linearity::ramp $codes]
+    if {[catch {linearity::ramp $codes} ramp]} {
+        error "$variant at gain $gain, ratio $ratio: $ramp"
+    }
     set codes [model::convert $params $gain $ratio \
         [linearity::tone_volts $vth $lsb $tone_points $tone_cycles $tone_amplitude_lsb] $dir]
-    set sndr [linearity::sndr $codes $tone_cycles]
+    if {[catch {linearity::sndr $codes $tone_cycles} sndr]} {
+        error "$variant at gain $gain, ratio $ratio: $sndr"
+    }
 
     puts "${variant}_gain_code = $gain"
     puts "${variant}_ratio_code = $ratio"
@@ -96,5 +113,8 @@ if {[catch {
     puts [format "sndr_db = %.3f" [dict get $worst sndr_db]]
 } message]} {
     puts stderr "model bench failed: $message"
+    exit 1
+}
+if {$trim_failed} {
     exit 1
 }

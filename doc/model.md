@@ -46,7 +46,7 @@ One `name value...` per line, `#` starts a comment. A missing, unknown, repeated
 | plate_capacitance | F | 1 | AC current into the held DAC plate of the core at 1 MHz, switch open, mirrors off |
 | source_current, sink_current | A | 32, by gain code | operating points of trim_mirror, rccm_p and rccm_n with the outputs held at 0.85 V, ratio code 8, scaled to the pulse current of the train at the centre codes |
 | source_ratio, sink_ratio | | 16, by ratio code | the same operating points at gain code 16, against ratio code 8 |
-| source_charge, sink_charge | C | 1 | intercept of the least-squares line through the charges of the train's pulses (64 to 1 periods and an 8-period probe, 3 clocks apart) into plates held at 0.85 V; positive moves the plate further in the pulse's own direction |
+| source_charge, sink_charge | C | 1 | intercept of the least-squares line through the charges of the train's pulses (64 to 1 periods and an 8-period probe, 3 clocks apart) into plates held at 0.85 V, each from its edge to the next pulse's edge and taken back to the first pulse's current by the memory; positive moves the plate further in the pulse's own direction |
 | source_memory, sink_memory | | 1 | the train's probe current 5 to 60 ns after its edge against the first pulse's, minus 1, over the seven pulses before it |
 | comparator_offset | V | 1 | held plate difference at which the decision flips, in place in the core, bisected over +-8 mV in 10 transients |
 | comparator_resolve | s | 1 | clock edge of the strobe to the output's mid level at 1 mV of overdrive about that threshold, in place |
@@ -55,6 +55,8 @@ One `name value...` per line, `#` starts a comment. A missing, unknown, repeated
 | dac_pedestal, ref_pedestal | V | 1 | each plate against its source two clocks after the fall of track, in place, at 0.85 V |
 | noise_sigma | V | 1 | an estimate: the .noise output of the plate difference while both switches track through 1 kohm, integrated from 1 kHz to 100 GHz |
 | noise_seed | | 1 | seed of the sampled noise |
+
+Note that the charge per pulse is the charge that arrives before the next pulse, as in a conversion. The mirror rows' q waits for the whole tail of a fresh pulse, so the two differ where a mirror settles slowly.
 
 The current tables are two sweeps, not all 512 code pairs. The trim mirror scales both references with the gain code and splits them with the ratio code, so a current is the product of the two. The extraction also runs the four corner code pairs and writes the worst product error into the file's comments (0.003 % at tt on the schematics).
 
@@ -83,3 +85,43 @@ The `model` bench (`signoff sim signoff/snap_pulse.toml model --corner tt`) extr
 | charge_plus, charge_minus | both mirrors' charge per pulse at + and - the larger of the 0.15 fC budget and the extracted charges |
 
 The `static` bench converts its eight inputs on the model too, with parameters extracted at the point and the trim codes found on the transistors, and prints the largest code difference as `model_diff_lsb`.
+
+## Results
+
+Every run below had the trim mirror and both mirrors from their extracted layouts, and the sample switches and the comparator from their schematics. Each ran on one core with another run beside it. One extraction takes 4.7 to 5.2 minutes, most of it in the pulse train.
+
+`signoff sim signoff/snap_pulse.toml model --corner tt` took 6.1 minutes, one extraction of them (the point is the trim condition):
+
+| Variant | Gain, ratio code | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) |
+|---|---|---|---|---|---|
+| nominal | 18, 8 | 0.80 | 0.64 | 0 | 48.44 |
+| offset_plus | 18, 7 | 1.20 | 0.73 | 0 | 48.22 |
+| offset_minus | 18, 9 | 0.60 | 0.64 | 0 | 48.49 |
+| charge_plus | 16, 10 | 1.00 | 1.00 | 3 | 47.20 |
+| charge_minus | 19, 6 | 1.48 | 1.02 | 0 | 47.25 |
+
+`signoff sim signoff/snap_pulse.toml model --corner ss_cold` took 11.1 minutes, with two extractions. The bench failed, because the gain search of two variants ran off the top of its range:
+
+| Variant | Gain, ratio code | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) |
+|---|---|---|---|---|---|
+| nominal | 30, 8 | 0.61 | 0.71 | 0 | 48.38 |
+| offset_plus | 30, 7 | 1.06 | 0.67 | 0 | 48.40 |
+| offset_minus | 31, 9, trim ran off | 0.84 | 0.69 | 0 | 48.37 |
+| charge_plus | 28, 10 | 1.00 | 0.97 | 3 | 47.21 |
+| charge_minus | 31, 7, trim ran off | 0.94 | 0.88 | 0 | 47.52 |
+
+`signoff sim signoff/snap_pulse.toml model --corner ff_hot` took 10.7 minutes:
+
+| Variant | Gain, ratio code | DNL (LSB) | INL (LSB) | Missing codes | SNDR (dB) |
+|---|---|---|---|---|---|
+| nominal | 7, 8 | 0.83 | 0.66 | 0 | 48.28 |
+| offset_plus | 7, 7 | 1.28 | 0.84 | 0 | 48.40 |
+| offset_minus | 7, 9 | 0.54 | 0.54 | 0 | 48.39 |
+| charge_plus | 5, 10 | 1.00 | 0.98 | 3 | 47.42 |
+| charge_minus | 8, 6 | 1.46 | 1.07 | 0 | 46.71 |
+
+The nominal model trims to gain code 30 of 31 at ss_cold, as the transistors do in the static bench, so half a step of extra offset or charge runs the gain search off its range.
+
+The extracted charge per pulse is -0.44 fC (source) and -2.04 fC (sink) at tt, and -0.81 and -2.37 fC at the ss_cold trim condition. The charge variants therefore run at 1.8 to 2.1 fC, far beyond the 0.15 fC budget. The fit leaves up to 1.5 fC of residual, because the sink current is still settling through the shorter pulses. With 20 points per code a figure moves in steps of 0.05 LSB, and a change of the ramp moves the noise draws, so DNL can move by a step between runs.
+
+The static bench gave the model's code equal to the transistors' at all eight inputs (model_diff_lsb 0) at tt, with the transistor trim codes 18 and 9, and at ss_cold, with 30 and 9 (`signoff sim signoff/snap_pulse.toml static --corner tt` and `--corner ss_cold`, 12.7 and 12.5 minutes).
