@@ -405,12 +405,12 @@ foreach {n p in out} [list \
 }
 foreach {n p a b ngate pgate} [list \
     $switch_n $switch_p go amp ao aob \
-    $switch_n $switch_p go net13 dl2b dl2 \
+    $wide_n $wide_p go net13 dl2b dl2 \
     $wide_n $wide_p net13 rep enp enb \
     "" $long_p net14 vdda "" enp \
     "" $long_p go net14 "" dl2 \
     $switch_n $switch_p gd amp dl1b dl1 \
-    $switch_n $switch_p gd net15 dl2 dl2b \
+    $wide_n $wide_p gd net15 dl2 dl2b \
     $wide_n $wide_p net15 rep enb enp \
     "" $switch_p net16 vdda "" enb \
     "" $switch_p gd net16 "" dl2b \

@@ -1,4 +1,4 @@
-set ND 250  ;# iref diode fingers, equal to ND in xschem/leaves.tcl
+set ND 243  ;# iref diode fingers, equal to ND in xschem/leaves.tcl
 set NF 173  ;# fixed leg fingers
 set NR 82   ;# ratio diode fingers
 

@@ -101,7 +101,7 @@ proc symbol {cell pins} {
 }
 
 # TRIM_MIRROR
-set ND 250  ;# iref diode fingers, the scale: each finger more lowers every output by 0.4 %
+set ND 243  ;# iref diode fingers, the scale: each finger more lowers every output by 0.4 %
 set NF 173  ;# fixed leg fingers, 86.5 units
 set NR 82   ;# ratio diode fingers
 set trim {}

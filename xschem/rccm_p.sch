@@ -404,8 +404,8 @@ C {devices/lab_pin.sym} 120 450 0 0 {name=l123 sig_type=std_logic lab=vdda}
 T {go to amp. Low-Vt NMOS for gates up to
 1.2 V, high-Vt PMOS: 10 pA off into amp} -40 530 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 450 0 0 {name=SRo2n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 350 450 0 0 {name=SRo2p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 450 0 0 {name=SRo2n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 350 450 0 0 {name=SRo2p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 N 270 420 270 400 {lab=go}
 N 270 400 370 400 {lab=go}
 N 370 400 370 420 {lab=go}
@@ -417,8 +417,9 @@ C {devices/lab_pin.sym} 230 450 0 1 {name=l125 sig_type=std_logic lab=dl2b}
 C {devices/lab_pin.sym} 270 450 0 0 {name=l126 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 330 450 0 1 {name=l127 sig_type=std_logic lab=dl2}
 C {devices/lab_pin.sym} 370 450 0 0 {name=l128 sig_type=std_logic lab=vdda}
-T {go to rep until dl2: open
-once go is on amp} 400 500 0 0 0.15 0.15 {}
+T {go to rep until dl2: open once go is
+on amp. As wide as SRo1, so that the
+20 um2 gate of M4 precharges in time} 400 500 0 0 0.15 0.15 {}
 N 270 500 270 600 {lab=ro}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 650 0 0 {name=SRo1n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 350 650 0 0 {name=SRo1p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -465,8 +466,8 @@ C {devices/lab_pin.sym} 980 450 0 1 {name=l144 sig_type=std_logic lab=dl1}
 C {devices/lab_pin.sym} 1020 450 0 0 {name=l145 sig_type=std_logic lab=vdda}
 T {gd to amp, equal to the go switch} 860 530 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1150 450 0 0 {name=SRd2n L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1250 450 0 0 {name=SRd2p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1150 450 0 0 {name=SRd2n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1250 450 0 0 {name=SRd2p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 N 1170 420 1170 400 {lab=gd}
 N 1170 400 1270 400 {lab=gd}
 N 1270 400 1270 420 {lab=gd}
@@ -478,7 +479,7 @@ C {devices/lab_pin.sym} 1130 450 0 1 {name=l147 sig_type=std_logic lab=dl2}
 C {devices/lab_pin.sym} 1170 450 0 0 {name=l148 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1230 450 0 1 {name=l149 sig_type=std_logic lab=dl2b}
 C {devices/lab_pin.sym} 1270 450 0 0 {name=l150 sig_type=std_logic lab=vdda}
-T {gd to rep until dl2 falls} 1300 500 0 0 0.15 0.15 {}
+T {gd to rep until dl2 falls, as wide as SRd1} 1300 500 0 0 0.15 0.15 {}
 N 1170 500 1170 600 {lab=rd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1150 650 0 0 {name=SRd1n L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1250 650 0 0 {name=SRd1p L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
