@@ -140,3 +140,20 @@ RATIO ?= 8
 .PHONY: model-convert
 model-convert:
 	tclsh model/convert.tcl $(PARAMS) $(GAIN) $(RATIO) $(VIN)
+
+# DATASHEET PLOTS
+# gnuplot comes from Debian's gnuplot-nox, installed here when it is missing.
+.PHONY: plots gnuplot
+plots: layout_png doc/plots/mirror_curve.png doc/plots/linearity.png doc/plots/spectrum.png
+gnuplot:
+	@command -v gnuplot >/dev/null || { sudo=; [ "$$(id -u)" -eq 0 ] || sudo=sudo; \
+	  $$sudo apt-get update -q && \
+	  $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends gnuplot-nox; }
+build/plots/mirror_curve.dat: doc/plots/mirror_curve.tcl $(DRAWN:%=build/layout/%.spice)
+	tclsh doc/plots/mirror_curve.tcl $@
+build/plots/linearity.dat: doc/plots/linearity.tcl model/extract.tcl model/snap_pulse_model.sv all
+	tclsh doc/plots/linearity.tcl $@ build/plots/spectrum.dat
+build/plots/spectrum.dat: build/plots/linearity.dat
+	@test -s $@ || { echo "no $@ from doc/plots/linearity.tcl"; exit 1; }
+doc/plots/%.png: build/plots/%.dat doc/plots/%.gp | gnuplot
+	gnuplot -e "data='$<'; out='$@'" doc/plots/$*.gp

@@ -86,7 +86,11 @@ stands in ``signoff/pending``.
      - The model bench must take DNL, INL and missing codes as the worst of
        the nominal run, the comparator offset at plus and minus 3 sigma (sigma
        from the comparator's mismatch run) and q of both signs.
-     - not built yet (the model); listed in pending
+     - the ``model`` bench: ``dnl``, ``inl`` and ``missing_codes`` are the
+       worst of five model variants (nominal, the comparator offset at plus
+       and minus 3 sigma with sigma 0.448 mV from the 30-sample run, and the
+       charge per pulse of both mirrors at plus and minus the larger of
+       0.15 fC and the extracted charges), each also printed alone
    * - S2
      - The DNL budget leaves out the ratio drift after trim (0.3 LSB moves 127
        and 129 but not 128) and the charge the strobe leaves, which follows
@@ -96,7 +100,7 @@ stands in ``signoff/pending``.
        layout (comparator sigma 0.35 mV, ratio drift 0.2 %, strobe charge
        0.005 LSB give 0.87 LSB).
      - comparator bench ``left_lsb`` and ``offset_mv``; mirror drift from the
-       mirror bench; the DNL figure waits for the model (pending)
+       mirror bench; ``dnl`` from the ``model`` bench
    * - S3
      - Nothing held the 64 tracking clocks: a start two clocks after busy
        falls converts a plate that has moved 0.11 V of a 0.4 V step, and done
@@ -104,8 +108,10 @@ stands in ``signoff/pending``.
      - high
      - busy stays high for 64 tracking clocks after reset and after every
        conversion, and start is ignored while busy is high.
-     - the sequencer's register transfer logic; the check in the sequencer
-       bench is not built yet (pending)
+     - the ``sequencer`` bench (``sequencer_bench``): a start right after
+       done and right after reset must be ignored, busy must fall exactly
+       64 clocks later, and a start held high must give 217 clocks from done
+       to done
    * - S4
      - The strobe-to-cmp loop had one clock: clock-to-strobe, wiring, 5 ns of
        comparator, the cmp input path and setup in 7.8 ns, with no row on it.

@@ -219,7 +219,8 @@ schematic trim_mirror {
     {{The gain code adds binary legs to a fixed leg of 86.5 units. The sum feeds the PMOS diode MP,}
      {and MS and MQ copy it at 8/6. Each ratio unit is taken either from the source reference}
      {(bit set) or from the sink reference (bit clear), so their mean does not move.}}
-    {{Scale: the mid-code output is 1.694 uA at tt with 250 iref diode fingers (ND in leaves.tcl).}}
+    {{Scale: 243 iref diode fingers (ND in leaves.tcl) give 1.77 uA from both mirrors at mid-code at tt, so that the trim finds}
+     {gain codes 15, 27 and 4 at tt, ss_cold and ff_hot, inside the range at each.}}
     {{Bit 0 of each array is one unit device and the other bits are built from two-unit devices.}
      {The corner models shift a narrow device more than a wide one, and this halves the steps that the shift reaches.}}
 } 8

@@ -76,15 +76,22 @@ On a fresh machine with the tools below, a transistor-level conversion of a volt
 
     make convert VIN=0.9
 
-and the tests, including the whole sign-off, run with:
+The same conversion on the real-number model, with the ideal parameters or with a parameter file that the model bench extracted, is:
+
+    make model-convert VIN=0.9
+    make model-convert VIN=0.9 PARAMS=path/to.params GAIN=16 RATIO=8
+
+The tests, including the whole sign-off, run with:
 
     bash .ci/run
 
-`.ci/run` installs what it needs from Debian's packages, builds everything from source (leaf netlists from xschem, the sequencer for Icarus, the kit buffer's run-time copy) and runs `make test`: the Tcl tests, the pending list, and `signoff run` on every configuration in `signoff/`.
+`.ci/run` installs what it needs from Debian's packages, builds everything from source (leaf netlists from xschem, the sequencer for Icarus, the kit buffer's run-time copy, the three layouts and their extraction) and runs `make test`: the Tcl tests, the pending list, and `signoff run` on every configuration in `signoff/`. `make plots` draws the datasheet's plots with gnuplot, which it installs from Debian's gnuplot-nox when it is missing.
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Tools
 
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp for d_cosim), xschem, Magic 8.3, Tcl 8.6 with tcllib, the OpenROAD flow scripts under `FLOW_HOME` (with yosys, OpenROAD and KLayout), GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command. The layout pictures (`make layout_png`) need KLayout's Python module under `PYTHON_EXE`. signoff's last line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp for d_cosim, and for the model), xschem, Magic 8.3, Tcl 8.6 with tcllib, gnuplot for the plots, the OpenROAD flow scripts under `FLOW_HOME` (with yosys, OpenROAD and KLayout), GNU make, the sky130A kit under `PDK_ROOT`, and `signoff`, the sign-off command. The layout pictures (`make layout_png`) need KLayout's Python module under `PYTHON_EXE`. signoff's last line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Files
 
@@ -94,9 +101,10 @@ ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (with libvvp for d_cosim),
 | layout | Magic Tcl scripts of the three drawn blocks and their shared drawing helpers, the extraction and the finger merge |
 | spice | the hand-written core and the bench include that runs the sequencer through d_cosim |
 | rtl | the sequencer |
-| trim | the production trim procedure and its transistor back end |
+| trim | the production trim procedure and its transistor and model back ends |
+| model | the real-number SystemVerilog model, its runner, the parameter extraction from block runs and the linearity measurements |
 | benches | ngspice decks and the command benches |
 | signoff | the configuration, the copied limits and the pending list |
 | tests | Tcl tests, test cases and planted faults |
 | flow | the sequencer's configuration and constraints for the stock OpenROAD flow, and the script that runs and times it |
-| doc | design review, design failures, crossings, mismatch records, the sequencer's place and route, and layout pictures |
+| doc | datasheet, design review, design failures, crossings, mismatch records, the model, the sequencer's place and route, and the plots with their generators |

@@ -67,7 +67,18 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **Gain 6 % high.** The first mirrors were scaled for 4.4 pF, and the plate measured 4.24 pF at tt. The trim mirror's scale diode was raised from 288 to 301 fingers.
 - **Power bench voided.** Its check that both conversions finished used `>`, which ngspice's `.control` takes as a redirection, so the run ended in an error and printed no power. The check uses `gt`.
 
-- **Trimmed offsets from 0.10 to 0.93 LSB over eight samples, not fixed.** The ratio codes found sit two or three steps from what the DC mismatch asks. The mirrors' charge per pulse moves with the mismatch sample (source q from -0.76 to +1.92 fC and sink q from -2.87 to -0.08 fC over four samples at tt, against -0.03 and -0.61 fC nominal), which over the seven pulses of a conversion reaches about 0.6 LSB, and the ratio search at T129 would take it up. The carrier is the threshold mismatch between the output cascode M4 and its dummy M5, which share the amplifier output. In a scratch copy of the mirror bench at tt (not committed), a 5 mV source in series with M4's gate moved q by 0.45 fC (source) and 0.95 fC (sink) and the 64-period charge by 0.3 %, while 5 mV on the replica precharge moved q by only 0.03 to 0.06 fC. At the kit's threshold mismatch the two 5/1 um and 4/1 um cascodes differ by about 6 mV sigma, which accounts for the 1.2 fC. Larger cascodes would need about 64 times the gate area, whose switched gate charge the amplifier cannot take, so the fix is a hand-over that does not move the copy drain, such as steering at the cascode's drain with a dummy held at the output's level.
+- **Trimmed offsets from 0.10 to 0.93 LSB over eight samples.** The ratio codes found sat two or three steps from what the DC mismatch asks. The mirrors' charge per pulse moved with the mismatch sample (source q from -0.76 to +1.92 fC and sink q from -2.87 to -0.08 fC over four samples at tt, against -0.03 and -0.61 fC nominal), which over the seven pulses of a conversion reaches about 0.6 LSB, and the ratio search at T129 takes it up. The carrier is the threshold mismatch between the output cascode M4 and its dummy M5, which share the amplifier output, so b steps at every hand-over. In a scratch copy of the mirror bench at tt (not committed), a 5 mV source in series with M4's gate moved q by 0.45 fC (source) and 0.95 fC (sink), while 5 mV on the replica precharge moved q by only 0.03 to 0.06 fC. The output cascodes, their dummies and the replica cascode are now four times the area (10/2 um PMOS, 8/2 um NMOS). Over four samples on the schematics the spread of q fell from 1.15 to 0.59 fC sigma (source) and from 0.59 to 0.33 fC (sink) (`signoff sim signoff/snap_pulse.toml mirror --corner tt --samples 4 --at pulses=1 --at vdd=1.8 --schematic`), and the trimmed offsets over the eight samples went from -0.11 to +0.56 LSB to 0.02 to 0.27 LSB on the schematics, and to -0.21 to +0.21 LSB with the three blocks extracted (`signoff sim signoff/snap_pulse.toml trim --corner tt --samples 8` at commit 27ad06e). An earlier estimate had asked for 64 times the area, because it took the whole of q's spread as the cascode's threshold step.
+- **Larger cascode gates slow the hand-over.** With the fourfold cascodes alone the nominal q at tt moved from -0.03 to -0.49 fC (source) and from -0.61 to -0.73 fC (sink), and the memory from -0.19 to -1.32 % (source) and from -0.24 to -0.45 % (sink), on the schematics, because the larger gate was still precharging when the amplifier took it. In the source the second precharge switches (SRo2, SRd2) are now as wide as the rep switches, which gave -0.18 fC and -0.35 % at tt and +0.03 fC and -0.22 % at ss_cold in scratch decks. In the sink the same change brought q to +0.09 fC but the memory to -1.38 %, and twice the width gave -0.47 fC and -0.70 %, so the sink's switches were left as they were. Both mirrors still miss their q and memory rows.
+- **Gain trim at the top of its range at ss_cold.** The mirrors' nominal current sat about 2 % low, so the trim found gain code 18 at tt and 30 of 31 at ss_cold, and with the fourfold cascodes the ss_cold search ran off the top (`signoff sim signoff/snap_pulse.toml static --corner ss_cold` at commit 27ad06e). The model bench ran off it too. The trim mirror's iref diode has 243 fingers instead of 250, which raises every output by about 2.8 %, and the trim now finds 15 at tt, 27 at ss_cold and 4 at ff_hot (the static and trim benches at commit 3119ae2).
+
+## Model
+
+- **Parameter file split at the letter r.** In Icarus 13 string literals, `"\r"` and `"\t"` are not escapes, so the reader counted the letter r as white space. It compares byte values.
+- **vvp crashed before time zero.** A queue's `size()` in an automatic task crashes vvp 13, and Icarus lacks case on strings, associative arrays and `getc()`. The reader is a static task with if-chains, a fixed table of names and string indexing.
+- **Extracted figures broken by ngspice's notes.** Gmin-stepping notes on stderr landed inside an echoed line. ngspice's stderr goes to its own file.
+- **Memory train stalled at a 50 ps step.** With the drawn mirrors the extraction's train stalled at the fall of the 2-period pulse, so its step is held to 10 ps, as in the mirror bench.
+- **Ramp too short and too sparse.** At 16 points per LSB a trimmed converter gave 15.99 points per code, which the measurement refuses, and at ff_hot one variant never reached an end code. The ramp runs at 20 points per LSB and reaches 4 LSB beyond both end transitions.
+- **A string parameter does not reach an instance in Icarus.** A module that passes its own string parameter on to a child stops elaboration with "Unable to bind variable", and `-P` does not help. The sequencer testbench takes its parameter files as `-D` macros, and a bench with two models passes no `+model_params`, which would override both.
 
 ## Sequencer and bench include
 
@@ -81,6 +92,16 @@ Each failure met while building snap-pulse, with its cause and the fix.
 
 - **`stop at` refused.** ngspice's `stop at` gave "Syntax error parsing breakpoint specification" in pipe mode, so the first reading ran the whole transient. `stop when time > T`, in plain seconds, works.
 - **Ratio search ran off its range in every mismatch sample.** The first back end kept one pipe-mode process per trim and ran conversion after conversion in one transient, stopping after each and changing the input and codes with `alter`. A code change moves the mirrors' references, and the regulation loops (0.1 MHz) had not settled 66 clocks later, so the ratio code seemed to do nothing. Each reading is now its own batch run of one conversion from its own operating point; the fixed seed in the header draws the same mismatch sample every time (two runs of sample 1 gave the same code and the same mirror currents to six digits).
+
+## Sequencer flow
+
+- **Reset removal at the fast corner.** With a 0 ns earliest arrival on rst_n, the first repair after the clock tree left -0.45 ns of removal slack. The flow's hold repair at both corners fixed it with one delay buffer, so both corners are repaired.
+- **Clean router report.** The detailed router's report is empty when the layout is clean, so an empty file cannot tell clean from not written. The count must also match the router's last count in its log.
+- **Flow run inside its install.** `make -C $FLOW_HOME` put the flow's working folder inside the install, where two parallel runs would share one extraction file. The script runs the stock Makefile with `-f` from the run's own folder.
+
+## Tests
+
+- **Failed tests counted several times.** With every test file in one process, tcltest's failure count runs on across the files, and the runner added it up after each file, so one failure was reported as two or three. The runner keeps the latest count.
 
 ## Crossings
 

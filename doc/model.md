@@ -88,7 +88,17 @@ The `static` bench converts its eight inputs on the model too, with parameters e
 
 ## Results
 
-Every run below had the trim mirror and both mirrors from their extracted layouts, and the sample switches and the comparator from their schematics. Each ran on one core with another run beside it. One extraction takes 4.7 to 5.2 minutes, most of it in the pulse train.
+Every run below had the trim mirror and both mirrors from their extracted layouts, and the sample switches and the comparator from their schematics.
+
+With the output cascodes at four times the area and the trim mirror recentred, `signoff sim signoff/snap_pulse.toml model` at commit 6868a6a gave the worst of the five variants below. It ran on a loaded machine, so one extraction took 17 to 18 minutes there instead of about 5.
+
+| Corner | Charge variant (fC) | Nominal DNL, INL (LSB) | Worst DNL (LSB) | Worst INL (LSB) | Missing codes | Worst SNDR (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1.55 | 0.94, 0.77 | 1.33 (offset_plus) | 0.87 | 1 (charge_plus) | 47.82 |
+| ss_cold | 2.35 | 0.94, 0.96 | 1.44 (charge_minus) | 1.05 | 3 (charge_plus) | 46.66 |
+| ff_hot | 1.36 | 0.99, 0.62 | 1.44 (offset_plus) | 0.99 | 1 (charge_plus) | 47.57 |
+
+The nominal trims found gain codes 16, 28 and 5. The runs that follow were made earlier, with the smaller cascodes and the trim mirror's old scale. Each ran on one core with another run beside it, and one extraction took 4.7 to 5.2 minutes, most of it in the pulse train.
 
 `signoff sim signoff/snap_pulse.toml model --corner tt` took 6.1 minutes, one extraction of them (the point is the trim condition):
 
