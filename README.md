@@ -20,29 +20,35 @@ The enable of each mirror steers a current that never stops between the output c
 
 ## Results
 
-From the CI run of commit 8d128cf on a clean clone in a folder beside the project (`bash .ci/run` with an empty HOME, 39.5 minutes on 8 cores and 263 minutes of CPU, so about 135 minutes on 2 cores), whose verdicts were SIGNOFF OPEN for the converter and SIGNOFF PASS for the three drawn blocks (trim_mirror, rccm_p, rccm_n: DRC, LVS, extraction and their rows). Both times miss the aims of 30 minutes on 8 cores and 100 minutes on 2 (ci_time in `signoff/pending`). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches and the comparator from their schematics; "schematic" means that the bench holds only schematic blocks.
+From the CI run of commit 624ae4e on a clean clone in a folder beside the project (`bash .ci/run` with an empty HOME, 34.6 minutes on 8 cores), which has the circuits of this commit. Its verdicts were SIGNOFF PASS for the three drawn blocks (trim_mirror, rccm_p, rccm_n: DRC, LVS, extraction and their rows) and SIGNOFF FAIL for the converter, because signoff now wants each out-of-reach attempt as a record file and source_copy_sigma missed; both are mended in this commit (the attempt records under doc/attempts, and source_copy_sigma in `signoff/pending`). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches and the comparator from their schematics; "model" that the figure comes from the real-number model with parameters extracted from those blocks at the same corner.
 
 | Row | Limit | Worst figure | Where | Level | Verdict |
 |---|---|---|---|---|---|
-| static_typical | 1 LSB | 0 LSB | tt | extracted | met |
-| static_corners | 3 LSB | 1 LSB | ss_cold | extracted | met |
-| source_regulation | 1 % | 0.0067 % | ff_hot, 1.62 V | extracted | met (stretch 0.2 % met) |
-| sink_regulation | 1 % | 0.0011 % | ss_cold, 1.62 V | extracted | met (stretch 0.2 % met) |
-| source_loop_stability | 45 deg | 88.4 deg | ff_hot | extracted | met |
+| static_typical | 1 LSB | 1 LSB (code 1 reads 0) | tt | extracted | met, at the limit |
+| static_corners | 3 LSB | 1 LSB | every corner | extracted | met |
+| model_agreement | 1 LSB | 1 LSB | every corner | model against extracted | met, at the limit |
+| source_regulation | 1 % | 0.0036 % | ff_hot, 1.62 V | extracted | met (stretch 0.2 % met) |
+| sink_regulation | 1 % | 0.00076 % | ss_cold, 1.62 V | extracted | met (stretch 0.2 % met) |
+| source_loop_stability | 45 deg | 88.1 deg | ff_hot | extracted | met |
 | sink_loop_stability | 45 deg | 88.7 deg | ff_hot | extracted | met |
-| gain_trim_low / high | -15 % / +15 % | -15.04 % / +15.03 % | ff_hot | extracted | met |
+| gain_trim_low / high | -15 % / +15 % | -15.04 % / +15.04 % | ff_hot | extracted | met |
 | gain_trim_step | 1 % | 0.980 % | ss_cold | extracted | met |
-| ratio_trim_low / high | -4.5 % / +4.5 % | -4.58 % / +4.79 % | ss_cold | extracted | met |
+| ratio_trim_low / high | -4.5 % / +4.5 % | -4.57 % / +4.79 % | ss_cold | extracted | met |
 | ratio_trim_step | 0.7 % | 0.664 % | ff_hot | extracted | met |
 | comparator_resolve | 5 ns | 3.02 ns | ss_cold | schematic | met |
-| offset_trimmed | +-0.5 LSB | 0.489 LSB | ff_hot | extracted | met, within 20 % of the limit |
-| offset_drift | +-1 LSB | 0.730 LSB | ff_hot, -40 C, 1.62 V | extracted | met |
-| gain_error_drift | +-4 LSB | -2.07 LSB | ss_cold, 125 C, 1.62 V | extracted | met |
-| trim_covers_mismatch | +-0.5 LSB | 0.713 LSB (eight samples from -0.37 to +0.71) | tt, sample 1 | extracted | missed, pending |
-| analog_power | 60 uW | 48.1 uW (47.7 uW from the schematics) | tt | extracted | met, within 20 % of the limit |
-| model_agreement, dnl, inl, missing_codes | | not built | | | pending |
-| trim_procedure, trim_procedure_bad_reading | | not built | | | pending |
-| sequencer_bench, sequencer_reset | | not built | | | pending |
+| offset_trimmed | +-0.5 LSB | 0.264 LSB | ff_hot | extracted | met |
+| offset_drift | +-1 LSB | 0.465 LSB | ff_hot, -40 C, 1.62 V | extracted | met |
+| gain_error_drift | +-4 LSB | -1.95 LSB | ff_hot, 125 C, 1.62 V | extracted | met |
+| trim_covers_mismatch | +-0.5 LSB | -0.24 to +0.34 LSB over eight samples (mean -0.03) | tt | extracted | met |
+| analog_power | 60 uW | 49.3 uW | tt | extracted | met, within 20 % of the limit |
+| dnl | 0.9 LSB | 1.44 LSB (nominal model 0.94 to 0.99) | ss_cold | model | missed, pending |
+| inl | 1.5 LSB | 1.05 LSB | ss_cold | model | met |
+| missing_codes | 0 | 3 (none in the nominal model) | ss_cold | model | missed, pending |
+| sndr_stretch | 46 dB | 46.66 dB | ss_cold | model | met (stretch) |
+| trim_procedure | 1 code | 0 over ten planted cases | | model | met |
+| trim_procedure_bad_reading | 0 | 0 of 200 injected readings accepted | | model | met |
+| sequencer_bench | 0 | 0 failed checks of 2535 | | RTL in Icarus | met |
+| sequencer_reset | 0 | 0 unknown outputs | | RTL in Icarus | met |
 | flow_setup_slack | 0 ns | 0.475 ns | slow Liberty | routed layout | met |
 | flow_hold_slack | 0 ns | 0.191 ns | fast Liberty | routed layout | met |
 | flow_route_violations | 0 | 0 | | routed layout | met |
@@ -53,22 +59,25 @@ The project's own rows, the block budgets that the converter's rows rest on:
 |---|---|---|---|---|---|
 | comparator_charge_left | 0.005 LSB | 0.0018 LSB | ss_cold | schematic | met |
 | comparator_kick | 0.3125 mV | 0.221 mV | ff_hot | schematic | met |
-| comparator_offset_sigma | 0.3 mV | 0.448 mV over 30 samples | tt | schematic | missed, pending |
-| source_memory | +-0.1 % | -1.41 % | ff_hot, 1.98 V | extracted | missed, pending |
-| sink_memory | +-0.1 % | +0.74 % | ss_cold, 1.62 V | extracted | missed, pending |
-| source_charge_error | +-0.15 fC | +0.75 fC | ff_hot, 1.98 V | extracted | missed, pending |
-| sink_charge_error | +-0.15 fC | -1.53 fC | ff_hot, 1.98 V | extracted | missed, pending |
-| mirror_ratio_drift | +-0.2 % | 0.015 % | ff_hot, 1.62 V | extracted | met |
-| mirror_ratio_sigma | 0.5 % | 0.295 % over 8 samples | tt | extracted | met |
-| source_copy_sigma / sink_copy_sigma | 0.3 % | 0.178 % / 0.171 % over 8 samples | tt | extracted | met |
+| comparator_offset_sigma | 0.3 mV | 0.448 mV over 30 samples | tt | schematic | missed, out of reach, pending |
+| source_memory | +-0.1 % | -1.53 % | ff_hot, 1.98 V | extracted | missed, out of reach, pending |
+| sink_memory | +-0.1 % | -1.73 % | ss_cold, 1.98 V | extracted | missed, out of reach, pending |
+| source_charge_error | +-0.15 fC | +0.46 fC | ff_hot, 1.98 V | extracted | missed, out of reach, pending |
+| sink_charge_error | +-0.15 fC | -1.38 fC | ss_cold, 1.62 V | extracted | missed, out of reach, pending |
+| mirror_ratio_drift | +-0.2 % | 0.024 % | ff_hot, 1.62 V | extracted | met |
+| mirror_ratio_sigma | 0.5 % | 0.424 % over 8 samples | tt | extracted | met, within 20 % of the limit |
+| source_copy_sigma | 0.3 % | 0.321 % over 8 samples | tt | extracted | missed, pending (met at 8d128cf, see below) |
+| sink_copy_sigma | 0.3 % | 0.189 % over 8 samples | tt | extracted | met |
 
-Over 30 samples (`make mismatch`, recorded in doc/mismatch.md with the drawn blocks extracted) the sink-to-source ratio has 0.464 % sigma, the trim mirror's own ratio 0.235 %, and the copies 0.281 % (source) and 0.168 % (sink). The comparator's offset sigma over 30 samples is 0.448 mV (`signoff sim signoff/snap_pulse.toml comparator --corner tt --samples 30`), against 0.3 mV. Each block's shortest bench at the crossings is recorded in doc/crossings.md (`make crossings`), and the mismatch samples away from their trim in doc/mismatch_drift.md (`make mismatch-drift`): trimmed at 27 C and 1.8 V, they read offsets up to 1.04 LSB at -40 C and 1.62 V and gain errors down to -3.42 LSB at 125 C and 1.98 V.
+The output cascodes, their dummies and the replica cascode of both mirrors are four times the area they had in the CI run of 8d128cf, because their threshold mismatch steps the copy drain at every hand-over and moved the charge per pulse by about 1.2 fC sigma. The trimmed offsets of the eight mismatch samples went from -0.37 to +0.71 LSB to -0.24 to +0.34 LSB, and their mean from +0.19 to -0.03 LSB. The larger gates slowed the hand-over, so the mirrors' own q and memory moved (both rows were already out of reach), and the model's DNL rests on them. The trim mirror's scale was raised by 2.8 % so that the gain codes found at ss_cold and ff_hot sit inside the range (27 and 4, with 15 at tt).
 
-The redrawn mirrors raised the analog power from 26.7 to 47.7 uW at tt on the schematics. Each mirror now runs a replica loop with its own amplifier, and the sink a clamp current source; the share of each was not measured. The mirrors' charge per pulse and their memory miss their budgets, on the schematics and more so once drawn, because the enable chain's small inverters are slowed by the wiring. Over mismatch the charge per pulse also moves by about 1.2 fC sigma, through the threshold mismatch between the output cascode and its dummy, and that is the likely cause of the spread of the trimmed offsets. Both are in `signoff/pending` with their figures, and doc/failures.md gives the runs behind them.
+source_copy_sigma was met at 8d128cf with 0.178 % over eight samples. The copy stacks did not change, but the enlarged cascodes renumbered the extracted devices, so every mismatch sample drew anew: over 30 samples the source copy now gives 0.313 %, where the earlier layout gave 0.281 % (`make mismatch`, doc/mismatch.md, which also gives 0.383 % for the sink-to-source ratio, 0.232 % for the trim mirror's ratio and 0.173 % for the sink copy). The design sits at its budget, and the fix is about 1.5 times the stack area (pending).
 
-The flow rows come from `taskset -c 2,3 signoff sim signoff/snap_pulse.toml flow --corner tt` (93 s on two cores at commit 46f2add), not from the CI run. The sequencer went through the stock OpenROAD flow on sky130hd at 128 MHz with a 5 % derate: 164 cells on a 65.7 um square die, with no router violation. Its tightest paths are the strobe and cmp port budgets of the comparator loop, and doc/flow.md gives the settings, the budgets and the slack at each corner.
+The comparator's offset sigma over 30 samples is 0.448 mV (`signoff sim signoff/snap_pulse.toml comparator --corner tt --samples 30`), against 0.3 mV. Each block's shortest bench at the crossings is recorded in doc/crossings.md (`make crossings`), and the mismatch samples away from their trim in doc/mismatch_drift.md (`make mismatch-drift`), which was last run before the cascodes were enlarged.
 
-One transistor-level conversion with the three blocks extracted takes 23 s of one core at ss_cold and 28 s at tt, with other runs on the machine (one `ngspice -b` run of a conversion deck of the sign-off run, model load included), against 21 s at ss_cold with the mirrors from their schematics.
+The model bench takes DNL, INL and missing codes as the worst of five variants: nominal, the comparator offset at plus and minus 3 times 0.448 mV, and both mirrors' q at plus and minus the larger of 0.15 fC and the extracted charge (1.36 to 2.35 fC). The nominal model gives 0.94 to 0.99 LSB of DNL, INL 0.62 to 0.96 LSB, no missing code and 47.1 to 48.6 dB of SNDR. doc/model.md gives the model's equations, parameters and variants, doc/flow.md the sequencer's place and route, and doc/datasheet.md the datasheet.
+
+One transistor-level conversion with the three blocks extracted took 23 s of one core at ss_cold and 28 s at tt in the CI run of 8d128cf (one `ngspice -b` run of a conversion deck, model load included). One extraction of the model's parameters takes about 5 minutes of one core.
 
 ## Use
 
