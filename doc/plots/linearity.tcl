@@ -1,8 +1,3 @@
-# Writes the DNL and INL of the nominal model, and the power spectrum of its
-# near-Nyquist tone, for the datasheet's plots. The parameters are extracted at
-# tt, 27 C and 1.8 V from the drawn blocks' extracted netlists, and the model is
-# trimmed with the production procedure first. Usage:
-#   tclsh doc/plots/linearity.tcl LINEARITY.dat SPECTRUM.dat
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root trim snap_trim.tcl]
 source [file join $root trim tester_spice.tcl]

@@ -1,6 +1,3 @@
-# Writes the source and sink output currents of the drawn mirrors against their
-# output voltage at tt, 27 C, for the datasheet's plot. Usage:
-#   tclsh doc/plots/mirror_curve.tcl OUT.dat
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root trim tester_spice.tcl]
 
