@@ -1,4 +1,3 @@
-# gnuplot -e "data='FILE'; out='FILE.png'" doc/plots/linearity.gp
 set terminal pngcairo size 720,520 font "sans,10"
 set output out
 set multiplot layout 2,1 title "DNL and INL, nominal model at tt, 27 C, 1.8 V, after trim"

@@ -1,4 +1,3 @@
-# gnuplot -e "data='FILE'; out='FILE.png'" doc/plots/mirror_curve.gp
 set terminal pngcairo size 720,420 font "sans,10"
 set output out
 set datafile missing "?"

@@ -1,4 +1,3 @@
-# gnuplot -e "data='FILE'; out='FILE.png'" doc/plots/spectrum.gp
 set terminal pngcairo size 720,420 font "sans,10"
 set output out
 set title "1024-point spectrum, 49.7 kHz tone at 100 kS/s, nominal model at tt"
