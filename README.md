@@ -20,7 +20,7 @@ The enable of each mirror steers a current that never stops between the output c
 
 ## Results
 
-From the CI run of commit 624ae4e on a clean clone in a folder beside the project (`bash .ci/run` with an empty HOME, 34.6 minutes on 8 cores), which has the circuits of this commit. Its verdicts were SIGNOFF PASS for the three drawn blocks (trim_mirror, rccm_p, rccm_n: DRC, LVS, extraction and their rows) and SIGNOFF FAIL for the converter, because signoff now wants each out-of-reach attempt as a record file and source_copy_sigma missed; both are mended in this commit (the attempt records under doc/attempts, and source_copy_sigma in `signoff/pending`). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches and the comparator from their schematics; "model" that the figure comes from the real-number model with parameters extracted from those blocks at the same corner.
+From the CI run of commit 993e291 on a clean clone in a folder beside the project (`bash .ci/run` with an empty HOME, 34.4 minutes on 8 cores and 237 minutes of CPU, so about 118 minutes on 2 cores), whose verdicts were SIGNOFF OPEN for the converter (every failure on the pending list) and SIGNOFF PASS for the three drawn blocks (trim_mirror, rccm_p, rccm_n: DRC, LVS, extraction and their rows). Both times miss the aims of 30 minutes on 8 cores and 100 minutes on 2 (ci_time in `signoff/pending`). The figures are those of the CI run of 624ae4e, which had the same circuits. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches and the comparator from their schematics; "model" that the figure comes from the real-number model with parameters extracted from those blocks at the same corner.
 
 | Row | Limit | Worst figure | Where | Level | Verdict |
 |---|---|---|---|---|---|

@@ -108,7 +108,7 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors h
 
 Runs:
 
-- A: the CI run of commit 624ae4e on a clean clone, which has the circuits of this datasheet: the static, trim (eight mismatch samples at tt), model, mirror, mirror_loop, power, tester, sequencer and flow benches. The model variants set both mirrors' q to plus and minus the larger of 0.15 fC and the extracted charges (1.36 to 2.35 fC), and move the comparator offset by 3 times 0.448 mV. The noise figure is the parameter that the same run extracted at tt. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd; the kit has no 125 C view, so 100 C stands in.
+- A: the CI run of commit 624ae4e on a clean clone, repeated with the same figures by the CI run of 993e291, which has the circuits of this datasheet: the static, trim (eight mismatch samples at tt), model, mirror, mirror_loop, power, tester, sequencer and flow benches. The model variants set both mirrors' q to plus and minus the larger of 0.15 fC and the extracted charges (1.36 to 2.35 fC), and move the comparator offset by 3 times 0.448 mV. The noise figure is the parameter that the same run extracted at tt. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd; the kit has no 125 C view, so 100 C stands in.
 - D: the comparator bench in the same run, and its 30 mismatch samples (`signoff sim signoff/snap_pulse.toml comparator --corner tt --samples 30`). The comparator has not changed since the CI run of 8d128cf, which gave the same figures.
 
 ## Noise
