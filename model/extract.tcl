@@ -1,3 +1,8 @@
+# The transistor tester's in-place core bench, sourced once so that its open testers keep their names
+if {[info procs ::tester_spice::core_sources] eq ""} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] trim tester_spice.tcl]
+}
+
 namespace eval extract {
     variable clock_ns 7.8125
     variable lsb_v [expr {0.8 / 256.0}]
@@ -343,42 +348,13 @@ proc extract::charge_fit {charges period memory} {
 proc extract::core_bench {} {
     variable clock_ns
     variable edge_delay_ns
-    return [string map [list @TRACK@ [expr {4 * $clock_ns + $edge_delay_ns}] \
-        @STROBE@ [expr {6 * $clock_ns + $edge_delay_ns}] @PERIOD@ $clock_ns] {
-.param difference=0 qstart=0
-vdda vdda 0 {vdd}
-vssa vssa 0 0
-vddd vddd 0 {vddd}
-vssd vssd 0 0
-vvin vin_source 0 {0.85 + difference}
-rvin vin_source vin 1k
-vvth vth_source 0 0.85
-rvth vth_source vth 1k
-iiref vdda iref 1.6u
-riref vdda iref 100Meg
-ciref vdda iref 1p
-vgain4 gain4 0 {vddd}
-vgain3 gain3 0 0
-vgain2 gain2 0 0
-vgain1 gain1 0 0
-vgain0 gain0 0 0
-vratio3 ratio3 0 {vddd}
-vratio2 ratio2 0 0
-vratio1 ratio1 0 0
-vratio0 ratio0 0 0
-vtrack track_source 0 pulse({vddd} 0 @TRACK@n 100p 100p 1u 2u)
-vstrobe strobe_source 0 pulse(0 {vddd} @STROBE@n 100p 100p {@PERIOD@n - 100p} 2u)
-vidle idle_source 0 0
-xbuffer_track track_source vssd vssd vddd vddd track sky130_fd_sc_hd__buf_2
-xbuffer_source idle_source vssd vssd vddd vddd src_en sky130_fd_sc_hd__buf_2
-xbuffer_sink idle_source vssd vssd vddd vddd snk_en sky130_fd_sc_hd__buf_2
-xbuffer_strobe strobe_source vssd vssd vddd vddd strobe sky130_fd_sc_hd__buf_2
-xcore vin vth iref track src_en snk_en strobe cmp
-+ gain4 gain3 gain2 gain1 gain0 ratio3 ratio2 ratio1 ratio0
-+ vdda vssa vssd snap_pulse_core
-.ic v(xcore.xcompare.q)={qstart} v(xcore.xcompare.q_n)={vdd - qstart}
+    set body "\n.param difference=0 qstart=0\n.param gain_code=16 ratio_code=8"
+    append body [tester_spice::core_sources [expr {4 * $clock_ns + $edge_delay_ns}] \
+        [expr {6 * $clock_ns + $edge_delay_ns}]]
+    append body {.ic v(xcore.xcompare.q)={qstart} v(xcore.xcompare.q_n)={vdd - qstart}
 .option reltol=1e-4
-}]
+}
+    return $body
 }
 
 # PLATE CAPACITANCE
@@ -394,7 +370,7 @@ vplate_level plate_level 0 0.85
 iprobe 0 xcore.vc dc 0 ac 1
 }
     # Track is held low by replacing its buffer input.
-    set body [string map {"xbuffer_track track_source" "xbuffer_track track_level"} $body]
+    set body [string map {"xbuf_track track_seq" "xbuf_track track_level"} $body]
     set control {
 ac lin 1 1meg 1meg
 let capacitance = -1 / (2 * pi * 1e6 * imag(v(xcore.vc)))

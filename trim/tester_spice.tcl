@@ -200,30 +200,13 @@ proc tester_spice::conversion_result {lines deck vddd} {
     return [dict create code $code done_at $done_at held $held]
 }
 
-# Comparator threshold in place: the held difference (DAC plate minus
-# reference plate, just before the strobe) at which the decision flips, with
-# the core's own switches, plates and mirrors at the current codes. The
-# sequencer is replaced by bench sources with the same edge times, so one
-# process can bisect over fresh transients. Returns volts.
-proc tester_spice::threshold {name {steps 11} {span 0.008}} {
+# The core in place with bench sources for the sequencer: a track fall and one
+# strobe at the given times (ns), both enables idle, the trim codes from the
+# parameters gain_code and ratio_code, and the input at 0.85 V plus the
+# parameter difference. The caller declares those three parameters.
+proc tester_spice::core_sources {track_ns strobe_ns} {
     variable clock_ns
-    upvar #0 ::tester_spice::${name}::state state
-    set vddd [dict get $state vddd]
-    set delay 0.41
-
-    # Track falls on edge 16, the strobe rises on edge 18 and is read on edge 20.
-    set track_ns [expr {16 * $clock_ns + $delay}]
-    set strobe_ns [expr {18 * $clock_ns + $delay}]
-    set before_ns [expr {18 * $clock_ns}]
-    set read_ns [expr {20 * $clock_ns + $delay}]
-    set gain [dict get $state gain]
-    set ratio [dict get $state ratio]
-
-    set params [string map [list @GAIN@ $gain @RATIO@ $ratio @VDDD@ $vddd \
-        @TRACK@ $track_ns @STROBE@ $strobe_ns @PERIOD@ $clock_ns] {
-.option reltol=1e-4
-.param difference=0
-.param gain_code=@GAIN@ ratio_code=@RATIO@
+    return [string map [list @TRACK@ $track_ns @STROBE@ $strobe_ns @PERIOD@ $clock_ns] {
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 vddd vddd 0 {vddd}
@@ -256,6 +239,29 @@ xcore vin vth iref track src_en snk_en strobe cmp
 + ratio_code3 ratio_code2 ratio_code1 ratio_code0
 + vdda vssa vssd snap_pulse_core
 }]
+}
+
+# Comparator threshold in place: the held difference (DAC plate minus
+# reference plate, just before the strobe) at which the decision flips, with
+# the core's own switches, plates and mirrors at the current codes. The
+# sequencer is replaced by bench sources with the same edge times, so one
+# process can bisect over fresh transients. Returns volts.
+proc tester_spice::threshold {name {steps 11} {span 0.008}} {
+    variable clock_ns
+    upvar #0 ::tester_spice::${name}::state state
+    set vddd [dict get $state vddd]
+    set delay 0.41
+
+    # Track falls on edge 16, the strobe rises on edge 18 and is read on edge 20.
+    set track_ns [expr {16 * $clock_ns + $delay}]
+    set strobe_ns [expr {18 * $clock_ns + $delay}]
+    set before_ns [expr {18 * $clock_ns}]
+    set read_ns [expr {20 * $clock_ns + $delay}]
+    set gain [dict get $state gain]
+    set ratio [dict get $state ratio]
+
+    set params "\n.option reltol=1e-4\n.param difference=0\n.param gain_code=$gain ratio_code=$ratio"
+    append params [core_sources $track_ns $strobe_ns]
     set control [string map [list @STEPS@ $steps @SPAN@ $span @BEFORE@ $before_ns \
         @READ@ $read_ns @HALF@ [expr {$vddd / 2}] @STOP@ [expr {$read_ns + 1}]] {
 save v(xcore.vc) v(xcore.vr) v(cmp)
