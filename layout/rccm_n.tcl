@@ -248,7 +248,7 @@ for {set k 0} {$k < $nrows} {incr k} {
 # follow at its end. enb comes in, and the outputs that the switches need leave on spines
 # that start in the strip.
 set chain {
-    delay1 {0.42 0.42 0.5} delay2 {0.42 0.42 0.5} dl1 {0.42 0.42 0.5} dl1b {0.5 1 0.15}
+    delay1 {0.42 0.42 0.15} delay2 {0.42 0.42 0.15} dl1 {0.42 0.42 0.15} dl1b {0.5 1 0.15}
     chain2 {0.5 1 0.15} chain3 {0.5 1 0.15} dl2 {0.5 1 0.15} dl2b {0.5 1 0.15}
     aob {0.5 1 0.15} ao {0.5 1 0.15}
 }

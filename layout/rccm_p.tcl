@@ -386,8 +386,8 @@ proc logicdevice {type w l} {
 }
 set inv_n [logicdevice nfet_01v8 0.5 0.15]
 set inv_p [logicdevice pfet_01v8 1 0.15]
-set delay_n [logicdevice nfet_01v8 0.42 0.5]
-set delay_p [logicdevice pfet_01v8 0.42 0.5]
+set delay_n [logicdevice nfet_01v8 0.42 0.15]
+set delay_p [logicdevice pfet_01v8 0.42 0.15]
 set switch_n [logicdevice nfet_01v8_lvt 1 0.15]
 set switch_p [logicdevice pfet_01v8_hvt 1 0.15]
 set wide_n [logicdevice nfet_01v8_lvt 4 0.15]

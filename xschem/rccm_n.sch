@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 2170 -270 0 0 {name=l58 sig_type=std_logic lab=vssa}
 T {MOS capacitor, about 19 pF} 2190 -290 0 0 0.15 0.15 {}
 
 T {ENABLE TIMING} -60 20 0 0 0.3 0.3 {}
-T {dl1 follows en by about 1 ns; ao, dl2 and dl2b follow dl1 by two, four and five inverter delays.} -60 50 0 0 0.18 0.18 {}
+T {dl1 follows en by about 0.33 ns (tt, schematic); ao, dl2 and dl2b follow dl1 by two, four and five inverter delays.} -60 50 0 0 0.18 0.18 {}
 C {devices/ipin.sym} -80 150 0 0 {name=p5 lab=en}
 N -80 150 -20 150 {lab=en}
 C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=I1p L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -259,8 +259,8 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l73 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l74 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 180 230 0 0 {name=l75 sig_type=std_logic lab=vssa}
 
-C {sky130_fd_pr/pfet_01v8.sym} 320 100 0 0 {name=D1p L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=D1n L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 100 0 0 {name=D1p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=D1n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 340 130 340 150 {lab=d1}
 N 340 150 340 170 {lab=d1}
 N 300 100 300 150 {lab=enb}
@@ -271,11 +271,11 @@ C {devices/lab_pin.sym} 340 100 0 0 {name=l78 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l79 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 340 230 0 0 {name=l80 sig_type=std_logic lab=vssa}
 N 340 150 420 150 {lab=d1}
-T {delay, L = 0.5: the precharge
-from rep completes within it} 300 250 0 0 0.15 0.15 {}
+T {delay, minimum L: the shorter overlap took
+the charge per pulse at tt from -1.55 to -0.94 fC} 300 250 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 440 100 0 0 {name=D2p L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 440 200 0 0 {name=D2n L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 100 0 0 {name=D2p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 200 0 0 {name=D2n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 460 130 460 150 {lab=d2}
 N 460 150 460 170 {lab=d2}
 N 420 100 420 150 {lab=d1}
@@ -286,8 +286,8 @@ C {devices/lab_pin.sym} 460 200 0 0 {name=l83 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 460 230 0 0 {name=l84 sig_type=std_logic lab=vssa}
 N 460 150 540 150 {lab=d2}
 
-C {sky130_fd_pr/pfet_01v8.sym} 560 100 0 0 {name=D3p L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=D3n L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 100 0 0 {name=D3p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 200 0 0 {name=D3n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 580 130 580 150 {lab=dl1}
 N 580 150 580 170 {lab=dl1}
 N 540 100 540 150 {lab=d2}
