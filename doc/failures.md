@@ -71,6 +71,7 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **Source copy sigma over its budget after a redraw, not fixed.** The enlarged cascodes renumbered the extracted devices of rccm_p, so every mismatch sample drew anew, and the source copy sigma went from 0.178 % to 0.321 % over the eight CI samples (0.281 % to 0.313 % over 30, `make mismatch`). The copy stacks did not change: their 5120 um2 give about 0.26 % at gm/Id 12, so the budget of 0.3 % leaves no margin for the draw. About 1.5 times the stack area at the same W/L would give it.
 - **Larger cascode gates slow the hand-over.** With the fourfold cascodes alone the nominal q at tt moved from -0.03 to -0.49 fC (source) and from -0.61 to -0.73 fC (sink), and the memory from -0.19 to -1.32 % (source) and from -0.24 to -0.45 % (sink), on the schematics, because the larger gate was still precharging when the amplifier took it. In the source the second precharge switches (SRo2, SRd2) are now as wide as the rep switches, which gave -0.18 fC and -0.35 % at tt and +0.03 fC and -0.22 % at ss_cold in scratch decks. In the sink the same change brought q to +0.09 fC but the memory to -1.38 %, and twice the width gave -0.47 fC and -0.70 %, so the sink's switches were left as they were. Both mirrors still miss their q and memory rows.
 - **Gain trim at the top of its range at ss_cold.** The mirrors' nominal current sat about 2 % low, so the trim found gain code 18 at tt and 30 of 31 at ss_cold, and with the fourfold cascodes the ss_cold search ran off the top (`signoff sim signoff/snap_pulse.toml static --corner ss_cold` at commit 27ad06e). The model bench ran off it too. The trim mirror's iref diode has 243 fingers instead of 250, which raises every output by about 2.8 %, and the trim now finds 15 at tt, 27 at ss_cold and 4 at ff_hot (the static and trim benches at commit 3119ae2).
+- **Missing codes and DNL from the enable delays.** With the delay stages of both mirrors at L = 0.5 um, dl1 followed en by about 0.8 ns (schematics, tt), and the model bench gave 1 to 3 missing codes with q at its positive extracted value and a nominal DNL of 0.94 to 0.99 LSB. The delay stages are now at minimum length, so dl1 follows en by 0.25 ns (source) and 0.33 ns (sink). In scratch copies of the model bench the extracted charge per pulse at tt went from -1.28 to -0.45 fC (source) and from -1.55 to -0.94 fC (sink), the missing codes went to none at every corner, and the worst DNL went to 0.85, 1.10 and 1.34 LSB at tt, ss_cold and ff_hot. The mirror bench's memory got worse with it (-3.96 % for the source and -2.37 % for the sink at their worst corners, against -1.53 % and -1.73 %), and its single-pulse q stayed out of reach (source -0.10 to +0.78 fC, sink -1.30 to -0.80 fC). L = 0.3 um lay in between and still left a missing code at ss_cold.
 
 ## Model
 
