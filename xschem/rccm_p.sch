@@ -10,20 +10,21 @@ C {devices/iopin.sym} -440 -540 0 0 {name=p2 lab=vssa}
 
 T {MIRROR} 120 -680 0 0 0.3 0.3 {}
 T {Reference stack M1a/M1b with its self-cascode top M3, copy stack M2a/M2b. Each stack is one
-32 um long channel drawn as two 16 um units of ten 16 um fingers, because the kit models stop
-at L = 20 um. The lower unit of a stack runs in its linear region as the source end of any long
+38.4 um long channel drawn as two 19.2 um units of twelve 16 um fingers, because the kit's model
+bin for these widths ends at L = 20.2 um. The lower unit of a stack runs in its linear region as the source end of any long
 channel does; saturation is judged at the upper unit's drain.} 120 -650 0 0 0.18 0.18 {}
 N 180 -560 420 -560 {lab=vdda}
 N 180 -560 180 -530 {lab=vdda}
 N 420 -560 420 -530 {lab=vdda}
 C {devices/lab_pin.sym} 180 -560 0 1 {name=l1 sig_type=std_logic lab=vdda}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 1 {name=M1a L=16 W=160 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 1 {name=M1a L=19.2 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 -500 0 1 {name=l2 sig_type=std_logic lab=vdda}
-T {5120 um2 a stack for 0.26 % sigma
-against the copy at gm/Id 12 (tt)} -80 -520 0 0 0.15 0.15 {}
+T {7373 um2 a stack for 0.22 % sigma
+against the copy at gm/Id 12 (tt); the
+amplifier adds 0.15 %, 0.26 % in all} -80 -520 0 0 0.15 0.15 {}
 N 180 -470 180 -430 {lab=ma}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 1 {name=M1b L=16 W=160 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 1 {name=M1b L=19.2 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 -400 0 1 {name=l3 sig_type=std_logic lab=vdda}
 T {W/L of the stack 5, so the ref
 pin stays 0.34 V below vdda at ff} -80 -420 0 0 0.15 0.15 {}
@@ -49,11 +50,11 @@ N 300 -300 300 -230 {lab=ref}
 N 300 -230 300 -190 {lab=ref}
 C {devices/iopin.sym} 300 -190 1 0 {name=p3 lab=ref}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=M2a L=16 W=160 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=M2a L=19.2 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -500 0 0 {name=l6 sig_type=std_logic lab=vdda}
 T {copy stack, equal to M1a/M1b} 450 -520 0 0 0.15 0.15 {}
 N 420 -470 420 -430 {lab=mb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M2b L=16 W=160 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M2b L=19.2 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l7 sig_type=std_logic lab=vdda}
 N 420 -370 420 -320 {lab=b}
 N 420 -320 420 -280 {lab=b}
@@ -112,8 +113,9 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -300 0 0 {name=M7 L=4 W=4 nf=1 mult=1 ad
 C {devices/lab_pin.sym} 880 -300 0 1 {name=l18 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l19 sig_type=std_logic lab=vssa}
 T {input pair, thick oxide: its high Vgs
-lets amp sit 0.7 V below a. 16 um2 for
-2 mV of offset sigma, 0.04 % of copy error} 700 -320 0 0 0.15 0.15 {}
+lets amp sit 0.7 V below a. 16 um2 give
+2.9 mV of offset sigma, 0.12 % of copy error
+through the stack's 0.042 % per mV of drain} 700 -320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -300 0 0 {name=M8 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -300 0 1 {name=l20 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l21 sig_type=std_logic lab=vssa}
