@@ -43,8 +43,9 @@ proc strap {net x y} {
 }
 
 # CHANNEL
-# Nets that leave a row go down to metal 3 spines on the right of the block.
-set channel 170.0
+# Nets that leave a row go down to metal 3 spines on the right of the block, 3.4 um beyond
+# the mirror array's well taps.
+set channel 202.0
 set spines {
     vdda ref a b net1 net2 br rep amp net4 net5 net7 net8 nb net6 net3 out
     vssa en
@@ -56,42 +57,45 @@ foreach net $spines {
 }
 
 # MIRROR ARRAY
-# Five rows of two four-finger devices, each two series units back to back on a shared vdda
+# Six rows of two four-finger devices, each two series units back to back on a shared vdda
 # stripe: drain, lower finger, middle node, upper finger, vdda, and mirrored. Unit columns
 # 0 to 3 take the stacks as below (A = M1a over M1b, B = M2a over M2b), a pattern that is its
-# own point mirror, with two units of each stack in every row. A 16 um dummy finger, tied to
-# vdda on every terminal, closes each row.
+# own point mirror, with two units of each stack in every row and three in every column. A
+# dummy finger of the same length, tied to vdda on every terminal, closes each row.
 set pattern {
-    {A B A B}
-    {B A B A}
     {A B B A}
+    {B A A B}
     {A B A B}
     {B A B A}
+    {B A A B}
+    {A B B A}
 }
+set rows [llength $pattern]
 set stack {A {net1 a} B {net2 b}}
-set group [generate pfet_01v8_lvt w 16 l 16 nf 4]
-set dummy [generate pfet_01v8_lvt w 16 l 16 nf 1]
+set unit 19.2  ;# finger length, 16 um wide
+set group [generate pfet_01v8_lvt w 16 l $unit nf 4]
+set dummy [generate pfet_01v8_lvt w 16 l $unit nf 1]
 set xl 1.0
 set gap 0.5
-set xdummy [list [expr {$xl + [span 1 16] / 2.0}]]
-set xgroup [list [expr {$xl + [span 1 16] + $gap + [span 4 16] / 2.0}]]
-lappend xgroup [expr {[lindex $xgroup 0] + [span 4 16] + $gap}]
-lappend xdummy [expr {[lindex $xgroup 1] + [span 4 16] / 2.0 + $gap + [span 1 16] / 2.0}]
-set xr [expr {[lindex $xdummy 1] + [span 1 16] / 2.0}]
+set xdummy [list [expr {$xl + [span 1 $unit] / 2.0}]]
+set xgroup [list [expr {$xl + [span 1 $unit] + $gap + [span 4 $unit] / 2.0}]]
+lappend xgroup [expr {[lindex $xgroup 0] + [span 4 $unit] + $gap}]
+lappend xdummy [expr {[lindex $xgroup 1] + [span 4 $unit] / 2.0 + $gap + [span 1 $unit] / 2.0}]
+set xr [expr {[lindex $xdummy 1] + [span 1 $unit] / 2.0}]
 set pitch 18.4
 # tracks spread over the diffusion, vdda between the amplifier's inputs
 set arraytracks {net2 0 b 1 vdda 2 a 3 net1 4 ref 5}
 proc ay {y net} {expr {$y - 6.5 + 2.6 * [dict get $::arraytracks $net]}}
 
-for {set r 0} {$r < 5} {incr r} {
+for {set r 0} {$r < $rows} {incr r} {
     set y [expr {10.0 + $r * $pitch}]
     set nets [dict create vdda {} net1 {} net2 {} a {} b {} ref {}]
     foreach x $xdummy {
         place $dummy $x $y
-        tie $x [expr {$y + 8}] 1 16 0 0 0.045
-        tie $x [expr {$y + 8}] 1 16 1 0 0.045
+        tie $x [expr {$y + 8}] 1 $unit 0 0 0.045
+        tie $x [expr {$y + 8}] 1 $unit 1 0 0.045
         foreach j {0 1} {
-            set xs [stripe $x 1 16 $j]
+            set xs [stripe $x 1 $unit $j]
             rect m1 [expr {$xs - 0.115}] [expr {$y - 9.2}] [expr {$xs + 0.115}] [expr {$y - 7.9}]
             dict lappend nets vdda $xs
         }
@@ -103,15 +107,16 @@ for {set r 0} {$r < 5} {incr r} {
         lassign [dict get $stack [lindex $units [expr {2 * $g}]]] middle1 drain1
         lassign [dict get $stack [lindex $units [expr {2 * $g + 1}]]] middle2 drain2
         foreach net [list $drain1 $middle1 vdda $middle2 $drain2] j {0 1 2 3 4} {
-            dict lappend nets $net [stripe $x 4 16 $j]
+            dict lappend nets $net [stripe $x 4 $unit $j]
         }
         # gate down from the bar to the ref track over the first finger
-        set xf [finger $x 4 16 0]
+        set xf [finger $x 4 $unit 0]
         rect m1 [expr {$xf - 0.085}] [ay $y ref] [expr {$xf + 0.085}] [expr {$y + 8.3}]
         dict lappend nets ref $xf
     }
-    rect m1 [expr {[finger [lindex $xgroup 0] 4 16 0] - 7.98}] [expr {$y + 8.205}] \
-        [expr {[finger [lindex $xgroup 1] 4 16 3] + 7.98}] [expr {$y + 8.435}]
+    set half [expr {$unit / 2.0 - 0.02}]
+    rect m1 [expr {[finger [lindex $xgroup 0] 4 $unit 0] - $half}] [expr {$y + 8.205}] \
+        [expr {[finger [lindex $xgroup 1] 4 $unit 3] + $half}] [expr {$y + 8.435}]
     dict for {net xs} $nets {
         foreach x $xs {via1 $x [ay $y $net]}
         track $net $xl $xr [ay $y $net]
@@ -119,7 +124,7 @@ for {set r 0} {$r < 5} {incr r} {
 }
 
 # n-well taps between the rows, also fed through the dummies' stripes
-for {set r 0} {$r <= 5} {incr r} {
+for {set r 0} {$r <= $rows} {incr r} {
     set y [expr {10.0 + $r * $pitch - 9.2}]
     tap n $xl [expr {$y - 0.21}] $xr [expr {$y + 0.21}]
     strap vdda $xr $y
@@ -127,7 +132,7 @@ for {set r 0} {$r <= 5} {incr r} {
 
 # REPLICA COPY, DIODE TOP AND MOS CAPACITOR
 # One row of 20 um devices on the array's well: M3, R2 in two fingers, CR in six.
-set yt [expr {10.0 + 5 * $pitch - 9.2 + 10.8}]
+set yt [expr {10.0 + $rows * $pitch - 9.2 + 10.8}]
 set ytop [expr {$yt + 10}]
 set striptracks {vdda 0 ref 1 a 2 br 3 rep 4}
 proc sty {net} {expr {$::yt - 2.0 + [dict get $::striptracks $net]}}
@@ -301,7 +306,7 @@ smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
 # A column is {n-device n-stripes n-gate p-device p-stripes p-gate}, either half may be empty.
 set band {b net13 net14 net15 net16 en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao rep gd net3 amp out go}
 set leaving {b rep en net3 amp out}
-set xb 120.0  ;# its end stays 1.9 um short of the spine channel at 170 um
+set xb 120.0  ;# its end stays clear of the spine channel
 set yb [expr {$rowtop + 1.2}]
 set yn [expr {$yb + 4.82}]
 set prow 10.5  ;# p devices up to the 10 um cascodes, then the vdda rail
