@@ -22,7 +22,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -500 0 1 {name=M1a L=19.2 W=192 nf=12 mul
 C {devices/lab_pin.sym} 180 -500 0 1 {name=l2 sig_type=std_logic lab=vdda}
 T {7373 um2 a stack for 0.22 % sigma
 against the copy at gm/Id 12 (tt); the
-amplifier adds 0.15 %, 0.26 % in all} -80 -520 0 0 0.15 0.15 {}
+amplifier adds 0.07 %, 0.23 % in all} -80 -520 0 0 0.15 0.15 {}
 N 180 -470 180 -430 {lab=ma}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 1 {name=M1b L=19.2 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 -400 0 1 {name=l3 sig_type=std_logic lab=vdda}
@@ -93,11 +93,12 @@ N 920 -430 920 -460 {lab=vdda}
 N 920 -460 1120 -460 {lab=vdda}
 N 1120 -460 1120 -430 {lab=vdda}
 C {devices/lab_pin.sym} 920 -460 0 1 {name=l15 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=M9 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=M9 L=16 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -400 0 0 {name=l16 sig_type=std_logic lab=vdda}
-T {mirror load; W = 2 keeps M10
-saturated with amp at 1.55 V (ff)} 940 -440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=M10 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, 64 um2 for 0.04 % of copy
+error; W/L 0.25 keeps M10 saturated
+with amp at 1.55 V (ff)} 940 -440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=M10 L=16 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -400 0 0 {name=l17 sig_type=std_logic lab=vdda}
 N 920 -370 920 -350 {lab=x}
 N 920 -350 920 -330 {lab=x}
@@ -109,14 +110,14 @@ N 1000 -350 920 -350 {lab=x}
 N 1120 -370 1120 -350 {lab=amp}
 N 1120 -350 1120 -330 {lab=amp}
 N 1120 -350 1200 -350 {lab=amp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -300 0 0 {name=M7 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -300 0 0 {name=M7 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -300 0 1 {name=l18 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 920 -300 0 0 {name=l19 sig_type=std_logic lab=vssa}
 T {input pair, thick oxide: its high Vgs
-lets amp sit 0.7 V below a. 16 um2 give
-2.9 mV of offset sigma, 0.12 % of copy error
+lets amp sit 0.7 V below a. 64 um2 for
+1.45 mV of offset sigma, 0.06 % of copy error
 through the stack's 0.042 % per mV of drain} 700 -320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -300 0 0 {name=M8 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -300 0 0 {name=M8 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -300 0 1 {name=l20 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l21 sig_type=std_logic lab=vssa}
 N 920 -270 920 -240 {lab=t}
@@ -182,11 +183,11 @@ N 1820 -430 1820 -460 {lab=vdda}
 N 1820 -460 2020 -460 {lab=vdda}
 N 2020 -460 2020 -430 {lab=vdda}
 C {devices/lab_pin.sym} 1820 -460 0 1 {name=l41 sig_type=std_logic lab=vdda}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=R9 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=R9 L=16 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -400 0 0 {name=l42 sig_type=std_logic lab=vdda}
 T {replica amplifier, the main one's
 devices with a larger tail} 1840 -440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=R10 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -400 0 0 {name=R10 L=16 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -400 0 0 {name=l43 sig_type=std_logic lab=vdda}
 N 1820 -370 1820 -350 {lab=xr}
 N 1820 -350 1820 -330 {lab=xr}
@@ -198,10 +199,10 @@ N 1900 -350 1820 -350 {lab=xr}
 N 2020 -370 2020 -350 {lab=rep}
 N 2020 -350 2020 -330 {lab=rep}
 N 2020 -350 2100 -350 {lab=rep}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -300 0 0 {name=R7 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -300 0 0 {name=R7 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -300 0 1 {name=l44 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1820 -300 0 0 {name=l45 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -300 0 0 {name=R8 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 -300 0 0 {name=R8 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -300 0 1 {name=l46 sig_type=std_logic lab=br}
 C {devices/lab_pin.sym} 2020 -300 0 0 {name=l47 sig_type=std_logic lab=vssa}
 N 1820 -270 1820 -240 {lab=tr}
