@@ -259,24 +259,24 @@ set xs 66.0
 
 # Amplifier input pairs, thick oxide, each in ABBA between dummies; abutted so that their
 # thick-oxide marker is one shape
-set pair [generate nfet_g5v0d10v5 w 2 l 4 nf 4]
-set end [generate nfet_g5v0d10v5 w 2 l 4 nf 1]
+set pair [generate nfet_g5v0d10v5 w 4 l 8 nf 4]
+set end [generate nfet_g5v0d10v5 w 4 l 8 nf 1]
 smallrow $xs [expr {$ytap + 1.8}] mvp vssa 0.33 [list \
-    [list $end 1 4 2 {vssa vssa} vssa] \
-    [list $pair 4 4 2 {net4 net5 amp net5 net4} {a b b a}] \
-    [list $end 1 4 2 {vssa vssa} vssa] \
-    [list $end 1 4 2 {vssa vssa} vssa] \
-    [list $pair 4 4 2 {net7 net8 rep net8 net7} {a br br a}] \
-    [list $end 1 4 2 {vssa vssa} vssa] \
+    [list $end 1 8 4 {vssa vssa} vssa] \
+    [list $pair 4 8 4 {net4 net5 amp net5 net4} {a b b a}] \
+    [list $end 1 8 4 {vssa vssa} vssa] \
+    [list $end 1 8 4 {vssa vssa} vssa] \
+    [list $pair 4 8 4 {net7 net8 rep net8 net7} {a br br a}] \
+    [list $end 1 8 4 {vssa vssa} vssa] \
 ]
 
 # PMOS loads in ABBA between dummies, bias and replica cascode
-set load [generate pfet_01v8_lvt w 1 l 8 nf 4]
-set end [generate pfet_01v8_lvt w 1 l 8 nf 1]
+set load [generate pfet_01v8_lvt w 2 l 16 nf 4]
+set end [generate pfet_01v8_lvt w 2 l 16 nf 1]
 smallrow $xs [expr {$rowtop + 1.5}] n vdda 0.6 [list \
-    [list $end 1 8 1 {vdda vdda} vdda] \
-    [list $load 4 8 1 {net4 vdda amp vdda net4} net4] \
-    [list $end 1 8 1 {vdda vdda} vdda] \
+    [list $end 1 16 2 {vdda vdda} vdda] \
+    [list $load 4 16 2 {net4 vdda amp vdda net4} net4] \
+    [list $end 1 16 2 {vdda vdda} vdda] \
     [list [generate pfet_01v8_lvt w 1 l 4 nf 1] 1 4 1 {nb vdda} ref] \
     [list [generate pfet_01v8_lvt w 10 l 2 nf 1] 1 2 10 {net6 br} rep] \
 ]
@@ -292,9 +292,9 @@ smallrow $xs [expr {$rowtop + 1.2}] p vssa 0.6 [list \
 
 # Replica loads
 smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
-    [list $end 1 8 1 {vdda vdda} vdda] \
-    [list $load 4 8 1 {net7 vdda rep vdda net7} net7] \
-    [list $end 1 8 1 {vdda vdda} vdda] \
+    [list $end 1 16 2 {vdda vdda} vdda] \
+    [list $load 4 16 2 {net7 vdda rep vdda net7} net7] \
+    [list $end 1 16 2 {vdda vdda} vdda] \
 ]
 
 # ENABLE LOGIC AND GATE SWITCHES
