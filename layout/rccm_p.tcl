@@ -117,9 +117,10 @@ for {set r 0} {$r < $rows} {incr r} {
     set half [expr {$unit / 2.0 - 0.02}]
     rect m1 [expr {[finger [lindex $xgroup 0] 4 $unit 0] - $half}] [expr {$y + 8.205}] \
         [expr {[finger [lindex $xgroup 1] 4 $unit 3] + $half}] [expr {$y + 8.435}]
+    # each track starts at its leftmost stripe: b's load is the copy's charge error per pulse
     dict for {net xs} $nets {
         foreach x $xs {via1 $x [ay $y $net]}
-        track $net $xl $xr [ay $y $net]
+        track $net [tcl::mathfunc::min {*}$xs] $xr [ay $y $net]
     }
 }
 
@@ -255,7 +256,7 @@ proc smallrow {x y kind tapnet spacing devices} {
     }
 }
 
-set xs 66.0
+set xs 90.0  ;# the small rows end about 4 um short of the spine channel
 
 # Amplifier input pairs, thick oxide, each in ABBA between dummies; abutted so that their
 # thick-oxide marker is one shape
@@ -306,7 +307,7 @@ smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
 # A column is {n-device n-stripes n-gate p-device p-stripes p-gate}, either half may be empty.
 set band {b net13 net14 net15 net16 en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao rep gd net3 amp out go}
 set leaving {b rep en net3 amp out}
-set xb 120.0  ;# its end stays clear of the spine channel
+set xb 152.0  ;# its end stays 1.9 um short of the spine channel at 202 um
 set yb [expr {$rowtop + 1.2}]
 set yn [expr {$yb + 4.82}]
 set prow 10.5  ;# p devices up to the 10 um cascodes, then the vdda rail
