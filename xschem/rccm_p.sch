@@ -11,8 +11,8 @@ C {devices/iopin.sym} -440 -540 0 0 {name=p2 lab=vssa}
 T {MIRROR} 120 -680 0 0 0.3 0.3 {}
 T {Reference stack M1a/M1b with its self-cascode top M3, copy stack M2a/M2b. Each stack is one
 38.4 um long channel drawn as two 19.2 um units of twelve 16 um fingers, because the kit's model
-bin for these widths ends at L = 20.2 um. The lower unit of a stack runs in its linear region as the source end of any long
-channel does; saturation is judged at the upper unit's drain.} 120 -650 0 0 0.18 0.18 {}
+bin for these widths ends at L = 20.2 um. The lower unit of a stack runs in its linear region as
+the source end of any long channel does; saturation is judged at the upper unit's drain.} 120 -650 0 0 0.18 0.18 {}
 N 180 -560 420 -560 {lab=vdda}
 N 180 -560 180 -530 {lab=vdda}
 N 420 -560 420 -530 {lab=vdda}
