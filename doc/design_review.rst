@@ -126,9 +126,11 @@ stands in ``signoff/pending``.
        copy mismatch and 2.3 % of sink-to-source mismatch; one of eight
        samples ran the ratio search off its range.
      - high
-     - Each copy pair is a long stack, saturated: low-Vt PMOS 160/32 um at
+     - Each copy pair is a long stack, saturated: low-Vt PMOS 192/38.4 um at
        gm/Id 12 (the ref pin window rules out more), NMOS 32/40 um at
        gm/Id 13. The lower unit of a stack is the source end of one channel.
+       The source's amplifier pairs and loads are four times their first
+       area, because their offset reaches the copy through the stack.
      - project rows ``mirror_ratio_sigma``, ``source_copy_sigma`` and
        ``sink_copy_sigma`` over eight samples in CI; ``make mismatch`` over
        30 samples (``doc/mismatch.md``); trim_covers_mismatch

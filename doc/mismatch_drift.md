@@ -9,16 +9,16 @@ drawn blocks run from their extracted netlists.
 
 | Run | gain_code | ratio_code | offset_lsb | gain_error_lsb |
 |---|---|---|---|---|
-| tt_temp_-40.0_vdd_1.62_sample_1 | 17 | 8 | 1.039 | -3.212 |
-| tt_temp_-40.0_vdd_1.62_sample_2 | 19 | 7 | 0.2818 | -0.0117 |
-| tt_temp_-40.0_vdd_1.62_sample_3 | 18 | 8 | 0.3958 | 0.1246 |
-| tt_temp_-40.0_vdd_1.62_sample_4 | 19 | 5 | -0.0245 | -0.533 |
-| tt_temp_-40.0_vdd_1.62_sample_5 | 17 | 7 | 0.6911 | -1.681 |
-| tt_temp_-40.0_vdd_1.62_sample_6 | 18 | 10 | 0.4879 | -1.412 |
-| tt_temp_-40.0_vdd_1.62_sample_7 | 18 | 6 | 0.341 | -0.7881 |
-| tt_temp_-40.0_vdd_1.62_sample_8 | 18 | 11 | 0.5114 | -0.8534 |
-| mean of 8 | 18 | 7.75 | 0.4655 | -1.046 |
-| sigma | 0.7559 | 1.982 | 0.311 | 1.071 |
+| tt_temp_-40.0_vdd_1.62_sample_1 | 16 | 7 | -0.0714 | 0.0617 |
+| tt_temp_-40.0_vdd_1.62_sample_2 | 16 | 6 | 0.1632 | 0.164 |
+| tt_temp_-40.0_vdd_1.62_sample_3 | 15 | 6 | 0.6335 | -1.022 |
+| tt_temp_-40.0_vdd_1.62_sample_4 | 16 | 7 | -0.2263 | -0.7365 |
+| tt_temp_-40.0_vdd_1.62_sample_5 | 15 | 7 | 0.2797 | -1.008 |
+| tt_temp_-40.0_vdd_1.62_sample_6 | 16 | 7 | 0.3887 | -0.9943 |
+| tt_temp_-40.0_vdd_1.62_sample_7 | 15 | 8 | 0.208 | -0.7237 |
+| tt_temp_-40.0_vdd_1.62_sample_8 | 15 | 9 | 0.4136 | -1.599 |
+| mean of 8 | 15.5 | 7.125 | 0.2236 | -0.7322 |
+| sigma | 0.5345 | 0.991 | 0.2746 | 0.5872 |
 
 ## 125 C, 1.98 V
 
@@ -26,13 +26,13 @@ drawn blocks run from their extracted netlists.
 
 | Run | gain_code | ratio_code | offset_lsb | gain_error_lsb |
 |---|---|---|---|---|
-| tt_temp_125.0_vdd_1.98_sample_1 | 17 | 8 | 0.5744 | -3.416 |
-| tt_temp_125.0_vdd_1.98_sample_2 | 19 | 7 | -0.0238 | 0.0829 |
-| tt_temp_125.0_vdd_1.98_sample_3 | 18 | 8 | -0.0113 | -0.2401 |
-| tt_temp_125.0_vdd_1.98_sample_4 | 19 | 5 | -0.411 | -0.6952 |
-| tt_temp_125.0_vdd_1.98_sample_5 | 17 | 7 | 0.3416 | -2.515 |
-| tt_temp_125.0_vdd_1.98_sample_6 | 18 | 10 | 0.2032 | -1.347 |
-| tt_temp_125.0_vdd_1.98_sample_7 | 18 | 6 | -0.0544 | -1.114 |
-| tt_temp_125.0_vdd_1.98_sample_8 | 18 | 11 | 0.0189 | -0.392 |
-| mean of 8 | 18 | 7.75 | 0.0797 | -1.205 |
-| sigma | 0.7559 | 1.982 | 0.2952 | 1.204 |
+| tt_temp_125.0_vdd_1.98_sample_1 | 16 | 7 | -0.1266 | 0.0539 |
+| tt_temp_125.0_vdd_1.98_sample_2 | 16 | 6 | 0.0687 | -0.11 |
+| tt_temp_125.0_vdd_1.98_sample_3 | 15 | 6 | 0.3951 | -1.205 |
+| tt_temp_125.0_vdd_1.98_sample_4 | 16 | 7 | -0.2823 | -0.5482 |
+| tt_temp_125.0_vdd_1.98_sample_5 | 15 | 7 | 0.1623 | -1.29 |
+| tt_temp_125.0_vdd_1.98_sample_6 | 16 | 7 | 0.2262 | -0.1407 |
+| tt_temp_125.0_vdd_1.98_sample_7 | 15 | 8 | 0.1466 | -1.2 |
+| tt_temp_125.0_vdd_1.98_sample_8 | 15 | 9 | 0.3726 | -1.316 |
+| mean of 8 | 15.5 | 7.125 | 0.1203 | -0.7194 |
+| sigma | 0.5345 | 0.991 | 0.2325 | 0.5953 |

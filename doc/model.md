@@ -90,6 +90,16 @@ The `static` bench converts its eight inputs on the model too, with parameters e
 
 Every run below had the trim mirror and both mirrors from their extracted layouts, and the sample switches and the comparator from their schematics.
 
+With the minimum-length delay stages in both mirrors and the larger source copy stacks and amplifier devices, `signoff run signoff/snap_pulse.toml` on the circuits of commit 431d537 gave the worst of the five variants below. Only the comparator offset at +3 sigma misses the DNL limit, because it moves the ratio search from code 7 to 6.
+
+| Corner | Charge variant (fC) | Nominal DNL, INL (LSB) | Worst DNL (LSB) | Worst INL (LSB) | Missing codes | Worst SNDR (dB) |
+|---|---|---|---|---|---|---|
+| tt | 0.94 | 0.84, 0.57 | 1.24 (offset_plus) | 0.79 | 0 | 48.27 |
+| ss_cold | 0.66 | 0.70, 0.50 | 1.10 (offset_plus) | 0.85 | 0 | 48.98 |
+| ff_hot | 0.89 | 0.84, 0.60 | 1.29 (offset_plus) | 0.83 | 0 | 47.77 |
+
+The nominal trims found gain codes 16, 27 and 5, each with ratio code 7. One extraction took 4.4 to 5.8 minutes of one core. The runs that follow were made earlier.
+
 With the output cascodes at four times the area and the trim mirror recentred, `signoff sim signoff/snap_pulse.toml model` at commit 6868a6a gave the worst of the five variants below. It ran on a loaded machine, so one extraction took 17 to 18 minutes there instead of about 5.
 
 | Corner | Charge variant (fC) | Nominal DNL, INL (LSB) | Worst DNL (LSB) | Worst INL (LSB) | Missing codes | Worst SNDR (dB) |
