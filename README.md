@@ -20,7 +20,7 @@ The enable of each mirror steers a current that never stops between the output c
 
 ## Results
 
-The figures come from `signoff run signoff/snap_pulse.toml` on the circuits of commit 431d537, with the three drawn blocks extracted (trim_mirror, rccm_p and rccm_n each ended SIGNOFF PASS with their own `signoff run`: DRC, LVS, extraction and their rows). Its verdict was SIGNOFF FAIL for two reasons mended since: missing_codes, now met, was still on the pending list, and the planted circuit fault, then the replica cascode at 0.42 um, ran one corner's trim off its range, which is no catch (the fault now sets it to 1 um, and a model run on the patched copy lost 1 and 2 codes at ss_cold and ff_hot). Every other failure was on the pending list. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches and the comparator from their schematics; "model" that the figure comes from the real-number model with parameters extracted from those blocks at the same corner. CI's duration is given under Use.
+The figures come from `signoff run signoff/snap_pulse.toml` on the circuits of commit 431d537, and the CI run of 769113e gave the same, with the three drawn blocks extracted (trim_mirror, rccm_p and rccm_n each ended SIGNOFF PASS with their own `signoff run`: DRC, LVS, extraction and their rows). Its verdict was SIGNOFF FAIL for two reasons mended since: missing_codes, now met, was still on the pending list, and the planted circuit fault, then the replica cascode at 0.42 um, ran one corner's trim off its range, which is no catch (the fault now sets it to 1 um, and a model run on the patched copy lost 1 and 2 codes at ss_cold and ff_hot). Every other failure was on the pending list. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches and the comparator from their schematics; "model" that the figure comes from the real-number model with parameters extracted from those blocks at the same corner. CI's duration is given under Use.
 
 | Row | Limit | Worst figure | Where | Level | Verdict |
 |---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The tests, including the whole sign-off, run with:
 
     bash .ci/run
 
-`.ci/run` installs what it needs from Debian's packages, builds everything from source (leaf netlists from xschem, the sequencer for Icarus, the kit buffer's run-time copy, the three layouts and their extraction) and runs `make test`: the Tcl tests, the pending list, and `signoff run` on every configuration in `signoff/`. A whole run takes longer than the aim of 30 minutes on 8 cores and 100 minutes on 2 (ci_time in `signoff/pending`). The CI run of 3f51276 on a clean clone took 35.4 minutes on 8 cores and 245 minutes of CPU. Since then the points of one run that trim the same deck share one trim, which saves about 12 of the 23 transistor-level trims, and the planted circuit fault adds a model run at the three corners after the spec check. `signoff run signoff/snap_pulse.toml` on the circuits of 431d537 took 41 minutes on 8 cores with other runs beside it, 26 of them in the spec check and 15 in the planted faults. `make plots` draws the datasheet's plots with gnuplot, which it installs from Debian's gnuplot-nox when it is missing.
+`.ci/run` installs what it needs from Debian's packages, builds everything from source (leaf netlists from xschem, the sequencer for Icarus, the kit buffer's run-time copy, the three layouts and their extraction) and runs `make test`: the Tcl tests, the pending list, and `signoff run` on every configuration in `signoff/`. A whole run takes longer than the aim of 30 minutes on 8 cores and 100 minutes on 2 (ci_time in `signoff/pending`). The CI run of 769113e on a clean clone (`bash .ci/run` with an empty HOME) took 41.1 minutes on 8 cores and 203 minutes of CPU, about 105 minutes on 2 cores, and ended SIGNOFF OPEN for the converter, with every failure on the pending list and the three planted faults caught, and SIGNOFF PASS for the three drawn blocks. The points of one run that trim the same deck share one trim, which saves about 12 of the 23 transistor-level trims, and the planted circuit fault adds a model run at the three corners after the spec check. `make plots` draws the datasheet's plots with gnuplot, which it installs from Debian's gnuplot-nox when it is missing.
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
