@@ -20,7 +20,7 @@ The enable of each mirror steers a current that never stops between the output c
 
 ## Results
 
-The figures come from `signoff run signoff/snap_pulse.toml` on the circuits of commit 431d537, and the CI run of 769113e gave the same, with the three drawn blocks extracted (trim_mirror, rccm_p and rccm_n each ended SIGNOFF PASS with their own `signoff run`: DRC, LVS, extraction and their rows). Its verdict was SIGNOFF FAIL for two reasons mended since: missing_codes, now met, was still on the pending list, and the planted circuit fault, then the replica cascode at 0.42 um, ran one corner's trim off its range, which is no catch (the fault now sets it to 1 um, and a model run on the patched copy lost 1 and 2 codes at ss_cold and ff_hot). Every other failure was on the pending list. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches and the comparator from their schematics; "model" that the figure comes from the real-number model with parameters extracted from those blocks at the same corner. CI's duration is given under Use.
+The figures come from `signoff run signoff/snap_pulse.toml` on the circuits of commit 431d537, and the CI run of 769113e gave the same figures, with the three drawn blocks extracted (trim_mirror, rccm_p and rccm_n each ended SIGNOFF PASS with their own `signoff run`: DRC, LVS, extraction and their rows). The run on 431d537 ended SIGNOFF FAIL for two reasons mended since: missing_codes, now met, was still on the pending list, and the planted circuit fault, then the replica cascode at 0.42 um, ran one corner's trim off its range, which is no catch (the fault now sets it to 1 um, and a model run on the patched copy lost 1 and 2 codes at ss_cold and ff_hot). Every other failure was on the pending list. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low). The trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches and the comparator from their schematics; "model" that the figure comes from the real-number model with parameters extracted from those blocks at the same corner. CI's duration is given under Use.
 
 | Row | Limit | Worst figure | Where | Level | Verdict |
 |---|---|---|---|---|---|

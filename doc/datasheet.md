@@ -108,7 +108,7 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors h
 
 Runs:
 
-- A: `signoff run signoff/snap_pulse.toml` on the circuits of commit 431d537, which are those of this datasheet: the static, trim (eight mismatch samples at tt), model, mirror, mirror_loop, power, tester, sequencer and flow benches. The model variants set both mirrors' q to plus and minus the larger of 0.15 fC and the extracted charges, and move the comparator offset by 3 times 0.448 mV. The noise figure is the parameter that the same run extracted at tt. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd; the kit has no 125 C view, so 100 C stands in.
+- A: `signoff run signoff/snap_pulse.toml` on the circuits of commit 431d537, which are those of this datasheet, repeated with the same figures by the CI run of 769113e on a clean clone: the static, trim (eight mismatch samples at tt), model, mirror, mirror_loop, power, tester, sequencer and flow benches. The model variants set both mirrors' q to plus and minus the larger of 0.15 fC and the extracted charges, and move the comparator offset by 3 times 0.448 mV. The noise figure is the parameter that the same run extracted at tt. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd; the kit has no 125 C view, so 100 C stands in.
 - D: the comparator bench in the same run, and its 30 mismatch samples (`signoff sim signoff/snap_pulse.toml comparator --corner tt --samples 30`). The comparator has not changed since the CI run of 8d128cf, which gave the same figures.
 
 ## Noise
