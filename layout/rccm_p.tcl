@@ -307,7 +307,7 @@ smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
 # A column is {n-device n-stripes n-gate p-device p-stripes p-gate}, either half may be empty.
 set band {b net13 net14 net15 net16 en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao rep gd net3 amp out go}
 set leaving {b rep en net3 amp out}
-set xb 152.0  ;# its end stays 1.9 um short of the spine channel at 202 um
+set xb 152.0  ;# its end stays 2.9 um short of the spine channel at 202 um
 set yb [expr {$rowtop + 1.2}]
 set yn [expr {$yb + 4.82}]
 set prow 10.5  ;# p devices up to the 10 um cascodes, then the vdda rail

@@ -271,8 +271,8 @@ C {devices/lab_pin.sym} 340 100 0 0 {name=l78 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 340 200 0 0 {name=l79 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 340 230 0 0 {name=l80 sig_type=std_logic lab=vssa}
 N 340 150 420 150 {lab=d1}
-T {delay, minimum L: the shorter overlap took
-the charge per pulse at tt from -1.55 to -0.94 fC} 300 250 0 0 0.15 0.15 {}
+T {delay, minimum L: at L = 0.5 the later
+hand-over cost missing codes in the model} 300 250 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 440 100 0 0 {name=D2p L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 440 200 0 0 {name=D2n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -55,8 +55,8 @@ proc point::trim_header {} {
 # (every temperature and supply of a corner, and the static bench there) find
 # the same codes. A point takes the codes of a trim that another point of the
 # run has finished on the same header, netlist, sequencer and procedure, and
-# trims itself when there is none yet. Comment lines, which name the point,
-# are left out of the key.
+# trims itself when there is none yet. The SPICE files' comment lines, which
+# name the point, are left out of the key.
 proc point::trim_header_path {} {
     return [file join [env DIR] trim_header.spice]
 }
@@ -71,7 +71,7 @@ proc point::trim_key {header} {
     foreach path $files {
         set in [open $path]
         foreach line [split [read $in] \n] {
-            if {![regexp {^\s*\*} $line]} {
+            if {![string match *.spice $path] || ![regexp {^\s*\*} $line]} {
                 append text $line \n
             }
         }
@@ -112,6 +112,7 @@ proc point::record_trim {key gain ratio readings} {
 proc point::trimmed_converter {} {
     variable trim_temp
     variable trim_vdd
+    variable trim_failed
     set options [dict create dir [env DIR] netlist [env NETLIST] root $::root]
     set tester [tester_spice::open [dict merge $options \
         [dict create header [trim_header] vddd $trim_vdd]]]
@@ -120,28 +121,25 @@ proc point::trimmed_converter {} {
     # reading, the end of the range it ran off. The bench measures the part
     # there, so that the row shows how far out it is, and says the trim failed.
     set key [trim_key [trim_header_path]]
-    set record [finished_trim $key]
-    if {$record ne ""} {
-        puts stderr "trim codes taken from [dict get $record path], a finished trim of the same deck"
-        set trim $record
-        puts "trim_failed = 0"
-        set gain [dict get $trim gain]
-        set ratio [dict get $trim ratio]
-        puts "trim_readings = [dict get $trim readings]"
+    set trim [finished_trim $key]
+    if {$trim ne ""} {
+        puts stderr "trim codes taken from [dict get $trim path], a finished trim of the same deck"
     } elseif {[catch {snap_trim::run $tester} trim]} {
         puts stderr "trim failed: $trim"
         puts "trim_failed = 1"
-        variable trim_failed 1
+        set trim_failed 1
         lassign $snap_trim::last_codes gain ratio
         if {![string match "*ran off*" $trim]} {
             error "trim failed: $trim"
         }
     } else {
+        record_trim $key [dict get $trim gain] [dict get $trim ratio] [dict get $trim readings]
+    }
+    if {!$trim_failed} {
         puts "trim_failed = 0"
         set gain [dict get $trim gain]
         set ratio [dict get $trim ratio]
         puts "trim_readings = [dict get $trim readings]"
-        record_trim $key $gain $ratio [dict get $trim readings]
     }
     puts "gain_code = $gain"
     puts "ratio_code = $ratio"

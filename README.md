@@ -69,7 +69,7 @@ The project's own rows, the block budgets that the converter's rows rest on:
 | source_copy_sigma | 0.3 % | 0.232 % over 8 samples | tt | extracted | met |
 | sink_copy_sigma | 0.3 % | 0.214 % over 8 samples | tt | extracted | met |
 
-Three design changes since the CI run of 3f51276 moved these figures. The delay stages of both mirrors' enable chains are at minimum length, so dl1 follows en by 0.25 ns (source) and 0.33 ns (sink) instead of about 0.8 ns. That lowered the charge per pulse that the model extracts from a pulse train (source -1.28 to -0.45 fC and sink -1.55 to -0.94 fC at tt in scratch runs) and removed the missing codes at every corner, but the mirror bench's memory grew. The source mirror's reference and copy stacks grew to twelve 16 by 19.2 um units each (1.44 times the area at the same W/L), and both of its amplifiers' input pairs and loads to four times their area, because the amplifier's offset reaches the copy through the stack's output conductance and was as large a share of the copy error as the stacks (doc/attempts, source_copy_sigma). Over 30 samples the source copy now gives 0.211 %, the sink copy 0.173 % and the sink-to-source ratio 0.325 % (`make mismatch`, doc/mismatch.md, run at e6314e0).
+Three design changes since the CI run of 3f51276 moved these figures. The delay stages of both mirrors' enable chains are at minimum length, so dl1 follows en by 0.25 ns (source) and 0.33 ns (sink) instead of about 0.8 ns. That lowered the charge per pulse that the model extracts from a pulse train (source -1.28 to -0.45 fC and sink -1.55 to -0.94 fC at tt in scratch runs) and removed the missing codes at every corner, but the mirror bench's memory grew. The source mirror's reference and copy stacks grew to twelve 16 by 19.2 um units each (1.44 times the area at the same W/L), and both of its amplifiers' input pairs and loads to four times their area, because the amplifier's offset reaches the copy through the stack's output conductance and was as large a share of the copy error as the stacks (the attempt records of source_copy_sigma). Over 30 samples the source copy now gives 0.211 %, the sink copy 0.173 % and the sink-to-source ratio 0.325 % (`make mismatch`, doc/mismatch.md, run at e6314e0).
 
 The model bench takes DNL, INL and missing codes as the worst of five variants: nominal, the comparator offset at plus and minus 3 times 0.448 mV, and both mirrors' q at plus and minus the larger of 0.15 fC and the extracted charge. Only the variant with the offset at +3 sigma misses the DNL limit (1.10 to 1.29 LSB). The others give 0.34 to 0.84 LSB, and the nominal model 0.70 to 0.84 LSB of DNL, 0.50 to 0.60 LSB of INL, no missing code and 48.3 to 49.2 dB of SNDR. The offset moves the ratio search one code, because the ratio trim also nulls the comparator offset, and one ratio step costs about 0.4 LSB of DNL at the major transitions. doc/model.md gives the model's equations, parameters and variants, doc/flow.md the sequencer's place and route, and doc/datasheet.md the datasheet.
 

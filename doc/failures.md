@@ -69,7 +69,7 @@ Each failure met while building snap-pulse, with its cause and the fix.
 
 - **Trimmed offsets from 0.10 to 0.93 LSB over eight samples.** The ratio codes found sat two or three steps from what the DC mismatch asks. The mirrors' charge per pulse moved with the mismatch sample (source q from -0.76 to +1.92 fC and sink q from -2.87 to -0.08 fC over four samples at tt, against -0.03 and -0.61 fC nominal), which over the seven pulses of a conversion reaches about 0.6 LSB, and the ratio search at T129 takes it up. The carrier is the threshold mismatch between the output cascode M4 and its dummy M5, which share the amplifier output, so b steps at every hand-over. In a scratch copy of the mirror bench at tt (not committed), a 5 mV source in series with M4's gate moved q by 0.45 fC (source) and 0.95 fC (sink), while 5 mV on the replica precharge moved q by only 0.03 to 0.06 fC. The output cascodes, their dummies and the replica cascode are now four times the area (10/2 um PMOS, 8/2 um NMOS). Over four samples on the schematics the spread of q fell from 1.15 to 0.59 fC sigma (source) and from 0.59 to 0.33 fC (sink) (`signoff sim signoff/snap_pulse.toml mirror --corner tt --samples 4 --at pulses=1 --at vdd=1.8 --schematic`), and the trimmed offsets over the eight samples went from -0.11 to +0.56 LSB to 0.02 to 0.27 LSB on the schematics, and to -0.21 to +0.21 LSB with the three blocks extracted (`signoff sim signoff/snap_pulse.toml trim --corner tt --samples 8` at commit 27ad06e). An earlier estimate had asked for 64 times the area, because it took the whole of q's spread as the cascode's threshold step.
 - **Source copy sigma over its budget after a redraw.** The enlarged cascodes renumbered the extracted devices of rccm_p, so every mismatch sample drew anew, and the source copy sigma went from 0.178 % to 0.321 % over the eight CI samples (0.281 % to 0.313 % over 30, `make mismatch`). The copy stacks did not change: their 5120 um2 give about 0.26 % at gm/Id 12, so the budget of 0.3 % leaves no margin for the draw. About 1.5 times the stack area at the same W/L would give it.
-- **Source copy sigma, the amplifier's share.** The regulation amplifier's offset reaches the copy through the copy stack's output conductance, 0.042 % per mV of drain with 0.175 V across the stack (1 mV in series with each gate, schematic, tt, a scratch deck). The 4/4 um input pair and 2/8 um loads gave about 0.15 % of the 0.3 % budget, so 1.44 times the stack area alone (twelve 16 by 19.2 um units a stack) measured 0.348 % over the eight samples, with two samples' pairs drawing 6.0 and 9.7 mV. Both amplifiers' pairs (8/8 um) and loads (4/16 um) are now four times the area at the same W/L, which gave 0.228 % over eight samples and 0.212 % over 30 (doc/attempts, source_copy_sigma). The source's memory at ff_hot and 1.98 V went from -1.53 to -2.14 % with it, about -0.25 points from the larger gates on the schematic.
+- **Source copy sigma, the amplifier's share.** The regulation amplifier's offset reaches the copy through the copy stack's output conductance, 0.042 % per mV of drain with 0.175 V across the stack (1 mV in series with each gate, schematic, tt, a scratch deck). The 4/4 um input pair and 2/8 um loads gave about 0.15 % of the 0.3 % budget, so 1.44 times the stack area alone (twelve 16 by 19.2 um units a stack) measured 0.348 % over the eight samples, with two samples' pairs drawing 6.0 and 9.7 mV. Both amplifiers' pairs (8/8 um) and loads (4/16 um) are now four times the area at the same W/L, which gave 0.228 % over eight samples and 0.212 % over 30 (the attempt records of source_copy_sigma). The source's memory at ff_hot and 1.98 V went from -1.53 to -2.14 % with it, about -0.25 points from the larger gates on the schematic.
 - **Longer tracks after the spine channel moved.** The 19.2 um array rows pushed the spine channel from 170 to 202 um. The longer array tracks raised b from 173 to 224 fF and moved the source's q at ff_hot and 1.98 V from +0.46 to +1.02 fC. The small rows and the logic block moved up to the new channel and each array track starts at its first stripe, which brought b to 179 fF.
 - **Larger cascode gates slow the hand-over.** With the fourfold cascodes alone the nominal q at tt moved from -0.03 to -0.49 fC (source) and from -0.61 to -0.73 fC (sink), and the memory from -0.19 to -1.32 % (source) and from -0.24 to -0.45 % (sink), on the schematics, because the larger gate was still precharging when the amplifier took it. In the source the second precharge switches (SRo2, SRd2) are now as wide as the rep switches, which gave -0.18 fC and -0.35 % at tt and +0.03 fC and -0.22 % at ss_cold in scratch decks. In the sink the same change brought q to +0.09 fC but the memory to -1.38 %, and twice the width gave -0.47 fC and -0.70 %, so the sink's switches were left as they were. Both mirrors still miss their q and memory rows.
 - **Gain trim at the top of its range at ss_cold.** The mirrors' nominal current sat about 2 % low, so the trim found gain code 18 at tt and 30 of 31 at ss_cold, and with the fourfold cascodes the ss_cold search ran off the top (`signoff sim signoff/snap_pulse.toml static --corner ss_cold` at commit 27ad06e). The model bench ran off it too. The trim mirror's iref diode has 243 fingers instead of 250, which raises every output by about 2.8 %, and the trim now finds 15 at tt, 27 at ss_cold and 4 at ff_hot (the static and trim benches at commit 3119ae2).
@@ -107,6 +107,7 @@ Each failure met while building snap-pulse, with its cause and the fix.
 
 - **Failed tests counted several times.** With every test file in one process, tcltest's failure count runs on across the files, and the runner added it up after each file, so one failure was reported as two or three. The runner keeps the latest count.
 - **Out-of-reach attempts as text.** The CI run of 624ae4e failed with "there is no file" on every out-of-reach row, because the installed signoff (1.6c) reads each attempt as a record file; the same text had passed at 8d128cf. Each attempt is now a short record under doc/attempts.
+- **Planted circuit fault that ran a trim off its range.** With the source's replica cascode R4 at 0.42 um, the model bench under the fault lost codes at ff_hot and reached 2.3 LSB of INL at ss_cold, but there the trim of one charge variant ran off the top of its ratio range, so the bench exited with an error and the fault counted as no catch. At 1 um every corner finishes, and the missing codes (1 at ss_cold, 2 at ff_hot) catch it.
 
 ## Crossings
 
@@ -128,5 +129,5 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **via3 without a cut.** A via3 painted at its 0.2 um cut size wrote no cut to the GDS, because Magic's contact types cover the cut and its enclosure (0.32 um for via3), and C1 floated in LVS. The contact is painted at full size.
 - **Latch-up rules with a track band beside a row.** Magic's LU.2 and LU.3 failed where a row's track band sat between the row and its only tap. Each row has a tap strip on both sides.
 - **Two n-wells 0.4 um apart.** Two PMOS rows with wells of their own broke nwell.2a and hvi.5. They share one well.
-- **vdda shorted to out and en after the cascodes grew.** The fourfold cascodes at the end of the source's logic block made it 2 um wider, so its end reached 170.1 um, past the spine channel at 170 um, and Magic reported vdda shorted to out and en. The block starts 2 um further left (x = 120 um) and ends at 168.1 um, as before. With the spine channel at 202 um since the larger copy stacks, the block starts at x = 152 um and still ends 1.9 um short of it.
+- **vdda shorted to out and en after the cascodes grew.** The fourfold cascodes at the end of the source's logic block made it 2 um wider, so its end reached 170.1 um, past the spine channel at 170 um, and Magic reported vdda shorted to out and en. The block starts 2 um further left (x = 120 um) and ends at 168.1 um, as before. With the spine channel at 202 um since the larger copy stacks, the block starts at x = 152 um and ends 2.9 um short of it (1.9 um before the delay stages went to minimum length).
 - **Enable logic routed through the analog channel.** Routing the source mirror's logic nets through the spine channel like the analog nets (about 90 fF each) made dl1 about 30 ns late, which gave 8.8 fC per pulse and -2.2 % memory at tt, while DRC, LVS and the regulation row all passed. Only the transient mirror bench showed it. The logic is drawn as one block with cell-style local wiring, with M4 and M5 at its end so that go and gd never leave it (15 fF each instead of 58 fF). The drawn source still gives -0.35 fC at tt and -1.38 % memory at ff_hot against -0.09 fC and -0.36 % on the schematic, because even 2 to 20 fF slows the minimum-size inverters and the L = 0.5 um delay stages.
