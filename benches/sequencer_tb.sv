@@ -20,7 +20,7 @@ module sequencer_tb;
   localparam real VTH = 0.85;  // V
   localparam real GUARD = 0.001;  // LSB either side of a transition where both codes pass
   localparam int TRACK_CLOCKS = 64;
-  localparam int CONVERSION_CLOCKS = 152;
+  localparam int CONVERSION_CLOCKS = 159;
   localparam int WAIT_LIMIT = 400;  // clocks
 
   // DEVICE UNDER TEST

@@ -110,7 +110,7 @@ stands in ``signoff/pending``.
        conversion, and start is ignored while busy is high.
      - the ``sequencer`` bench (``sequencer_bench``): a start right after
        done and right after reset must be ignored, busy must fall exactly
-       64 clocks later, and a start held high must give 217 clocks from done
+       64 clocks later, and a start held high must give 224 clocks from done
        to done
    * - S4
      - The strobe-to-cmp loop had one clock: clock-to-strobe, wiring, 5 ns of

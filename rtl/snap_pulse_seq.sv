@@ -23,6 +23,7 @@ module snap_pulse_seq (
     SETTLE,
     STROBE,
     READ,
+    GAP,
     PULSE
   } state_t;
 
@@ -94,12 +95,18 @@ module snap_pulse_seq (
             timer <= TRACK_LAST;
             state <= TRACK;
           end else begin
-            snk_en    <= cmp;
-            src_en    <= ~cmp;
-            timer     <= pulse_last(bit_index);
-            bit_index <= bit_index - 3'd1;
-            state     <= PULSE;
+            state <= GAP;
           end
+        end
+
+        // One clock between the read and the next pulse, so that the strobe's release has
+        // settled on the dump node before a mirror turns on.
+        GAP: begin
+          snk_en    <= decisions[0];
+          src_en    <= ~decisions[0];
+          timer     <= pulse_last(bit_index);
+          bit_index <= bit_index - 3'd1;
+          state     <= PULSE;
         end
 
         PULSE: begin

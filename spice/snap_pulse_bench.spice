@@ -4,7 +4,7 @@
 *   reset_clocks            clock edges while rst_n is low
 *   conversions             number of start pulses, frame_clocks apart
 * Clock edge n rises at n * clk_period. The first start is taken on edge reset_clocks + 65
-* and its done rises on edge reset_clocks + 217 (1.727 us with the defaults).
+* and its done rises on edge reset_clocks + 224 (1.781 us with the defaults).
 * Nodes code7 to code0, done and busy are at vddd levels. i(vdda) is the analog supply current,
 * the reference current included.
 * Icarus can be started only once in an ngspice process. A second analysis (an op before the

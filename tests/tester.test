@@ -10,7 +10,7 @@ set held {@@held -3035.04}
 # LOG OF ONE CONVERSION
 test log-code {a conversion that finished gives its code and plates} -body {
     set result [tester_spice::conversion_result \
-        [list "@@done 1.72699E-06" "@@bits 0 0 0 0 1.8 0 0 1.8" $held] $deck 1.8]
+        [list "@@done 1.78137E-06" "@@bits 0 0 0 0 1.8 0 0 1.8" $held] $deck 1.8]
     list [dict get $result code] [format %.8f [dict get $result held]]
 } -result {144 -0.00303504}
 
@@ -27,15 +27,15 @@ test log-done-early {done before the start edge is an error} -body {
 } -returnCodes error -match glob -result "done rose at 2.0E-07 s in $deck, outside the conversion"
 
 test log-bit-between {a bit between the levels is an error} -body {
-    tester_spice::conversion_result [list "@@done 1.72699E-06" "@@bits 0 0 0 0.9 0 0 0 0" $held] $deck 1.8
+    tester_spice::conversion_result [list "@@done 1.78137E-06" "@@bits 0 0 0 0.9 0 0 0 0" $held] $deck 1.8
 } -returnCodes error -match glob -result "undecodable code in $deck: bit 3 at 0.9 V*"
 
 test log-bits-short {seven bits are an error} -body {
-    tester_spice::conversion_result [list "@@done 1.72699E-06" "@@bits 0 0 0 0 0 0 0" $held] $deck 1.8
+    tester_spice::conversion_result [list "@@done 1.78137E-06" "@@bits 0 0 0 0 0 0 0" $held] $deck 1.8
 } -returnCodes error -result "$deck printed no '@@bits' with 8 values"
 
 test log-held-garbled {a held difference that is no number is an error} -body {
-    tester_spice::conversion_result [list "@@done 1.72699E-06" "@@bits 0 0 0 0 0 0 0 0" "@@held nan"] $deck 1.8
+    tester_spice::conversion_result [list "@@done 1.78137E-06" "@@bits 0 0 0 0 0 0 0 0" "@@held nan"] $deck 1.8
 } -returnCodes error -result "$deck printed '@@held nan', not 1 numbers"
 
 test log-no-image {a sequencer image that did not open is an error} -body {

@@ -5,11 +5,11 @@ namespace eval tester_spice {
     variable clock_ns 7.8125
 
     # Clock edges, as the bench include times them: reset released after
-    # edge 4, the start taken on edge 69, the last strobe on edge 219 and
-    # done with the code on edge 221.
+    # edge 4, the start taken on edge 69, the last strobe on edge 226 and
+    # done with the code on edge 228.
     variable start_edge 69
-    variable last_strobe_edge 219
-    variable done_edge 221
+    variable last_strobe_edge 226
+    variable done_edge 228
 
     # The bench include names the sequencer image relative to the run folder,
     # because ngspice lowercases a .model line and an absolute path with

@@ -52,14 +52,14 @@ The mirror current never stops. Each mirror's enable steers it between the outpu
 
 ## Conversion timing
 
-A start taken on a rising clock edge while busy is low opens both sample switches. The strobe follows two clocks later, and each decision is read two clocks after its strobe. Then comes a pulse of 2^k periods, one period to settle, and the next strobe. After the last decision the code and done appear, the switches close again and busy stays high for 64 tracking clocks.
+A start taken on a rising clock edge while busy is low opens both sample switches. The strobe follows two clocks later, and each decision is read two clocks after its strobe. One clock later a pulse of 2^k periods begins, then one period to settle and the next strobe. The clock between the read and the pulse gives the plate follower two periods after the strobe's release, so the dump node is back at the plate before a mirror turns on. After the last decision the code and done appear, the switches close again and busy stays high for 64 tracking clocks.
 
 | Phase | Clocks |
 |---|---|
 | Hold (start edge to strobe) | 2 |
 | MSB decision (strobe to read) | 2 |
-| Bit k = 6 to 0 | 2^k + 3 |
-| Conversion, start to done | 152 (1.19 us) |
+| Bit k = 6 to 0 | 2^k + 4 |
+| Conversion, start to done | 159 (1.24 us) |
 | Tracking after done or reset, busy high | 64 |
 
 At 100 kS/s the rest of each 10 us frame is tracking. The strobe-to-read loop (clock to strobe, wiring, the comparator's 5 ns, the cmp path and setup) fits the two periods at the slow corner, with the budget of each part given in Sequencer place and route, Port budgets.
@@ -81,7 +81,7 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors h
 | Parameter | Condition | Typical (tt) | Worst over corners | Limit | Level | Run |
 |---|---|---|---|---|---|---|
 | Resolution | | 8 bits | | | | |
-| Conversion time | start to done | 152 clocks (1.19 us) | | | logic | RTL |
+| Conversion time | start to done | 159 clocks (1.24 us) | | | logic | RTL |
 | Static codes, eight inputs at code centres | after trim | 1 LSB (code 1 reads 0) | 1 LSB | 1 LSB at tt, 3 LSB at the corners | extracted | A |
 | Offset after trim | 27 C, 1.8 V | 0.26 LSB | 0.26 LSB (tt) | +-0.5 LSB | extracted | A |
 | Offset after trim over mismatch | eight samples, tt | | -0.24 to +0.49 LSB | +-0.5 LSB | extracted | A |
