@@ -50,62 +50,6 @@ proc point::trim_header {} {
     return $path
 }
 
-# SHARED TRIM
-# The trim is deterministic, so the points of one run that trim the same deck
-# (every temperature and supply of a corner, and the static bench there) find
-# the same codes. A point takes the codes of a trim that another point of the
-# run has finished on the same header, netlist, sequencer and procedure, and
-# trims itself when there is none yet. The SPICE files' comment lines, which
-# name the point, are left out of the key.
-proc point::trim_header_path {} {
-    return [file join [env DIR] trim_header.spice]
-}
-
-proc point::trim_key {header} {
-    set files [list $header [env NETLIST]]
-    foreach name {trim/snap_trim.tcl trim/tester_spice.tcl trim/decode.tcl benches/lib/point.tcl
-            rtl/snap_pulse_seq.sv} {
-        lappend files [file join $::root $name]
-    }
-    set text ""
-    foreach path $files {
-        set in [open $path]
-        foreach line [split [read $in] \n] {
-            if {![string match *.spice $path] || ![regexp {^\s*\*} $line]} {
-                append text $line \n
-            }
-        }
-        close $in
-    }
-    set path [file join [env DIR] trim_key.txt]
-    set out [open $path w]
-    puts -nonewline $out $text
-    close $out
-    return [lindex [exec sha256sum $path] 0]
-}
-
-proc point::finished_trim {key} {
-    set run [file dirname [file dirname [env DIR]]]
-    foreach path [lsort [glob -nocomplain -directory $run */*/trim_record]] {
-        set in [open $path]
-        set record [read $in]
-        close $in
-        if {[llength $record] == 8 && [lsort [dict keys $record]] eq {gain key ratio readings}
-                && [dict get $record key] eq $key} {
-            return [dict merge $record [dict create path [file dirname $path]]]
-        }
-    }
-    return ""
-}
-
-proc point::record_trim {key gain ratio readings} {
-    set path [file join [env DIR] trim_record]
-    set out [open $path.part w]
-    puts $out [list key $key gain $gain ratio $ratio readings $readings]
-    close $out
-    file rename -force $path.part $path
-}
-
 # A converter trimmed at the trim condition, then set to the point. A point
 # away from the trim condition gets a converter with its own header; the fixed
 # seed keeps the mismatch sample.
@@ -120,11 +64,7 @@ proc point::trimmed_converter {} {
     # A trim that stops with an error leaves the part at the codes of its last
     # reading, the end of the range it ran off. The bench measures the part
     # there, so that the row shows how far out it is, and says the trim failed.
-    set key [trim_key [trim_header_path]]
-    set trim [finished_trim $key]
-    if {$trim ne ""} {
-        puts stderr "trim codes taken from [dict get $trim path], a finished trim of the same deck"
-    } elseif {[catch {snap_trim::run $tester} trim]} {
+    if {[catch {snap_trim::run $tester} trim]} {
         puts stderr "trim failed: $trim"
         puts "trim_failed = 1"
         set trim_failed 1
@@ -132,8 +72,6 @@ proc point::trimmed_converter {} {
         if {![string match "*ran off*" $trim]} {
             error "trim failed: $trim"
         }
-    } else {
-        record_trim $key [dict get $trim gain] [dict get $trim ratio] [dict get $trim readings]
     }
     if {!$trim_failed} {
         puts "trim_failed = 0"
