@@ -14,8 +14,8 @@ set tone_amplitude_lsb 124
 # (signoff sim signoff/snap_pulse.toml comparator --corner tt --samples 30), 0.448 mV.
 set offset_sigma [expr {max(0.3e-3, 0.448e-3)}]
 
-# The charge per pulse of both mirrors at one sign and then the other, at the
-# larger of the 0.15 fC budget and the extracted charges.
+# The charge per pulse of both mirrors, every class of turn-on, at one sign and then
+# the other, at the larger of the 0.15 fC budget and the extracted charges.
 set charge_budget 0.15e-15
 set trim_failed 0
 
@@ -73,8 +73,20 @@ if {[catch {
     }
 
     set charge $charge_budget
-    foreach name {source_charge sink_charge} {
+    set charge_names {}
+    foreach mirror {source sink} {
+        foreach class {first same opposite} {
+            lappend charge_names ${mirror}_charge_$class
+        }
+    }
+    foreach name $charge_names {
         set charge [expr {max($charge, abs([model::parameter $point_params $name]))}]
+    }
+    set charge_plus {}
+    set charge_minus {}
+    foreach name $charge_names {
+        lappend charge_plus $name $charge
+        lappend charge_minus $name [expr {-$charge}]
     }
     set offset_point [model::parameter $point_params comparator_offset]
     set offset_trim [model::parameter $trim_params comparator_offset]
@@ -83,8 +95,8 @@ if {[catch {
         nominal {} \
         offset_plus [list comparator_offset [expr {$offset_sigma * 3}]] \
         offset_minus [list comparator_offset [expr {$offset_sigma * -3}]] \
-        charge_plus [list source_charge $charge sink_charge $charge] \
-        charge_minus [list source_charge [expr {-$charge}] sink_charge [expr {-$charge}]]]
+        charge_plus $charge_plus \
+        charge_minus $charge_minus]
     puts [format "model_offset_sigma_mv = %.4f" [expr {$offset_sigma * 1e3}]]
     puts [format "model_charge_fc = %.4f" [expr {$charge * 1e15}]]
 

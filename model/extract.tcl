@@ -12,6 +12,14 @@ namespace eval extract {
     # The strobe reaches the comparator about 0.4 ns after its clock edge, as in the
     # transistor tester's threshold search.
     variable edge_delay_ns 0.41
+
+    # Pulse trains of the charge and memory run, each {input volts, {mirror periods ...}}
+    variable trains {
+        {0.46 {source 64 source 32 source 16 source 8 source 4 source 2 source 1 source 64}}
+        {0.857 {source 64 sink 32 source 16 sink 8 source 4 sink 2 source 1}}
+        {1.24 {sink 64 sink 32 sink 16 sink 8 sink 4 sink 2 sink 1 sink 64}}
+        {0.843 {sink 64 source 32 sink 16 source 8 sink 4 source 2 sink 1}}
+    }
 }
 
 # RUNS
@@ -97,7 +105,7 @@ proc extract::bits {code width} {
 }
 
 # MIRROR CURRENTS
-# Both outputs are held at the threshold level with the enables on, at every gain
+# Both outputs and the dump node are held at the threshold level with the enables on, at every gain
 # code with ratio code 8 and at every ratio code with gain code 16. The trim mirror
 # scales both references with the gain code and splits them with the ratio code, so
 # the model takes a current as the product of the two sweeps (48 operating points
@@ -121,11 +129,12 @@ vratio0 r0 0 0
 venable en_source 0 {vdd}
 renable en_source en 1k
 xtrim iref src_ref snk_ref g4 g3 g2 g1 g0 r3 r2 r1 r0 vdda 0 trim_mirror
-xsource out_source en src_ref vdda 0 rccm_p
-xsink out_sink en snk_ref vdda 0 rccm_n
+xsource out_source dump en src_ref vdda 0 rccm_p
+xsink out_sink dump en snk_ref vdda 0 rccm_n
 vsource out_source 0 %s
 vsink out_sink 0 %s
-} $threshold_v $threshold_v]
+vdump dump 0 %s
+} $threshold_v $threshold_v $threshold_v]
 
     set points {}
     for {set gain 0} {$gain < 32} {incr gain} {
@@ -200,144 +209,331 @@ vsink out_sink 0 %s
 }
 
 # CHARGE PER PULSE AND MEMORY
-# Both mirrors at the centre codes into plates held at the threshold level through
-# 1 ohm, so that the charge sees no regulation error. One full-scale train of 64,
-# 32, 16, 8, 4, 2 and 1 periods, 3 clocks apart as in a conversion, then an 8-period
-# probe. The probe's mean current from 5 to 60 ns after its edge against the first
-# pulse's, over the seven pulses before it, is the memory per pulse. Each pulse's
-# charge, up to the next edge and divided by its memory, then gives the pulse current
-# and the charge per pulse q from Q(N) = I N T + q.
-proc extract::pulses {dir header netlist root} {
+# The core with free plates at the centre codes, its enables, strobe and track from
+# bench sources through kit buffers at the sequencer's edge times. Four pulse trains,
+# each after 64 clocks of tracking: seven source pulses of 64 down to 1 period and a
+# 64-period probe, the same for the sink, and two trains that alternate from either
+# mirror. Each pulse's charge is the plate capacitance times the plate's move from
+# its turn-on edge to the next one, which takes in its strobe as in a conversion.
+
+# Clock edges of the trains as the sequencer times them. Track falls on the start
+# edge, the strobe rises two edges later and falls on the next, the decision is read
+# two edges after the strobe and the pulse starts one edge after the read. A pulse
+# of N periods ends N edges after it starts, and the next strobe rises one edge
+# later. Each train's last pulse is followed by a strobe too, and tracking starts
+# again four edges after that pulse. Returns a dict: the level changes of each
+# bench source as {edge level}, the pulses, the edges at which the plate is read
+# and the last edge.
+proc extract::schedule {trains {first_start 4} {track_clocks 64}} {
+    set events [dict create track {{0 1}} strobe {{0 0}} source {{0 0}} sink {{0 0}} vin {}]
+    set pulses {}
+    set reads {}
+    set start $first_start
+    set number 0
+    foreach train $trains {
+        lassign $train volts steps
+        incr number
+        if {[llength $steps] == 0 || [llength $steps] % 2} {
+            error "extract: train $number has no whole list of pulses"
+        }
+        dict lappend events vin [list [expr {$start - $track_clocks}] $volts]
+        dict lappend events track [list $start 0]
+        dict lappend events strobe [list [expr {$start + 2}] 1] [list [expr {$start + 3}] 0]
+        set on [expr {$start + 5}]
+        set previous first
+        set last ""
+        foreach {direction periods} $steps {
+            if {$direction ni {source sink} || ![string is entier -strict $periods] || $periods < 1} {
+                error "extract: train $number has a pulse '$direction $periods'"
+            }
+            set off [expr {$on + $periods}]
+            dict lappend events $direction [list $on 1] [list $off 0]
+            dict lappend events strobe [list [expr {$off + 1}] 1] [list [expr {$off + 2}] 0]
+            if {$last ne ""} {
+                set previous [expr {$last eq $direction ? "same" : "opposite"}]
+            }
+            lappend pulses [dict create train $number direction $direction periods $periods \
+                on $on off $off after $previous read [llength $reads]]
+            lappend reads $on
+            set last $direction
+            set on [expr {$off + 4}]
+        }
+        lappend reads $on
+        dict lappend events track [list $on 1]
+        set start [expr {$on + $track_clocks}]
+    }
+    return [dict create events $events pulses $pulses reads $reads last [lindex $reads end]]
+}
+
+# A PWL source from level changes at clock edges, each starting delay ns after its
+# edge with a 100 ps edge, scaled by high (a parameter expression)
+proc extract::pwl {changes delay high} {
     variable clock_ns
-    variable threshold_v
-    set body [string map [list @LEVEL@ $threshold_v] {
+    set points {}
+    set level [lindex $changes 0 1]
+    lappend points 0 [expr {$level ? $high : 0}]
+    foreach change [lrange $changes 1 end] {
+        lassign $change edge next
+        if {$next == $level} {
+            continue
+        }
+        set begin [expr {$edge * $clock_ns + $delay}]
+        lappend points [format %.4fn $begin] [expr {$level ? $high : 0}]
+        lappend points [format %.4fn [expr {$begin + 0.1}]] [expr {$next ? $high : 0}]
+        set level $next
+    }
+    return "PWL([join $points { }])"
+}
+
+# The input as PWL: each level from its edge on, moved within 1 ns
+proc extract::vin_pwl {changes} {
+    variable clock_ns
+    set points {}
+    foreach change $changes {
+        lassign $change edge volts
+        set begin [expr {max($edge * $clock_ns, 0.0)}]
+        if {[llength $points]} {
+            lappend points [format %.4fn $begin] [lindex $points end]
+            set begin [expr {$begin + 1}]
+        }
+        lappend points [format %.4fn $begin] $volts
+    }
+    return "PWL([join $points { }])"
+}
+
+proc extract::train_body {schedule} {
+    variable edge_delay_ns
+    set events [dict get $schedule events]
+    set body {
+.option reltol=1e-4
+.param gain_code=16 ratio_code=8
 vdda vdda 0 {vdd}
+vssa vssa 0 0
+vddd vddd 0 {vddd}
+vssd vssd 0 0
+rvin vin_source vin 1k
+vvth vth_source 0 0.85
+rvth vth_source vth 1k
 iiref vdda iref 1.6u
 riref vdda iref 100Meg
 ciref vdda iref 1p
-vgain4 g4 0 {vdd}
-vgain3 g3 0 0
-vgain2 g2 0 0
-vgain1 g1 0 0
-vgain0 g0 0 0
-vratio3 r3 0 {vdd}
-vratio2 r2 0 0
-vratio1 r1 0 0
-vratio0 r0 0 0
-xtrim iref src_ref snk_ref g4 g3 g2 g1 g0 r3 r2 r1 r0 vdda 0 trim_mirror
-vtrain drive 0 DC 0 PWL(
-+ 24.9537n 0 25.0537n {vdd} 524.9537n {vdd} 525.0537n 0
-+ 548.3912n 0 548.4912n {vdd} 798.3912n {vdd} 798.4912n 0
-+ 821.8287n 0 821.9287n {vdd} 946.8287n {vdd} 946.9287n 0
-+ 970.2662n 0 970.3662n {vdd} 1032.7662n {vdd} 1032.8662n 0
-+ 1056.2037n 0 1056.3037n {vdd} 1087.4537n {vdd} 1087.5537n 0
-+ 1110.8912n 0 1110.9912n {vdd} 1126.5162n {vdd} 1126.6162n 0
-+ 1149.9537n 0 1150.0537n {vdd} 1157.7662n {vdd} 1157.8662n 0
-+ 1181.2037n 0 1181.3037n {vdd} 1243.7037n {vdd} 1243.8037n 0)
-rdrive drive drive_in 1k
-xbuffer drive_in 0 0 vdda vdda en sky130_fd_sc_hd__buf_2
-xsource out_source en src_ref vdda 0 rccm_p
-xsink out_sink en snk_ref vdda 0 rccm_n
-vsource out_source plate_source 0
-vsink out_sink plate_sink 0
-xplate_source plate_source 0 sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 mf=1
-xplate_sink plate_sink 0 sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 mf=1
-vhold_source hold_source 0 @LEVEL@
-vhold_sink hold_sink 0 @LEVEL@
-rhold_source hold_source plate_source 1
-rhold_sink hold_sink plate_sink 1
-}]
-    # The train's edges sit 3.7 ps off the clock grid and the step is held to 10 ps,
-    # because the solver stalled at the 4-period fall on the grid, and at the
-    # 2-period fall of the drawn mirrors with a 50 ps step.
-    set edges {25.0037 548.4412 821.8787 970.3162 1056.2537 1110.9412 1150.0037 1181.2537}
-    set control {
-save vsource#branch vsink#branch
-tran 10p 1265n 0 10p
-meas tran source_first integ vsource#branch from=30n to=85n
-meas tran source_probe integ vsource#branch from=1186.25n to=1241.25n
-meas tran sink_first integ vsink#branch from=30n to=85n
-meas tran sink_probe integ vsink#branch from=1186.25n to=1241.25n
-echo @@train $&source_first $&source_probe $&sink_first $&sink_probe
+vgain4 gain_code4 0 {vddd*(floor(gain_code/16)%2)}
+vgain3 gain_code3 0 {vddd*(floor(gain_code/8)%2)}
+vgain2 gain_code2 0 {vddd*(floor(gain_code/4)%2)}
+vgain1 gain_code1 0 {vddd*(floor(gain_code/2)%2)}
+vgain0 gain_code0 0 {vddd*(gain_code%2)}
+vratio3 ratio_code3 0 {vddd*(floor(ratio_code/8)%2)}
+vratio2 ratio_code2 0 {vddd*(floor(ratio_code/4)%2)}
+vratio1 ratio_code1 0 {vddd*(floor(ratio_code/2)%2)}
+vratio0 ratio_code0 0 {vddd*(ratio_code%2)}
+xbuf_track track_seq vssd vssd vddd vddd track sky130_fd_sc_hd__buf_2
+xbuf_src_en src_en_seq vssd vssd vddd vddd src_en sky130_fd_sc_hd__buf_2
+xbuf_snk_en snk_en_seq vssd vssd vddd vddd snk_en sky130_fd_sc_hd__buf_2
+xbuf_strobe strobe_seq vssd vssd vddd vddd strobe sky130_fd_sc_hd__buf_2
+xcore vin vth iref track src_en snk_en strobe cmp
++ gain_code4 gain_code3 gain_code2 gain_code1 gain_code0
++ ratio_code3 ratio_code2 ratio_code1 ratio_code0
++ vdda vssa vssd snap_pulse_core
 }
-    set ends [concat [lrange $edges 1 end] 1266]
-    foreach edge $edges end $ends index {1 2 3 4 5 6 7 8} {
-        set from [expr {$edge - 1}]
-        set to [expr {$end - 1}]
-        append control "meas tran source_$index integ vsource#branch from=${from}n to=${to}n\n"
-        append control "meas tran sink_$index integ vsink#branch from=${from}n to=${to}n\n"
-        append control "echo @@pulse $index \$&source_$index \$&sink_$index\n"
+    # The sequencer's outputs leave Icarus 0.3 ns after the clock edge.
+    set delay [expr {$edge_delay_ns - 0.11}]
+    append body "vvin vin_source 0 [vin_pwl [dict get $events vin]]\n"
+    foreach {name net} {track track_seq strobe strobe_seq source src_en_seq sink snk_en_seq} {
+        append body "v$name $net 0 [pwl [dict get $events $name] $delay {{vddd}}]\n"
     }
-    set deck [deck $dir pulses $header $netlist $root $body $control]
+    return $body
+}
+
+proc extract::pulses {dir header netlist root} {
+    variable clock_ns
+    variable trains
+    set schedule [schedule $trains]
+    set control "save v(xcore.vc) v(xcore.dump)\n"
+    append control "tran 1n [expr {([dict get $schedule last] + 1) * $clock_ns}]n\n"
+    append control "let gap = v(xcore.dump) - v(xcore.vc)\n"
+    set index 0
+    foreach edge [dict get $schedule reads] {
+        set at [format %.4fn [expr {$edge * $clock_ns}]]
+        append control "meas tran plate_$index find v(xcore.vc) at=$at\n"
+        append control "meas tran gap_$index find gap at=$at\n"
+        append control "echo @@read $index \$&plate_$index \$&gap_$index\n"
+        incr index
+    }
+
+    # Plate slopes inside the 64-period pulses, 5 ns after the edge that turns them on
+    # and 5 ns before the one that turns them off
+    set index 0
+    foreach pulse [dict get $schedule pulses] {
+        if {[dict get $pulse periods] == 64} {
+            set from [format %.4fn [expr {[dict get $pulse on] * $clock_ns + 5}]]
+            set to [format %.4fn [expr {[dict get $pulse off] * $clock_ns - 5}]]
+            append control "meas tran from_$index find v(xcore.vc) at=$from\n"
+            append control "meas tran to_$index find v(xcore.vc) at=$to\n"
+            append control "echo @@slope $index \$&from_$index \$&to_$index\n"
+        }
+        incr index
+    }
+    set deck [deck $dir trains $header $netlist $root [train_body $schedule] $control 1]
     set lines [simulate $deck]
 
-    lassign [row $lines @@train 4 $deck] source_first source_probe sink_first sink_probe
-    if {$source_first <= 0 || $sink_first >= 0} {
-        error "extract: $deck gave no first train pulse"
+    set plate {}
+    set gaps {}
+    foreach row [rows $lines @@read 3 $deck] {
+        lassign $row index volts gap
+        lappend plate $volts
+        lappend gaps $gap
     }
-    set memory [dict create \
-        source [expr {($source_probe / $source_first - 1) / 7}] \
-        sink [expr {($sink_probe / $sink_first - 1) / 7}]]
-
-    set charges [dict create]
-    foreach row [rows $lines @@pulse 3 $deck] {
-        lassign $row index source sink
-        dict set charges $index [list $source [expr {-$sink}]]
+    if {[llength $plate] != [llength [dict get $schedule reads]]} {
+        error "extract: $deck read the plate [llength $plate] times, not [llength [dict get $schedule reads]]"
     }
+    set slopes [dict create]
+    foreach row [rows $lines @@slope 3 $deck] {
+        lassign $row index from to
+        dict set slopes $index [expr {$to - $from}]
+    }
+    set capacitance [capacitance $dir $header $netlist $root]
+    return [train_figures $schedule $plate $gaps $slopes $capacitance]
+}
 
-    set result {}
-    foreach name {source sink} column {0 1} {
-        set train {}
-        foreach index {1 2 3 4 5 6 7 8} {
-            if {![dict exists $charges $index]} {
-                error "extract: $deck gave no charge for pulse $index"
-            }
-            lappend train [lindex [dict get $charges $index] $column]
+# Charges, fits, memory and dump-to-plate differences from the plate readings.
+# The plate is read at every turn-on edge and four edges after each train's last
+# pulse, so a pulse moves it from its own reading to the next one. Charges are
+# positive in the pulse's own direction.
+proc extract::train_figures {schedule plate gaps slopes capacitance} {
+    variable clock_ns
+    set pulses [dict get $schedule pulses]
+    set count [llength [dict get $schedule reads]]
+    if {[llength $plate] != $count || [llength $gaps] != $count} {
+        error "extract: [llength $plate] plate readings for $count read edges"
+    }
+    foreach value [concat $plate $gaps [dict values $slopes] [list $capacitance]] {
+        if {![is_number $value]} {
+            error "extract: plate reading '$value' is not a number"
         }
-        set fit [charge_fit $train [expr {$clock_ns * 1e-9}] [dict get $memory $name]]
-        dict set result ${name}_pulse_current [dict get $fit current]
-        dict set result ${name}_charge [dict get $fit charge]
-        dict set result ${name}_residual [dict get $fit residual]
-        dict set result ${name}_memory [dict get $memory $name]
+    }
+
+    set samples {source {} sink {}}
+    set worst_gap 0.0
+    foreach pulse $pulses {
+        set read [dict get $pulse read]
+        set move [expr {[lindex $plate [expr {$read + 1}]] - [lindex $plate $read]}]
+        set direction [dict get $pulse direction]
+        set sign [expr {$direction eq "source" ? 1.0 : -1.0}]
+        dict lappend samples $direction [list [dict get $pulse periods] \
+            [expr {$sign * $move * $capacitance}] [dict get $pulse after]]
+        set gap [lindex $gaps $read]
+        if {abs($gap) > abs($worst_gap)} {
+            set worst_gap $gap
+        }
+    }
+
+    set result [dict create plate_capacitance $capacitance dump_error $worst_gap]
+    foreach direction {source sink} {
+        set fit [class_fit [dict get $samples $direction]]
+        dict set result ${direction}_pulse_current [expr {[dict get $fit slope] / ($clock_ns * 1e-9)}]
+        foreach class {first same opposite} {
+            dict set result ${direction}_charge_$class [dict get $fit $class]
+        }
+        dict set result ${direction}_residual [dict get $fit residual]
+        set memory [memory $pulses $slopes $direction]
+        dict set result ${direction}_memory_total $memory
+        dict set result ${direction}_memory [expr {$memory / 7.0}]
     }
     return $result
 }
 
-# Least-squares line Q(N) = I N T + q through the charges of the train's eight
-# pulses (64 to 1 periods, then 8), each first taken back to the first pulse's
-# current by its memory. Returns a dict: current, charge and residual (the
-# largest distance of a pulse from the line).
-proc extract::charge_fit {charges period memory} {
-    set widths {64 32 16 8 4 2 1 8}
-    if {[llength $charges] != 8} {
-        error "extract: [llength $charges] train charges, not 8"
+# The current of the 64-period probe that follows seven pulses of one mirror,
+# against the first pulse of a train that starts with that mirror from the
+# probe's own level, both from the plate's slope inside the pulse
+proc extract::memory {pulses slopes direction} {
+    set trains [dict create]
+    set index 0
+    foreach pulse $pulses {
+        dict lappend trains [dict get $pulse train] [list $index $pulse]
+        incr index
     }
-    set points {}
-    foreach charge $charges width $widths index {0 1 2 3 4 5 6 7} {
-        if {![is_number $charge]} {
-            error "extract: train charge '$charge' is not a number"
+    set probe ""
+    set fresh ""
+    dict for {train entries} $trains {
+        set directions {}
+        foreach entry $entries {
+            lappend directions [dict get [lindex $entry 1] direction]
         }
-        lappend points [list [expr {$width * $period}] [expr {$charge / (1 + $memory * $index)}]]
+        lassign [lindex $entries 0] first_index first
+        lassign [lindex $entries end] last_index last
+        if {[llength $entries] == 8 && [lsort -unique $directions] eq $direction} {
+            set probe $last_index
+        } elseif {[dict get $first direction] eq $direction} {
+            set fresh $first_index
+        }
     }
-    set sx 0.0
-    set sy 0.0
-    set sxx 0.0
-    set sxy 0.0
-    foreach point $points {
-        lassign $point x y
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sxy [expr {$sxy + $x * $y}]
+    if {$probe eq "" || $fresh eq ""} {
+        error "extract: the trains hold no $direction probe after seven pulses or no fresh $direction pulse"
     }
-    set current [expr {(8 * $sxy - $sx * $sy) / (8 * $sxx - $sx * $sx)}]
-    set charge [expr {($sy - $current * $sx) / 8}]
+    foreach index [list $probe $fresh] {
+        if {![dict exists $slopes $index]} {
+            error "extract: no slope inside $direction pulse $index"
+        }
+    }
+    set ratio [expr {double([dict get $slopes $probe]) / [dict get $slopes $fresh]}]
+    if {$ratio <= 0} {
+        error "extract: the $direction probe moved the plate against its fresh pulse"
+    }
+    return [expr {$ratio - 1}]
+}
+
+# Least squares of Q = a N + q with one q for each class of the previous pulse
+# (first after tracking, same mirror, the other mirror) and one slope a, charge
+# per period. Samples are {N Q class}. Returns slope, first, same, opposite and
+# residual, the largest distance of a sample from its line.
+proc extract::class_fit {samples} {
+    set groups [dict create first {} same {} opposite {}]
+    foreach sample $samples {
+        lassign $sample periods charge class
+        if {![dict exists $groups $class]} {
+            error "extract: pulse class '$class' is none of first, same and opposite"
+        }
+        dict lappend groups $class [list $periods $charge]
+    }
+
+    # Slope from the spread of widths inside each class
+    set numerator 0.0
+    set denominator 0.0
+    dict for {class points} $groups {
+        if {[llength $points] == 0} {
+            error "extract: no pulse of class $class"
+        }
+        set mean_n 0.0
+        set mean_q 0.0
+        foreach point $points {
+            lassign $point periods charge
+            set mean_n [expr {$mean_n + $periods / double([llength $points])}]
+            set mean_q [expr {$mean_q + $charge / double([llength $points])}]
+        }
+        dict set means $class [list $mean_n $mean_q]
+        foreach point $points {
+            lassign $point periods charge
+            set numerator [expr {$numerator + ($periods - $mean_n) * ($charge - $mean_q)}]
+            set denominator [expr {$denominator + ($periods - $mean_n) ** 2}]
+        }
+    }
+    if {$denominator == 0} {
+        error "extract: every class has a single width, so the charge per period is open"
+    }
+    set slope [expr {$numerator / $denominator}]
+    set result [dict create slope $slope]
     set residual 0.0
-    foreach point $points {
-        lassign $point x y
-        set residual [expr {max($residual, abs($y - $current * $x - $charge))}]
+    dict for {class points} $groups {
+        lassign [dict get $means $class] mean_n mean_q
+        set intercept [expr {$mean_q - $slope * $mean_n}]
+        dict set result $class $intercept
+        foreach point $points {
+            lassign $point periods charge
+            set residual [expr {max($residual, abs($charge - $slope * $periods - $intercept))}]
+        }
     }
-    return [dict create current $current charge $charge residual $residual]
+    dict set result residual $residual
+    return $result
 }
 
 # CORE BENCH
@@ -530,7 +726,6 @@ proc extract::run {dir header netlist root path} {
         dict set values ${name}_current $table
         dict set values ${name}_pulse_pct [expr {($scale - 1) * 100}]
     }
-    dict set values plate_capacitance [capacitance $dir $header $netlist $root]
     set values [dict merge $values [comparator $dir $header $netlist $root]]
     dict set values noise_sigma [noise $dir $header $netlist $root]
     dict set values seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -548,10 +743,13 @@ proc extract::write {path values header} {
         [dict get $values source_pulse_pct] [dict get $values sink_pulse_pct]]
     puts $out [format "# Largest residual of the charge fit: source %.3f fC, sink %.3f fC" \
         [expr {[dict get $values source_residual] * 1e15}] [expr {[dict get $values sink_residual] * 1e15}]]
+    puts $out [format "# Dump node against the plate, worst at a turn-on: %+.3f mV" \
+        [expr {[dict get $values dump_error] * 1e3}]]
     puts $out [format "# Extraction time: %.0f s" [dict get $values seconds]]
     puts $out "reference_current 1.6e-6"
     foreach name {plate_capacitance source_current sink_current source_ratio sink_ratio
-            source_charge sink_charge source_memory sink_memory comparator_offset
+            source_charge_first source_charge_same source_charge_opposite
+            sink_charge_first sink_charge_same sink_charge_opposite source_memory sink_memory comparator_offset
             comparator_resolve comparator_overdrive comparator_tau dac_pedestal ref_pedestal
             noise_sigma} {
         set numbers {}

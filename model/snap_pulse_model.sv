@@ -24,8 +24,12 @@ module snap_pulse_model #(
   real sink_current[32];
   real source_ratio[16];  // by ratio code, against ratio code 8
   real sink_ratio[16];
-  real source_charge;  // charge per pulse beyond I N T
-  real sink_charge;
+  real source_charge_first;  // charge per pulse beyond I N T, first after tracking
+  real source_charge_same;  // after a pulse of the same mirror
+  real source_charge_opposite;  // after a pulse of the other mirror
+  real sink_charge_first;
+  real sink_charge_same;
+  real sink_charge_opposite;
   real source_memory;  // relative current change per pulse
   real sink_memory;
   real comparator_offset;
@@ -105,14 +109,15 @@ module snap_pulse_model #(
     string line, name;
     string words[$];
     real values[$];
-    bit seen[18];
-    string required[18];
+    bit seen[22];
+    string required[22];
 
     required = '{"reference_current", "plate_capacitance", "source_current", "sink_current",
-                 "source_ratio", "sink_ratio", "source_charge", "sink_charge", "source_memory",
-                 "sink_memory", "comparator_offset", "comparator_resolve",
-                 "comparator_overdrive", "comparator_tau", "dac_pedestal", "ref_pedestal",
-                 "noise_sigma", "noise_seed"};
+                 "source_ratio", "sink_ratio", "source_charge_first", "source_charge_same",
+                 "source_charge_opposite", "sink_charge_first", "sink_charge_same",
+                 "sink_charge_opposite", "source_memory", "sink_memory", "comparator_offset",
+                 "comparator_resolve", "comparator_overdrive", "comparator_tau", "dac_pedestal",
+                 "ref_pedestal", "noise_sigma", "noise_seed"};
 
     file_name = PARAMS;
     void'($value$plusargs("model_params=%s", file_name));
@@ -150,8 +155,8 @@ module snap_pulse_model #(
         values.push_back(value);
       end
       index = 0;
-      while (index < 18 && required[index] != name) index++;
-      if (index == 18)
+      while (index < 22 && required[index] != name) index++;
+      if (index == 22)
         $fatal(1, "snap_pulse_model: %s line %0d: unknown parameter %s", file_name, line_number,
                name);
       if (seen[index])
@@ -179,8 +184,12 @@ module snap_pulse_model #(
                  line_number, name, count);
         if (name == "reference_current") reference_current = values[0];
         else if (name == "plate_capacitance") plate_capacitance = values[0];
-        else if (name == "source_charge") source_charge = values[0];
-        else if (name == "sink_charge") sink_charge = values[0];
+        else if (name == "source_charge_first") source_charge_first = values[0];
+        else if (name == "source_charge_same") source_charge_same = values[0];
+        else if (name == "source_charge_opposite") source_charge_opposite = values[0];
+        else if (name == "sink_charge_first") sink_charge_first = values[0];
+        else if (name == "sink_charge_same") sink_charge_same = values[0];
+        else if (name == "sink_charge_opposite") sink_charge_opposite = values[0];
         else if (name == "source_memory") source_memory = values[0];
         else if (name == "sink_memory") sink_memory = values[0];
         else if (name == "comparator_offset") comparator_offset = values[0];
@@ -219,6 +228,7 @@ module snap_pulse_model #(
   real last_edge = -1.0;  // ns
   logic source_was_on = 1'b0;
   logic sink_was_on = 1'b0;
+  int last_pulse = 0;  // since the fall of track: 0 none, 1 source, 2 sink
 
   function automatic real normal_draw();
     real first, second;
@@ -247,7 +257,14 @@ module snap_pulse_model #(
     if (noise_sigma > 0.0) dac_plate = dac_plate + noise_sigma * normal_draw();
     source_scale = 1.0;
     sink_scale = 1.0;
+    last_pulse = 0;
   end
+
+  function automatic real turn_on_charge(input bit sink);
+    if (last_pulse == 0) return sink ? sink_charge_first : source_charge_first;
+    if ((last_pulse == 2) == sink) return sink ? sink_charge_same : source_charge_same;
+    return sink ? sink_charge_opposite : source_charge_opposite;
+  endfunction
 
   // The enables are sampled before the sequencer's own update at this edge, so they
   // are the levels of the period that just ended.
@@ -262,16 +279,18 @@ module snap_pulse_model #(
       if ((src_en || snk_en) && $isunknown({gain_code, ratio_code}))
         $error("snap_pulse_model: unknown trim code in a pulse at %0t", $time);
       if (src_en) begin
-        if (!source_was_on) dac_plate = dac_plate + source_charge / plate_capacitance;
+        if (!source_was_on) dac_plate = dac_plate + turn_on_charge(0) / plate_capacitance;
         dac_plate = dac_plate + mirror_current(0) * period / plate_capacitance;
       end else if (source_was_on) begin
         source_scale = source_scale + source_memory;
+        last_pulse = 1;
       end
       if (snk_en) begin
-        if (!sink_was_on) dac_plate = dac_plate - sink_charge / plate_capacitance;
+        if (!sink_was_on) dac_plate = dac_plate - turn_on_charge(1) / plate_capacitance;
         dac_plate = dac_plate - mirror_current(1) * period / plate_capacitance;
       end else if (sink_was_on) begin
         sink_scale = sink_scale + sink_memory;
+        last_pulse = 2;
       end
       source_was_on = src_en;
       sink_was_on = snk_en;

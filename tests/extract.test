@@ -6,41 +6,141 @@ source [file join $root model extract.tcl]
 
 set period 7.8125e-9
 
-# Charges of the train for current, charge per pulse and memory per pulse
-proc train {current charge memory} {
-    set charges {}
-    foreach width {64 32 16 8 4 2 1 8} index {0 1 2 3 4 5 6 7} {
-        lappend charges [expr {($current * $width * $::period + $charge) * (1 + $memory * $index)}]
+# TRAINS
+test schedule-edges {a two-pulse train at the sequencer's edges} -body {
+    set schedule [extract::schedule {{0.5 {source 2 sink 1}}}]
+    set pulses {}
+    foreach pulse [dict get $schedule pulses] {
+        lappend pulses [dict get $pulse direction] [dict get $pulse on] [dict get $pulse off] \
+            [dict get $pulse after] [dict get $pulse read]
     }
-    return $charges
+    list $pulses [dict get $schedule reads] [dict get $schedule events strobe] \
+        [dict get $schedule events track]
+} -result {{source 9 11 first 0 sink 15 16 opposite 1} {9 15 20} {{0 0} {6 1} {7 0} {12 1} {13 0} {17 1} {18 0}} {{0 1} {4 0} {20 1}}}
+
+test schedule-next-train {the next train tracks for 64 clocks after the last read} -body {
+    set schedule [extract::schedule {{0.5 {source 1}} {0.9 {source 1 source 2}}}]
+    list [dict get $schedule events vin] [dict get $schedule reads] \
+        [lmap pulse [dict get $schedule pulses] {dict get $pulse after}]
+} -result {{{-60 0.5} {14 0.9}} {9 14 83 88 94} {first first same}}
+
+test schedule-garbled {a pulse of no mirror fails} -body {
+    extract::schedule {{0.5 {source 2 drain 1}}}
+} -returnCodes error -result {extract: train 1 has a pulse 'drain 1'}
+
+test pwl-edges {levels change 0.3 ns after their edge, in 100 ps} -body {
+    extract::pwl {{0 0} {2 1} {3 1} {4 0}} 0.3 {{vddd}}
+} -result {PWL(0 0 15.9250n 0 16.0250n {vddd} 31.5500n {vddd} 31.6500n 0)}
+
+# CHARGE FIT
+proc samples {slope charges} {
+    set result {}
+    foreach {class periods} {first 64 first 64 same 32 same 16 same 1 same 64 opposite 8 opposite 2 opposite 4} {
+        lappend result [list $periods [expr {$slope * $periods + [dict get $charges $class]}] $class]
+    }
+    return $result
 }
 
-proc fitted {charges memory} {
-    set fit [extract::charge_fit $charges $::period $memory]
-    list [format %.4f [expr {[dict get $fit current] * 1e6}]] \
-        [format %.4f [expr {[dict get $fit charge] * 1e15}]] \
-        [format %.4f [expr {[dict get $fit residual] * 1e15}]]
+proc fitted {fit} {
+    lmap name {slope first same opposite residual} {format %.4f [expr {[dict get $fit $name] * 1e15}]}
 }
 
-test fit-charge {current and a negative charge per pulse come back} -body {
-    fitted [train 1.72e-6 -0.3e-15 0] 0
-} -result {1.7200 -0.3000 0.0000}
+test fit-classes {one slope and a charge for each class, of either sign} -body {
+    fitted [extract::class_fit [samples 13.9e-15 {first 0.12e-15 same -0.05e-15 opposite 0.31e-15}]]
+} -result {13.9000 0.1200 -0.0500 0.3100 0.0000}
 
-test fit-memory {the memory is taken out before the fit} -body {
-    fitted [train 1.6e-6 0.5e-15 -0.002] -0.002
-} -result {1.6000 0.5000 0.0000}
+test fit-classes-swapped {the same charges in other classes come back in theirs} -body {
+    fitted [extract::class_fit [samples 13.9e-15 {first 0.31e-15 same 0.12e-15 opposite -0.05e-15}]]
+} -result {13.9000 0.3100 0.1200 -0.0500 0.0000}
 
-test fit-memory-ignored {memory left in the charges shows as a residual} -body {
-    expr {[lindex [fitted [train 1.6e-6 0.5e-15 -0.002] 0] 2] > 0.1}
+test fit-residual {a charge off its line shows as the residual} -body {
+    set data [samples 13.9e-15 {first 0 same 0 opposite 0}]
+    lset data 3 1 [expr {[lindex $data 3 1] + 0.4e-15}]
+    expr {[dict get [extract::class_fit $data] residual] > 0.2e-15}
 } -result 1
 
-test fit-garbled {a charge that is not a number fails} -body {
-    extract::charge_fit [lreplace [train 1.6e-6 0 0] 3 3 nan] $period 0
-} -returnCodes error -result {extract: train charge 'nan' is not a number}
+test fit-class-missing {a class with no pulse fails} -body {
+    extract::class_fit {{64 1e-12 first} {32 5e-13 same} {16 2.5e-13 same}}
+} -returnCodes error -result {extract: no pulse of class opposite}
 
-test fit-short {seven charges fail} -body {
-    extract::charge_fit [lrange [train 1.6e-6 0 0] 0 6] $period 0
-} -returnCodes error -result {extract: 7 train charges, not 8}
+test fit-class-garbled {an unknown class fails} -body {
+    extract::class_fit {{64 1e-12 first} {32 5e-13 later}}
+} -returnCodes error -result {extract: pulse class 'later' is none of first, same and opposite}
+
+# FIGURES OF THE TRAINS
+# Plate readings of the project's trains for a plate of 4.4 pF, 1.76 uA from each
+# mirror, known charges per turn-on and a known memory of each mirror's probe
+proc readings {charges memory gaps} {
+    set schedule [extract::schedule $extract::trains]
+    set capacitance 4.4e-12
+    set step [expr {1.76e-6 * 7.8125e-9}]
+    set plate {}
+    set slopes [dict create]
+    set index 0
+    set volts 0.0
+    set train 0
+    foreach pulse [dict get $schedule pulses] {
+        if {[dict get $pulse train] != $train} {
+            if {$train} {lappend plate $volts}
+            set train [dict get $pulse train]
+            set volts [lindex $extract::trains [expr {$train - 1}] 0]
+        }
+        lappend plate $volts
+        set direction [dict get $pulse direction]
+        set sign [expr {$direction eq "source" ? 1 : -1}]
+        set key ${direction}_[dict get $pulse after]
+        set scale 1.0
+        if {[dict get $pulse periods] == 64} {
+            if {[dict get $pulse after] eq "same"} {set scale [expr {1 + [dict get $memory $direction]}]}
+            dict set slopes $index [expr {$sign * $scale * 1e-6}]
+        }
+        set volts [expr {$volts + $sign * ($step * $scale * [dict get $pulse periods] + [dict get $charges $key]) / $capacitance}]
+        incr index
+    }
+    lappend plate $volts
+    set gap_list [lrepeat [llength $plate] 0.0]
+    foreach {read gap} $gaps {lset gap_list $read $gap}
+    return [list $schedule $plate $gap_list $slopes $capacitance]
+}
+
+set charges {source_first 0.1e-15 source_same -0.08e-15 source_opposite 0.05e-15
+    sink_first -0.12e-15 sink_same 0.02e-15 sink_opposite 0.11e-15}
+
+test figures-charges {the charges per class come back from the plate readings} -body {
+    set figures [extract::train_figures {*}[readings $charges {source 0 sink 0} {}]]
+    lmap name {source_charge_first source_charge_same source_charge_opposite
+            sink_charge_first sink_charge_same sink_charge_opposite} {
+        format %.3f [expr {[dict get $figures $name] * 1e15}]
+    }
+} -result {0.100 -0.080 0.050 -0.120 0.020 0.110}
+
+test figures-current {the pulse current comes back} -body {
+    set figures [extract::train_figures {*}[readings $charges {source 0 sink 0} {}]]
+    list [format %.4f [expr {[dict get $figures source_pulse_current] * 1e6}]] \
+        [format %.4f [expr {[dict get $figures sink_pulse_current] * 1e6}]]
+} -result {1.7600 1.7600}
+
+test figures-memory {a probe 0.3 % low and one 0.1 % high, each against its own fresh pulse} -body {
+    set figures [extract::train_figures {*}[readings $charges {source -0.003 sink 0.001} {}]]
+    list [format %.5f [dict get $figures source_memory_total]] [format %.5f [dict get $figures sink_memory_total]]
+} -result {-0.00300 0.00100}
+
+test figures-gap-worst {the worst dump-to-plate difference keeps its sign, in either order} -body {
+    set first [extract::train_figures {*}[readings $charges {source 0 sink 0} {3 0.0012 10 -0.0021}]]
+    set second [extract::train_figures {*}[readings $charges {source 0 sink 0} {3 -0.0021 10 0.0012}]]
+    list [dict get $first dump_error] [dict get $second dump_error]
+} -result {-0.0021 -0.0021}
+
+test figures-garbled {a plate reading that is no number fails} -body {
+    lassign [readings $charges {source 0 sink 0} {}] schedule plate gaps slopes capacitance
+    lset plate 4 nan
+    extract::train_figures $schedule $plate $gaps $slopes $capacitance
+} -returnCodes error -result {extract: plate reading 'nan' is not a number}
+
+test figures-short {a plate reading missing fails} -body {
+    lassign [readings $charges {source 0 sink 0} {}] schedule plate gaps slopes capacitance
+    extract::train_figures $schedule [lrange $plate 1 end] $gaps $slopes $capacitance
+} -returnCodes error -match glob -result {extract: * plate readings for * read edges}
 
 test rows-parsed {tagged lines give their numbers} -body {
     extract::rows {{noise} {@@current 3 8 1.5E-06 -1.49e-6} {@@current 4 8 1.6e-6 -1.59e-6}} @@current 4 deck

@@ -74,20 +74,33 @@ test offset-sign {a positive comparator offset lowers the code} -body {
     model::convert $params 16 8 [expr {0.85 + 0.25 * $lsb}] $work
 } -result 127
 
+test charge-classes {the charge of a turn-on follows the pulse before it} -body {
+    # At x = -126.7 LSB six source pulses follow the first. 0.2 LSB at each of them, or
+    # 0.8 LSB at the first, turns the decision of bit 1, and the code reads 2 instead of 1.
+    set volts [expr {0.85 - 126.7 * $lsb}]
+    set codes {}
+    foreach {name charge} {source_charge_same 2.5e-15 source_charge_opposite 2.5e-15
+            source_charge_first 10e-15 sink_charge_same 2.5e-15} {
+        set path [model::variant $ideal [file join $work $name.params] [list $name $charge]]
+        lappend codes [model::convert $path 16 8 $volts $work]
+    }
+    set codes
+} -result {2 1 2 1}
+
 test parameters-missing-file {no parameter file} -body {
     model::convert [file join $work nothing.params] 16 8 0.9 $work
 } -returnCodes error -match glob -result {model: no parameter file*}
 
 test parameters-missing-line {a parameter left out stops the simulation} -body {
-    model::convert [edited_params missing source_charge ""] 16 8 0.9 $work
-} -returnCodes error -match glob -result {*lacks source_charge*}
+    model::convert [edited_params missing source_charge_same ""] 16 8 0.9 $work
+} -returnCodes error -match glob -result {*lacks source_charge_same*}
 
 test parameters-unknown {an unknown parameter stops the simulation} -body {
     model::convert [edited_params unknown "" "plate_leakage 1e-12"] 16 8 0.9 $work
 } -returnCodes error -match glob -result {*unknown parameter plate_leakage*}
 
 test parameters-garbled {a garbled value stops the simulation} -body {
-    model::convert [edited_params garbled sink_charge "sink_charge 1.2e-15x"] 16 8 0.9 $work
+    model::convert [edited_params garbled sink_charge_first "sink_charge_first 1.2e-15x"] 16 8 0.9 $work
 } -returnCodes error -match glob -result {*'1.2e-15x' is not a number*}
 
 test parameters-count {a table with a value too few stops the simulation} -body {
@@ -119,9 +132,9 @@ test convert-gain-range {a gain code out of range fails} -body {
 } -returnCodes error -result {model: gain code '32' is not a whole number from 0 to 31}
 
 test variant-changes {a variant changes only the named parameters} -body {
-    set path [model::variant $ideal [file join $work variant.params] {comparator_offset 1e-3 sink_charge -2e-16}]
-    list [model::parameter $path comparator_offset] [model::parameter $path sink_charge] \
-        [model::parameter $path source_charge] [llength [model::parameter $path source_current]]
+    set path [model::variant $ideal [file join $work variant.params] {comparator_offset 1e-3 sink_charge_same -2e-16}]
+    list [model::parameter $path comparator_offset] [model::parameter $path sink_charge_same] \
+        [model::parameter $path source_charge_same] [llength [model::parameter $path source_current]]
 } -result {1e-3 -2e-16 0 32}
 
 test variant-unknown {a variant of a parameter the file lacks fails} -body {
