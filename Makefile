@@ -90,7 +90,7 @@ test: all
 # RECORDS
 # Runs too long for CI. Each writes its table into doc/, with the command that made it.
 # A row missed in the run still gets its figures written; a run that printed none stops make.
-.PHONY: mismatch mismatch-drift crossings
+.PHONY: mismatch mismatch-drift crossings dnl-budget
 mismatch: all
 	-signoff sim signoff/snap_pulse.toml mirror --corner tt --samples 30 --at pulses=0 --out build/records/mismatch
 	{ echo "# Mirror mismatch over 30 samples"; echo; \
@@ -113,6 +113,11 @@ mismatch-drift: all
 	  echo "\`signoff sim signoff/snap_pulse.toml trim --corner tt --samples 8 --at temp=125 --at vdd=1.98\`"; echo; \
 	  tclsh benches/record.tcl build/records/drift_hot trim '*sample_*' gain_code ratio_code offset_lsb gain_error_lsb; \
 	} > doc/mismatch_drift.md
+
+# The model at each corner with each error term at zero in turn, into doc/model.md
+dnl-budget: all
+	-signoff sim signoff/snap_pulse.toml model --corner tt,ss_cold,ff_hot --at budget=1 -j 3 --out build/records/dnl_budget
+	tclsh benches/budget.tcl build/records/dnl_budget doc/model.md
 
 # Each block's shortest bench at the crossings, on the schematics
 CROSSED := sample_switch comparator trim_mirror_alone rccm_p_alone rccm_n_alone

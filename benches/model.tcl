@@ -97,6 +97,29 @@ if {[catch {
         offset_minus [list comparator_offset [expr {$offset_sigma * -3}]] \
         charge_plus $charge_plus \
         charge_minus $charge_minus]
+
+    # DNL BUDGET
+    # With the parameter budget set (make dnl-budget), each error term is set to zero in
+    # turn in place of the five variants. An offset of "zero" replaces the extracted
+    # offsets rather than moving them.
+    if {[info exists ::env(SIGNOFF_BUDGET)] && $::env(SIGNOFF_BUDGET) == 1} {
+        set no_charge {}
+        foreach name $charge_names {
+            lappend no_charge $name 0
+        }
+        set no_memory {source_memory 0 sink_memory 0}
+        set no_offset {offset_zero 0}
+        set no_pedestal {dac_pedestal 0 ref_pedestal 0}
+        set none [concat $no_charge $no_memory $no_pedestal]
+        set variants [dict create \
+            nominal {} \
+            no_charge $no_charge \
+            no_memory $no_memory \
+            no_offset $no_offset \
+            no_pedestal $no_pedestal \
+            none [concat $none {offset_zero 0}] \
+            none_offset_plus [concat $none [list offset_zero [expr {$offset_sigma * 3}]]]]
+    }
     puts [format "model_offset_sigma_mv = %.4f" [expr {$offset_sigma * 1e3}]]
     puts [format "model_charge_fc = %.4f" [expr {$charge * 1e15}]]
 
@@ -112,13 +135,20 @@ if {[catch {
             dict set point_change comparator_offset [expr {$offset_point + $shift}]
             dict set trim_change comparator_offset [expr {$offset_trim + $shift}]
         }
+        if {[dict exists $change offset_zero]} {
+            set level [dict get $change offset_zero]
+            dict unset point_change offset_zero
+            dict unset trim_change offset_zero
+            dict set point_change comparator_offset $level
+            dict set trim_change comparator_offset $level
+        }
         set params [model::variant $point_params [file join $work $variant.params] $point_change]
         set trim_variant [model::variant $trim_params [file join $work ${variant}_trim.params] $trim_change]
         dict set results $variant [figures $variant $params $trim_variant]
     }
 
     set worst [linearity::worst $results {dnl_lsb inl_lsb missing_codes sndr_db}]
-    puts "# Worst of the five model variants"
+    puts "# Worst of the model variants"
     puts [format "dnl_lsb = %.4f" [dict get $worst dnl_lsb]]
     puts [format "inl_lsb = %.4f" [dict get $worst inl_lsb]]
     puts "missing_codes = [expr {int([dict get $worst missing_codes])}]"

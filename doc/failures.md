@@ -30,6 +30,7 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **Results lost between analyses.** ngspice drops `let` vectors at the next analysis, so the benches keep results in the const plot or in `set` variables.
 
 - **Output current far from a rectangle, not fixed.** In a scratch run of one 8-period pulse of the drawn mirrors at tt, 1.62 V (the mirror bench's deck from the CI run, not committed), the source current reached 1.55 uA 5 ns after the edge and its final 1.70 uA only about 40 ns later, and the sink was still settling at the end of the 62.5 ns pulse. The copy drain b dipped 2 mV at turn-on and 5 mV at turn-off and came back with the slow regulation loop. This is the memory and the nonlinear charge per pulse that the mirror rows miss. With the fourfold cascodes, in a scratch deck of one 8-period pulse on the schematics at tt and 1.8 V (not committed), the source current stood 2.2 % high 5 ns after the edge and settled within 20 ns, while the sink current stood 3.5 % low and took about 40 ns to come within 0.1 %, and still carried 5 nA 7.5 ns after the pulse ended. The replica precharge does not bring the incoming sink cascode gate to its final level, and the slow loop takes up the rest.
+- **Gate-steered mirrors, left for steered drains.** The first mirrors steered their current by switching the gates of an output cascode and a dummy cascode, and precharged the incoming gate from a replica loop. Every edge still handed a cascode gate to the regulation amplifier, and the slow loop carried the difference into the pulse and the pulses after it. Their last sign-off run (the circuits of 431d537, the three blocks extracted) gave q of -0.39 to +0.78 fC (source) and -1.30 to -0.78 fC (sink) against 0.15 fC, a seven-pulse memory of -4.76 to -0.53 % and -2.37 to -1.67 % against 0.1 %, a model DNL of 1.10 to 1.29 LSB against 0.9, and code 1 read as 0 at every corner. Three recorded attempts on each of q and memory kept the gate steering. The model on the parameters that CI extracted at tt gave 0.84 LSB of DNL as built and 0.35 LSB at +3 sigma of comparator offset with q and memory at zero (design review, third round). The cascodes now conduct all the time with their gates on the amplifier, and two switches at each cascode's drain steer the current to the plate or to a dump node that the plate follower holds at the plate's voltage, so no enable edge reaches the loop.
 
 ## Trim mirror, second cut
 
