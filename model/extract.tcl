@@ -391,61 +391,91 @@ proc extract::pulses {dir header netlist root} {
         lassign $row index from to
         dict set slopes $index [expr {$to - $from}]
     }
-    set capacitance [capacitance $dir $header $netlist $root]
-    return [train_figures $schedule $plate $gaps $slopes $capacitance]
+    set levels {}
+    for {set step 0} {$step <= 20} {incr step} {
+        lappend levels [format %.2f [expr {0.3 + 0.06 * $step}]]
+    }
+    set curve [capacitance $dir $header $netlist $root $levels]
+    return [train_figures $schedule $plate $gaps $slopes $curve]
 }
 
 # Charges, fits, memory and dump-to-plate differences from the plate readings.
 # The plate is read at every turn-on edge and four edges after each train's last
-# pulse, so a pulse moves it from its own reading to the next one. Charges are
-# positive in the pulse's own direction.
-proc extract::train_figures {schedule plate gaps slopes capacitance} {
+# pulse, so a pulse moves it from its own reading to the next one. A charge is the
+# integral of the plate's capacitance curve over that move. Charges are positive in
+# the pulse's own direction.
+#
+# The curve comes from small-signal runs and is good to about 0.1 % over the span,
+# which is 0.9 fC on a 64-period pulse. So the line Q = a N + q after a pulse of the
+# same mirror and after one of the other is fitted to the pulses of up to 16 periods,
+# which move the plate 50 mV at most, and the first pulse after tracking is compared
+# with the probe that covers the same levels: q_first = Q_first - (Q_probe - q_same)
+# / (1 + M), with M the probe's memory.
+proc extract::train_figures {schedule plate gaps slopes curve} {
     variable clock_ns
     set pulses [dict get $schedule pulses]
     set count [llength [dict get $schedule reads]]
     if {[llength $plate] != $count || [llength $gaps] != $count} {
         error "extract: [llength $plate] plate readings for $count read edges"
     }
-    foreach value [concat $plate $gaps [dict values $slopes] [list $capacitance]] {
+    foreach value [concat $plate $gaps [dict values $slopes] {*}$curve] {
         if {![is_number $value]} {
             error "extract: plate reading '$value' is not a number"
         }
     }
 
-    set samples {source {} sink {}}
+    set charges {}
+    set small {source {} sink {}}
     set worst_gap 0.0
     foreach pulse $pulses {
         set read [dict get $pulse read]
-        set move [expr {[lindex $plate [expr {$read + 1}]] - [lindex $plate $read]}]
         set direction [dict get $pulse direction]
         set sign [expr {$direction eq "source" ? 1.0 : -1.0}]
-        dict lappend samples $direction [list [dict get $pulse periods] \
-            [expr {$sign * $move * $capacitance}] [dict get $pulse after]]
+        set charge [expr {$sign * [plate_charge $curve [lindex $plate $read] \
+            [lindex $plate [expr {$read + 1}]]]}]
+        lappend charges $charge
+        set periods [dict get $pulse periods]
+        if {$periods <= 16 && [dict get $pulse after] ne "first"} {
+            dict lappend small $direction [list $periods $charge [dict get $pulse after]]
+        }
         set gap [lindex $gaps $read]
         if {abs($gap) > abs($worst_gap)} {
             set worst_gap $gap
         }
     }
 
-    set result [dict create plate_capacitance $capacitance dump_error $worst_gap]
+    set result [dict create plate_capacitance [expr {[plate_charge $curve 0.84 0.86] / 0.02}] \
+        dump_error $worst_gap]
     foreach direction {source sink} {
-        set fit [class_fit [dict get $samples $direction]]
+        set fit [class_fit [dict get $small $direction] {same opposite}]
         dict set result ${direction}_pulse_current [expr {[dict get $fit slope] / ($clock_ns * 1e-9)}]
-        foreach class {first same opposite} {
-            dict set result ${direction}_charge_$class [dict get $fit $class]
-        }
+        dict set result ${direction}_charge_same [dict get $fit same]
+        dict set result ${direction}_charge_opposite [dict get $fit opposite]
         dict set result ${direction}_residual [dict get $fit residual]
-        set memory [memory $pulses $slopes $direction]
+
+        lassign [memory_pulses $pulses $direction] probe fresh
+        foreach index [list $probe $fresh] {
+            if {![dict exists $slopes $index]} {
+                error "extract: no slope inside $direction pulse $index"
+            }
+        }
+        set ratio [expr {double([dict get $slopes $probe]) / [dict get $slopes $fresh]}]
+        if {$ratio <= 0} {
+            error "extract: the $direction probe moved the plate against its fresh pulse"
+        }
+        set memory [expr {$ratio - 1}]
         dict set result ${direction}_memory_total $memory
         dict set result ${direction}_memory [expr {$memory / 7.0}]
+        dict set result ${direction}_charge_first [expr {[lindex $charges $fresh]
+            - ([lindex $charges $probe] - [dict get $fit same]) / $ratio}]
     }
     return $result
 }
 
-# The current of the 64-period probe that follows seven pulses of one mirror,
-# against the first pulse of a train that starts with that mirror from the
-# probe's own level, both from the plate's slope inside the pulse
-proc extract::memory {pulses slopes direction} {
+# The 64-period probe that follows seven pulses of one mirror, and the first pulse
+# of a train that starts with that mirror from the probe's own level. Returns their
+# indexes.
+proc extract::memory_pulses {pulses direction} {
     set trains [dict create]
     set index 0
     foreach pulse $pulses {
@@ -471,27 +501,26 @@ proc extract::memory {pulses slopes direction} {
         error "extract: the trains hold no $direction probe after seven pulses or no fresh $direction pulse"
     }
     foreach index [list $probe $fresh] {
-        if {![dict exists $slopes $index]} {
-            error "extract: no slope inside $direction pulse $index"
+        if {[dict get [lindex $pulses $index] periods] != 64} {
+            error "extract: $direction pulse $index of the memory run is not 64 periods"
         }
     }
-    set ratio [expr {double([dict get $slopes $probe]) / [dict get $slopes $fresh]}]
-    if {$ratio <= 0} {
-        error "extract: the $direction probe moved the plate against its fresh pulse"
-    }
-    return [expr {$ratio - 1}]
+    return [list $probe $fresh]
 }
 
 # Least squares of Q = a N + q with one q for each class of the previous pulse
-# (first after tracking, same mirror, the other mirror) and one slope a, charge
-# per period. Samples are {N Q class}. Returns slope, first, same, opposite and
-# residual, the largest distance of a sample from its line.
-proc extract::class_fit {samples} {
-    set groups [dict create first {} same {} opposite {}]
+# and one slope a, charge per period. Samples are {N Q class}. Returns the slope,
+# the q of each class and the residual, the largest distance of a sample from its
+# line.
+proc extract::class_fit {samples classes} {
+    set groups [dict create]
+    foreach class $classes {
+        dict set groups $class {}
+    }
     foreach sample $samples {
         lassign $sample periods charge class
         if {![dict exists $groups $class]} {
-            error "extract: pulse class '$class' is none of first, same and opposite"
+            error "extract: pulse class '$class' is none of [join $classes {, }]"
         }
         dict lappend groups $class [list $periods $charge]
     }
@@ -554,30 +583,74 @@ proc extract::core_bench {} {
 }
 
 # PLATE CAPACITANCE
-# A 1 A AC current into the DAC plate of the held core, with the switch open, the
-# mirrors steered to their dummies and the strobe low. The plate is held at the
-# threshold level through 10 Gohm for the operating point.
-proc extract::capacitance {dir header netlist root} {
+# A 1 A AC current into the DAC plate of the held core at each level, with the
+# switch open, both mirrors dumping and the strobe low. The plate is held at the
+# level through 100 Mohm for the operating point, because the switches' leakage
+# moved it away from the level through 10 Gohm.
+proc extract::capacitance {dir header netlist root {levels 0.85}} {
     set body [core_bench]
     append body {
 vtrack_hold track_level 0 0
-rplate_hold xcore.vc plate_level 10G
+rplate_hold xcore.vc plate_level 100Meg
 vplate_level plate_level 0 0.85
 iprobe 0 xcore.vc dc 0 ac 1
 }
     # Track is held low by replacing its buffer input.
     set body [string map {"xbuf_track track_seq" "xbuf_track track_level"} $body]
-    set control {
-ac lin 1 1meg 1meg
-let capacitance = -1 / (2 * pi * 1e6 * imag(v(xcore.vc)))
-echo @@capacitance $&capacitance
-}
-    set deck [deck $dir capacitance $header $netlist $root $body $control 1]
-    lassign [row [simulate $deck] @@capacitance 1 $deck] capacitance
-    if {$capacitance < 1e-12 || $capacitance > 10e-12} {
-        error "extract: $deck gave a plate capacitance of $capacitance F"
+    set control {}
+    foreach level $levels {
+        append control "alter vplate_level dc = $level\n"
+        append control "ac lin 1 1meg 1meg\n"
+        append control "let capacitance = -1 / (2 * pi * 1e6 * imag(v(xcore.vc)))\n"
+        append control "echo @@capacitance $level \$&capacitance\n"
     }
-    return $capacitance
+    set deck [deck $dir capacitance $header $netlist $root $body $control 1]
+    set curve [rows [simulate $deck] @@capacitance 2 $deck]
+    if {[llength $curve] != [llength $levels]} {
+        error "extract: $deck gave [llength $curve] capacitances for [llength $levels] levels"
+    }
+    foreach point $curve {
+        lassign $point level capacitance
+        if {$capacitance < 1e-12 || $capacitance > 10e-12} {
+            error "extract: $deck gave a plate capacitance of $capacitance F at $level V"
+        }
+    }
+    if {[llength $levels] == 1} {
+        return [lindex $curve 0 1]
+    }
+    return $curve
+}
+
+# Charge that moves the plate from one level to another, the capacitance curve
+# {{volts farads} ...} taken as piecewise linear between its levels
+proc extract::plate_charge {curve from to} {
+    set first [lindex $curve 0 0]
+    set last [lindex $curve end 0]
+    foreach level [list $from $to] {
+        if {$level < $first || $level > $last} {
+            error "extract: plate level $level V lies outside the capacitance curve ($first to $last V)"
+        }
+    }
+    set sign 1.0
+    if {$to < $from} {
+        lassign [list $to $from] from to
+        set sign -1.0
+    }
+    set charge 0.0
+    foreach left [lrange $curve 0 end-1] right [lrange $curve 1 end] {
+        lassign $left v1 c1
+        lassign $right v2 c2
+        set low [expr {max($v1, $from)}]
+        set high [expr {min($v2, $to)}]
+        if {$high <= $low} {
+            continue
+        }
+        set slope [expr {($c2 - $c1) / ($v2 - $v1)}]
+        set c_low [expr {$c1 + $slope * ($low - $v1)}]
+        set c_high [expr {$c1 + $slope * ($high - $v1)}]
+        set charge [expr {$charge + 0.5 * ($c_low + $c_high) * ($high - $low)}]
+    }
+    return [expr {$sign * $charge}]
 }
 
 # COMPARATOR AND PEDESTALS

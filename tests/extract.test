@@ -46,31 +46,52 @@ proc fitted {fit} {
 }
 
 test fit-classes {one slope and a charge for each class, of either sign} -body {
-    fitted [extract::class_fit [samples 13.9e-15 {first 0.12e-15 same -0.05e-15 opposite 0.31e-15}]]
+    fitted [extract::class_fit [samples 13.9e-15 {first 0.12e-15 same -0.05e-15 opposite 0.31e-15}] {first same opposite}]
 } -result {13.9000 0.1200 -0.0500 0.3100 0.0000}
 
 test fit-classes-swapped {the same charges in other classes come back in theirs} -body {
-    fitted [extract::class_fit [samples 13.9e-15 {first 0.31e-15 same 0.12e-15 opposite -0.05e-15}]]
+    fitted [extract::class_fit [samples 13.9e-15 {first 0.31e-15 same 0.12e-15 opposite -0.05e-15}] {first same opposite}]
 } -result {13.9000 0.3100 0.1200 -0.0500 0.0000}
 
 test fit-residual {a charge off its line shows as the residual} -body {
     set data [samples 13.9e-15 {first 0 same 0 opposite 0}]
     lset data 3 1 [expr {[lindex $data 3 1] + 0.4e-15}]
-    expr {[dict get [extract::class_fit $data] residual] > 0.2e-15}
+    expr {[dict get [extract::class_fit $data {first same opposite}] residual] > 0.2e-15}
 } -result 1
 
 test fit-class-missing {a class with no pulse fails} -body {
-    extract::class_fit {{64 1e-12 first} {32 5e-13 same} {16 2.5e-13 same}}
+    extract::class_fit {{32 5e-13 same} {16 2.5e-13 same}} {same opposite}
 } -returnCodes error -result {extract: no pulse of class opposite}
 
 test fit-class-garbled {an unknown class fails} -body {
-    extract::class_fit {{64 1e-12 first} {32 5e-13 later}}
-} -returnCodes error -result {extract: pulse class 'later' is none of first, same and opposite}
+    extract::class_fit {{64 1e-12 first} {32 5e-13 later}} {first same opposite}
+} -returnCodes error -result {extract: pulse class 'later' is none of first, same, opposite}
+
+# PLATE CHARGE
+set sloped {{0.3 4.0e-12} {0.85 4.4e-12} {1.4 4.8e-12}}
+
+test charge-flat {a flat curve gives C times the move} -body {
+    format %.4e [extract::plate_charge {{0.3 4.4e-12} {1.4 4.4e-12}} 0.5 0.7]
+} -result 8.8000e-13
+
+test charge-sloped {a sloped curve is integrated across its levels, either way} -body {
+    list [format %.5e [extract::plate_charge $sloped 0.75 0.95]] \
+        [format %.5e [extract::plate_charge $sloped 0.95 0.75]]
+} -result {8.80000e-13 -8.80000e-13}
+
+test charge-sloped-side {a move on one side of the middle level takes its own capacitance} -body {
+    format %.5e [extract::plate_charge $sloped 0.4 0.5]
+} -result 4.10909e-13
+
+test charge-outside {a level outside the curve fails} -body {
+    extract::plate_charge $sloped 0.2 0.5
+} -returnCodes error -result {extract: plate level 0.2 V lies outside the capacitance curve (0.3 to 1.4 V)}
 
 # FIGURES OF THE TRAINS
-# Plate readings of the project's trains for a plate of 4.4 pF, 1.76 uA from each
-# mirror, known charges per turn-on and a known memory of each mirror's probe
-proc readings {charges memory gaps} {
+# Plate readings of the project's trains for a plate of 4.4 pF at 0.85 V whose
+# capacitance rises k per volt, 1.76 uA from each mirror, known charges per turn-on
+# and a known memory of each mirror's probe
+proc readings {charges memory gaps {k 0.0}} {
     set schedule [extract::schedule $extract::trains]
     set capacitance 4.4e-12
     set step [expr {1.76e-6 * 7.8125e-9}]
@@ -94,13 +115,22 @@ proc readings {charges memory gaps} {
             if {[dict get $pulse after] eq "same"} {set scale [expr {1 + [dict get $memory $direction]}]}
             dict set slopes $index [expr {$sign * $scale * 1e-6}]
         }
-        set volts [expr {$volts + $sign * ($step * $scale * [dict get $pulse periods] + [dict get $charges $key]) / $capacitance}]
+        set charge [expr {$sign * ($step * $scale * [dict get $pulse periods] + [dict get $charges $key])}]
+        set start [expr {$volts - 0.85}]
+        set reach [expr {$start + 0.5 * $k * $start ** 2 + $charge / $capacitance}]
+        if {$k == 0} {
+            set volts [expr {0.85 + $reach}]
+        } else {
+            set volts [expr {0.85 + (sqrt(1 + 2 * $k * $reach) - 1) / $k}]
+        }
         incr index
     }
     lappend plate $volts
     set gap_list [lrepeat [llength $plate] 0.0]
     foreach {read gap} $gaps {lset gap_list $read $gap}
-    return [list $schedule $plate $gap_list $slopes $capacitance]
+    set curve [list [list 0.3 [expr {$capacitance * (1 - 0.55 * $k)}]] \
+        [list 1.4 [expr {$capacitance * (1 + 0.55 * $k)}]]]
+    return [list $schedule $plate $gap_list $slopes $curve]
 }
 
 set charges {source_first 0.1e-15 source_same -0.08e-15 source_opposite 0.05e-15
@@ -113,6 +143,21 @@ test figures-charges {the charges per class come back from the plate readings} -
         format %.3f [expr {[dict get $figures $name] * 1e15}]
     }
 } -result {0.100 -0.080 0.050 -0.120 0.020 0.110}
+
+test figures-charges-sloped {the charges come back from a plate whose capacitance rises 2 % per volt} -body {
+    set figures [extract::train_figures {*}[readings $charges {source 0 sink 0} {} 0.02]]
+    lmap name {source_charge_first source_charge_same source_charge_opposite
+            sink_charge_first sink_charge_same sink_charge_opposite} {
+        format %.3f [expr {[dict get $figures $name] * 1e15}]
+    }
+} -result {0.100 -0.080 0.050 -0.120 0.020 0.110}
+
+test figures-charges-memory {the first pulse's charge comes back past the probe's memory} -body {
+    set figures [extract::train_figures {*}[readings $charges {source -0.003 sink 0.001} {} 0.02]]
+    lmap name {source_charge_first sink_charge_first} {
+        format %.3f [expr {[dict get $figures $name] * 1e15}]
+    }
+} -result {0.100 -0.120}
 
 test figures-current {the pulse current comes back} -body {
     set figures [extract::train_figures {*}[readings $charges {source 0 sink 0} {}]]
@@ -132,14 +177,14 @@ test figures-gap-worst {the worst dump-to-plate difference keeps its sign, in ei
 } -result {-0.0021 -0.0021}
 
 test figures-garbled {a plate reading that is no number fails} -body {
-    lassign [readings $charges {source 0 sink 0} {}] schedule plate gaps slopes capacitance
+    lassign [readings $charges {source 0 sink 0} {}] schedule plate gaps slopes curve
     lset plate 4 nan
-    extract::train_figures $schedule $plate $gaps $slopes $capacitance
+    extract::train_figures $schedule $plate $gaps $slopes $curve
 } -returnCodes error -result {extract: plate reading 'nan' is not a number}
 
 test figures-short {a plate reading missing fails} -body {
-    lassign [readings $charges {source 0 sink 0} {}] schedule plate gaps slopes capacitance
-    extract::train_figures $schedule [lrange $plate 1 end] $gaps $slopes $capacitance
+    lassign [readings $charges {source 0 sink 0} {}] schedule plate gaps slopes curve
+    extract::train_figures $schedule [lrange $plate 1 end] $gaps $slopes $curve
 } -returnCodes error -match glob -result {extract: * plate readings for * read edges}
 
 test rows-parsed {tagged lines give their numbers} -body {
