@@ -13,12 +13,16 @@ namespace eval extract {
     # transistor tester's threshold search.
     variable edge_delay_ns 0.41
 
-    # Pulse trains of the charge and memory run, each {input volts, {mirror periods ...}}
+    # Pulse trains of the charge and memory run, each {sampled volts, {mirror periods
+    # ...}, input volts after the sample}. The second 64-period pulse of the trains that
+    # alternate covers the levels of the probe after seven pulses, and the input moves
+    # one clock after track falls, so that both see the same voltage across the open
+    # sample switch.
     variable trains {
-        {0.46 {source 64 source 32 source 16 source 8 source 4 source 2 source 1 source 64}}
-        {0.857 {source 64 sink 32 source 16 sink 8 source 4 sink 2 source 1}}
-        {1.24 {sink 64 sink 32 sink 16 sink 8 sink 4 sink 2 sink 1 sink 64}}
-        {0.843 {sink 64 source 32 sink 16 source 8 sink 4 source 2 sink 1}}
+        {0.46 {source 64 source 32 source 16 source 8 source 4 source 2 source 1 source 64} 0.46}
+        {0.854 {source 1 source 64 sink 32 source 16 sink 8 source 4 sink 2 source 1} 0.46}
+        {1.24 {sink 64 sink 32 sink 16 sink 8 sink 4 sink 2 sink 1 sink 64} 1.24}
+        {0.846 {sink 1 sink 64 source 32 sink 16 source 8 sink 4 source 2 sink 1} 1.24}
     }
 }
 
@@ -212,9 +216,10 @@ vdump dump 0 %s
 # The core with free plates at the centre codes, its enables, strobe and track from
 # bench sources through kit buffers at the sequencer's edge times. Four pulse trains,
 # each after 64 clocks of tracking: seven source pulses of 64 down to 1 period and a
-# 64-period probe, the same for the sink, and two trains that alternate from either
-# mirror. Each pulse's charge is the plate capacitance times the plate's move from
-# its turn-on edge to the next one, which takes in its strobe as in a conversion.
+# 64-period probe, the same for the sink, and two trains that start with one short
+# and one 64-period pulse of a mirror and then alternate. Each pulse's charge comes
+# from the plate's move from its turn-on edge to the next one, which takes in its
+# strobe as in a conversion.
 
 # Clock edges of the trains as the sequencer times them. Track falls on the start
 # edge, the strobe rises two edges later and falls on the next, the decision is read
@@ -231,13 +236,16 @@ proc extract::schedule {trains {first_start 4} {track_clocks 64}} {
     set start $first_start
     set number 0
     foreach train $trains {
-        lassign $train volts steps
+        lassign $train volts steps held
         incr number
         if {[llength $steps] == 0 || [llength $steps] % 2} {
             error "extract: train $number has no whole list of pulses"
         }
         dict lappend events vin [list [expr {$start - $track_clocks}] $volts]
         dict lappend events track [list $start 0]
+        if {$held ne ""} {
+            dict lappend events vin [list [expr {$start + 1}] $held]
+        }
         dict lappend events strobe [list [expr {$start + 2}] 1] [list [expr {$start + 3}] 0]
         set on [expr {$start + 5}]
         set previous first
@@ -360,19 +368,6 @@ proc extract::pulses {dir header netlist root} {
         incr index
     }
 
-    # Plate slopes inside the 64-period pulses, 5 ns after the edge that turns them on
-    # and 5 ns before the one that turns them off
-    set index 0
-    foreach pulse [dict get $schedule pulses] {
-        if {[dict get $pulse periods] == 64} {
-            set from [format %.4fn [expr {[dict get $pulse on] * $clock_ns + 5}]]
-            set to [format %.4fn [expr {[dict get $pulse off] * $clock_ns - 5}]]
-            append control "meas tran from_$index find v(xcore.vc) at=$from\n"
-            append control "meas tran to_$index find v(xcore.vc) at=$to\n"
-            append control "echo @@slope $index \$&from_$index \$&to_$index\n"
-        }
-        incr index
-    }
     set deck [deck $dir trains $header $netlist $root [train_body $schedule] $control 1]
     set lines [simulate $deck]
 
@@ -386,17 +381,12 @@ proc extract::pulses {dir header netlist root} {
     if {[llength $plate] != [llength [dict get $schedule reads]]} {
         error "extract: $deck read the plate [llength $plate] times, not [llength [dict get $schedule reads]]"
     }
-    set slopes [dict create]
-    foreach row [rows $lines @@slope 3 $deck] {
-        lassign $row index from to
-        dict set slopes $index [expr {$to - $from}]
-    }
     set levels {}
     for {set step 0} {$step <= 20} {incr step} {
         lappend levels [format %.2f [expr {0.3 + 0.06 * $step}]]
     }
     set curve [capacitance $dir $header $netlist $root $levels]
-    return [train_figures $schedule $plate $gaps $slopes $curve]
+    return [train_figures $schedule $plate $gaps $curve]
 }
 
 # Charges, fits, memory and dump-to-plate differences from the plate readings.
@@ -406,19 +396,20 @@ proc extract::pulses {dir header netlist root} {
 # the pulse's own direction.
 #
 # The curve comes from small-signal runs and is good to about 0.1 % over the span,
-# which is 0.9 fC on a 64-period pulse. So the line Q = a N + q after a pulse of the
-# same mirror and after one of the other is fitted to the pulses of up to 16 periods,
-# which move the plate 50 mV at most, and the first pulse after tracking is compared
-# with the probe that covers the same levels: q_first = Q_first - (Q_probe - q_same)
-# / (1 + M), with M the probe's memory.
-proc extract::train_figures {schedule plate gaps slopes curve} {
+# which is 0.9 fC on a 64-period pulse. So the line Q = a N + q of each class (first
+# after tracking, after the same mirror, after the other) is fitted to the pulses of
+# up to 16 periods, which move the plate 50 mV at most, and the memory compares the
+# probe after seven pulses with the 64-period pulse after one, over the same levels.
+# With m the change per pulse and r the ratio of their charges less q, r = (1 + 7 m)
+# / (1 + m).
+proc extract::train_figures {schedule plate gaps curve} {
     variable clock_ns
     set pulses [dict get $schedule pulses]
     set count [llength [dict get $schedule reads]]
     if {[llength $plate] != $count || [llength $gaps] != $count} {
         error "extract: [llength $plate] plate readings for $count read edges"
     }
-    foreach value [concat $plate $gaps [dict values $slopes] {*}$curve] {
+    foreach value [concat $plate $gaps {*}$curve] {
         if {![is_number $value]} {
             error "extract: plate reading '$value' is not a number"
         }
@@ -435,7 +426,7 @@ proc extract::train_figures {schedule plate gaps slopes curve} {
             [lindex $plate [expr {$read + 1}]]]}]
         lappend charges $charge
         set periods [dict get $pulse periods]
-        if {$periods <= 16 && [dict get $pulse after] ne "first"} {
+        if {$periods <= 16} {
             dict lappend small $direction [list $periods $charge [dict get $pulse after]]
         }
         set gap [lindex $gaps $read]
@@ -447,34 +438,29 @@ proc extract::train_figures {schedule plate gaps slopes curve} {
     set result [dict create plate_capacitance [expr {[plate_charge $curve 0.84 0.86] / 0.02}] \
         dump_error $worst_gap]
     foreach direction {source sink} {
-        set fit [class_fit [dict get $small $direction] {same opposite}]
+        set fit [class_fit [dict get $small $direction] {first same opposite}]
         dict set result ${direction}_pulse_current [expr {[dict get $fit slope] / ($clock_ns * 1e-9)}]
-        dict set result ${direction}_charge_same [dict get $fit same]
-        dict set result ${direction}_charge_opposite [dict get $fit opposite]
+        foreach class {first same opposite} {
+            dict set result ${direction}_charge_$class [dict get $fit $class]
+        }
         dict set result ${direction}_residual [dict get $fit residual]
 
-        lassign [memory_pulses $pulses $direction] probe fresh
-        foreach index [list $probe $fresh] {
-            if {![dict exists $slopes $index]} {
-                error "extract: no slope inside $direction pulse $index"
-            }
+        lassign [memory_pulses $pulses $direction] probe reference
+        set same [dict get $fit same]
+        set ratio [expr {([lindex $charges $probe] - $same) / ([lindex $charges $reference] - $same)}]
+        if {$ratio <= 0 || $ratio >= 7} {
+            error "extract: the $direction probe's charge is [format %.4g $ratio] times its reference's"
         }
-        set ratio [expr {double([dict get $slopes $probe]) / [dict get $slopes $fresh]}]
-        if {$ratio <= 0} {
-            error "extract: the $direction probe moved the plate against its fresh pulse"
-        }
-        set memory [expr {$ratio - 1}]
-        dict set result ${direction}_memory_total $memory
-        dict set result ${direction}_memory [expr {$memory / 7.0}]
-        dict set result ${direction}_charge_first [expr {[lindex $charges $fresh]
-            - ([lindex $charges $probe] - [dict get $fit same]) / $ratio}]
+        set memory [expr {($ratio - 1) / (7 - $ratio)}]
+        dict set result ${direction}_memory $memory
+        dict set result ${direction}_memory_total [expr {7 * $memory}]
     }
     return $result
 }
 
-# The 64-period probe that follows seven pulses of one mirror, and the first pulse
-# of a train that starts with that mirror from the probe's own level. Returns their
-# indexes.
+# The 64-period probe that follows seven pulses of one mirror, and the 64-period
+# pulse that follows a single pulse of that mirror at the start of another train.
+# Returns their indexes.
 proc extract::memory_pulses {pulses direction} {
     set trains [dict create]
     set index 0
@@ -483,29 +469,27 @@ proc extract::memory_pulses {pulses direction} {
         incr index
     }
     set probe ""
-    set fresh ""
+    set reference ""
     dict for {train entries} $trains {
         set directions {}
         foreach entry $entries {
             lappend directions [dict get [lindex $entry 1] direction]
         }
-        lassign [lindex $entries 0] first_index first
-        lassign [lindex $entries end] last_index last
         if {[llength $entries] == 8 && [lsort -unique $directions] eq $direction} {
-            set probe $last_index
-        } elseif {[dict get $first direction] eq $direction} {
-            set fresh $first_index
+            set probe [lindex $entries end 0]
+        } elseif {[lrange $directions 0 1] eq [list $direction $direction]} {
+            set reference [lindex $entries 1 0]
         }
     }
-    if {$probe eq "" || $fresh eq ""} {
-        error "extract: the trains hold no $direction probe after seven pulses or no fresh $direction pulse"
+    if {$probe eq "" || $reference eq ""} {
+        error "extract: the trains hold no $direction probe after seven pulses or no $direction pulse after one"
     }
-    foreach index [list $probe $fresh] {
+    foreach index [list $probe $reference] {
         if {[dict get [lindex $pulses $index] periods] != 64} {
             error "extract: $direction pulse $index of the memory run is not 64 periods"
         }
     }
-    return [list $probe $fresh]
+    return [list $probe $reference]
 }
 
 # Least squares of Q = a N + q with one q for each class of the previous pulse

@@ -89,15 +89,14 @@ test charge-outside {a level outside the curve fails} -body {
 
 # FIGURES OF THE TRAINS
 # Plate readings of the project's trains for a plate of 4.4 pF at 0.85 V whose
-# capacitance rises k per volt, 1.76 uA from each mirror, known charges per turn-on
-# and a known memory of each mirror's probe
+# capacitance rises k per volt, 1.76 uA from each mirror, known charges per turn-on,
+# and a 64-period pulse's current moved by the given memory per earlier pulse of its
+# mirror in the train
 proc readings {charges memory gaps {k 0.0}} {
     set schedule [extract::schedule $extract::trains]
     set capacitance 4.4e-12
     set step [expr {1.76e-6 * 7.8125e-9}]
     set plate {}
-    set slopes [dict create]
-    set index 0
     set volts 0.0
     set train 0
     foreach pulse [dict get $schedule pulses] {
@@ -105,6 +104,7 @@ proc readings {charges memory gaps {k 0.0}} {
             if {$train} {lappend plate $volts}
             set train [dict get $pulse train]
             set volts [lindex $extract::trains [expr {$train - 1}] 0]
+            set earlier {source 0 sink 0}
         }
         lappend plate $volts
         set direction [dict get $pulse direction]
@@ -112,9 +112,9 @@ proc readings {charges memory gaps {k 0.0}} {
         set key ${direction}_[dict get $pulse after]
         set scale 1.0
         if {[dict get $pulse periods] == 64} {
-            if {[dict get $pulse after] eq "same"} {set scale [expr {1 + [dict get $memory $direction]}]}
-            dict set slopes $index [expr {$sign * $scale * 1e-6}]
+            set scale [expr {1 + [dict get $memory $direction] * [dict get $earlier $direction]}]
         }
+        dict incr earlier $direction
         set charge [expr {$sign * ($step * $scale * [dict get $pulse periods] + [dict get $charges $key])}]
         set start [expr {$volts - 0.85}]
         set reach [expr {$start + 0.5 * $k * $start ** 2 + $charge / $capacitance}]
@@ -123,14 +123,13 @@ proc readings {charges memory gaps {k 0.0}} {
         } else {
             set volts [expr {0.85 + (sqrt(1 + 2 * $k * $reach) - 1) / $k}]
         }
-        incr index
     }
     lappend plate $volts
     set gap_list [lrepeat [llength $plate] 0.0]
     foreach {read gap} $gaps {lset gap_list $read $gap}
     set curve [list [list 0.3 [expr {$capacitance * (1 - 0.55 * $k)}]] \
         [list 1.4 [expr {$capacitance * (1 + 0.55 * $k)}]]]
-    return [list $schedule $plate $gap_list $slopes $curve]
+    return [list $schedule $plate $gap_list $curve]
 }
 
 set charges {source_first 0.1e-15 source_same -0.08e-15 source_opposite 0.05e-15
@@ -152,23 +151,17 @@ test figures-charges-sloped {the charges come back from a plate whose capacitanc
     }
 } -result {0.100 -0.080 0.050 -0.120 0.020 0.110}
 
-test figures-charges-memory {the first pulse's charge comes back past the probe's memory} -body {
-    set figures [extract::train_figures {*}[readings $charges {source -0.003 sink 0.001} {} 0.02]]
-    lmap name {source_charge_first sink_charge_first} {
-        format %.3f [expr {[dict get $figures $name] * 1e15}]
-    }
-} -result {0.100 -0.120}
-
 test figures-current {the pulse current comes back} -body {
     set figures [extract::train_figures {*}[readings $charges {source 0 sink 0} {}]]
     list [format %.4f [expr {[dict get $figures source_pulse_current] * 1e6}]] \
         [format %.4f [expr {[dict get $figures sink_pulse_current] * 1e6}]]
 } -result {1.7600 1.7600}
 
-test figures-memory {a probe 0.3 % low and one 0.1 % high, each against its own fresh pulse} -body {
-    set figures [extract::train_figures {*}[readings $charges {source -0.003 sink 0.001} {}]]
-    list [format %.5f [dict get $figures source_memory_total]] [format %.5f [dict get $figures sink_memory_total]]
-} -result {-0.00300 0.00100}
+test figures-memory {memories of -0.04 % and +0.015 % a pulse, past the charges per turn-on} -body {
+    set figures [extract::train_figures {*}[readings $charges {source -0.0004 sink 0.00015} {} 0.02]]
+    list [format %.6f [dict get $figures source_memory]] [format %.6f [dict get $figures sink_memory]] \
+        [format %.5f [dict get $figures source_memory_total]] [format %.5f [dict get $figures sink_memory_total]]
+} -result {-0.000400 0.000150 -0.00280 0.00105}
 
 test figures-gap-worst {the worst dump-to-plate difference keeps its sign, in either order} -body {
     set first [extract::train_figures {*}[readings $charges {source 0 sink 0} {3 0.0012 10 -0.0021}]]
@@ -177,14 +170,14 @@ test figures-gap-worst {the worst dump-to-plate difference keeps its sign, in ei
 } -result {-0.0021 -0.0021}
 
 test figures-garbled {a plate reading that is no number fails} -body {
-    lassign [readings $charges {source 0 sink 0} {}] schedule plate gaps slopes curve
+    lassign [readings $charges {source 0 sink 0} {}] schedule plate gaps curve
     lset plate 4 nan
-    extract::train_figures $schedule $plate $gaps $slopes $curve
+    extract::train_figures $schedule $plate $gaps $curve
 } -returnCodes error -result {extract: plate reading 'nan' is not a number}
 
 test figures-short {a plate reading missing fails} -body {
-    lassign [readings $charges {source 0 sink 0} {}] schedule plate gaps slopes curve
-    extract::train_figures $schedule [lrange $plate 1 end] $gaps $slopes $curve
+    lassign [readings $charges {source 0 sink 0} {}] schedule plate gaps curve
+    extract::train_figures $schedule [lrange $plate 1 end] $gaps $curve
 } -returnCodes error -match glob -result {extract: * plate readings for * read edges}
 
 test rows-parsed {tagged lines give their numbers} -body {
