@@ -11,6 +11,9 @@ B 4 -80 -60 80 60 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=out dir=inout}
 L 4 80 -40 100 -40 {}
 T {out} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=dump dir=inout}
+L 4 80 -20 100 -20 {}
+T {dump} 75 -26 0 1 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=en dir=in}
 L 4 -100 -20 -80 -20 {}
 T {en} -75 -26 0 0 0.2 0.2 {}
