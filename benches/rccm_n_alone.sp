@@ -15,12 +15,13 @@ Cref vdda ref 1p
 Venable en_s 0 DC {vdd} PULSE(0 {vdd} 20n 100p 100p 1u 2u)
 Renable en_s en 1k
 
-* MIRROR INTO A HELD PLATE
-Xsink out en ref vdda 0 rccm_n
+* MIRROR INTO A HELD PLATE, DUMP AT THE PLATE LEVEL
+Xsink out dump en ref vdda 0 rccm_n
 Vsink out plate 0
 Xplate plate 0 sky130_fd_pr__cap_mim_m3_1 W=44.72 L=44.72 MF=1
 Vhold hold 0 0.85
 Rhold hold plate 1
+Rdump hold dump 1
 
 .control
 set num_threads=1
