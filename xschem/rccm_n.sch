@@ -136,15 +136,17 @@ The incoming gate always closes before the outgoing one opens, and the sequence 
 rising one with out and dump exchanged, so the channel charge that an edge takes from the plate comes back on the other.} 1560 -670 0 0 0.18 0.18 {}
 C {devices/iopin.sym} 1620 -540 2 0 {name=p4 lab=out}
 C {devices/iopin.sym} 2020 -540 2 0 {name=p5 lab=dump}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1700 -450 0 0 {name=SOn L=0.9 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1700 -450 0 0 {name=SOn L=0.9 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -450 0 1 {name=l303 sig_type=std_logic lab=so}
 C {devices/lab_pin.sym} 1720 -450 0 0 {name=l304 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1720 -480 0 0 {name=l305 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1720 -420 0 0 {name=l306 sig_type=std_logic lab=d}
 T {native thick oxide, conducts at mid-span where a
 1.8 V device is near off: the gate drops at most
-9.3 mV at 2 uA (ss, -40 C, 1.62 V). At L = 0.5 it
-leaked 3 nA into out at ff, 125 C, and at 0.9 pA} 1740 -500 0 0 0.15 0.15 {}
+9.8 mV at 2 uA (ss, -40 C, 1.62 V). At L = 0.5 it
+leaked 3 nA into out at ff, 125 C, at 0.9 about 20 pA.
+At W = 1.5, q with dump 2.5 mV off the plate reached
+0.16 fC (ss, -40 C, 0.45 V), at 1.1 it is 0.13 fC} 1740 -520 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=SOp L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -300 0 1 {name=l307 sig_type=std_logic lab=sob}
 C {devices/lab_pin.sym} 1720 -300 0 0 {name=l308 sig_type=std_logic lab=vdda}
@@ -152,7 +154,7 @@ C {devices/lab_pin.sym} 1720 -270 0 0 {name=l309 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1720 -330 0 0 {name=l310 sig_type=std_logic lab=d}
 T {carries the top of the span, where the
 native one is nearly off, at minimum L} 1740 -290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2100 -450 0 0 {name=SDn L=0.9 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2100 -450 0 0 {name=SDn L=0.9 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2080 -450 0 1 {name=l311 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 2120 -450 0 0 {name=l312 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 2120 -480 0 0 {name=l313 sig_type=std_logic lab=dump}
