@@ -144,18 +144,18 @@ foreach out 0.45 0.85 1.25
   let phase_src = 180 / pi * cph(loop_src)
   let phase_snk = 180 / pi * cph(loop_snk)
 
-* The unity-gain crossing is found by a search; meas misreported it inside the loop.
+* The unity-gain crossing is found by a search, because meas misreported it inside the loop.
   let ugf_src = 0
   let ugf_snk = 0
   let ph_src = 0
   let ph_snk = 0
   let i = 0
-  while i < length(freq) - 1
-    if ugf_src = 0 & mag_src[i] >= 1 & mag_src[i + 1] < 1
+  while i lt length(freq) - 1
+    if ugf_src = 0 & mag_src[i] ge 1 & mag_src[i + 1] lt 1
       let ugf_src = freq[i]
       let ph_src = phase_src[i]
     end
-    if ugf_snk = 0 & mag_snk[i] >= 1 & mag_snk[i + 1] < 1
+    if ugf_snk = 0 & mag_snk[i] ge 1 & mag_snk[i + 1] lt 1
       let ugf_snk = freq[i]
       let ph_snk = phase_snk[i]
     end
@@ -168,7 +168,7 @@ foreach out 0.45 0.85 1.25
   let sink_pm[k] = 180 + ph_snk
   let source_ugf[k] = ugf_src
   let sink_ugf[k] = ugf_snk
-* The plate floats, so the loop gain falls below a few hundred hertz; its plateau stands for the DC gain.
+* The plate floats, so the loop gain falls below a few hundred hertz, and its plateau stands for the DC gain.
   let source_gain[k] = db(maximum(mag_src))
   let sink_gain[k] = db(maximum(mag_snk))
   let k = k + 1
@@ -183,7 +183,7 @@ let source_ugf_mhz = maximum(source_ugf) / 1e6
 let sink_ugf_mhz = maximum(sink_ugf) / 1e6
 let source_dc_gain_db = minimum(source_gain)
 let sink_dc_gain_db = minimum(sink_gain)
-if settled > 0
+if settled gt 0
   echo "source_pm_deg = $&source_pm_deg"
   echo "sink_pm_deg = $&sink_pm_deg"
   echo "source_ugf_mhz = $&source_ugf_mhz"
