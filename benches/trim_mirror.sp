@@ -33,10 +33,11 @@ Ren ens en 1k
 Xtrim iref src_trim snk_trim g4 g3 g2 g1 g0 r3 r2 r1 r0 vdda 0 trim_mirror
 Vsrcref src_ref src_trim 0
 Vsnkref snk_trim snk_ref 0
-Xsource out_src en src_ref vdda 0 rccm_p
-Xsink out_snk en snk_ref vdda 0 rccm_n
+Xsource out_src dump en src_ref vdda 0 rccm_p
+Xsink out_snk dump en snk_ref vdda 0 rccm_n
 Vsource out_src 0 0.85
 Vsink out_snk 0 0.85
+Vdump dump 0 0.85
 
 .control
 set num_threads=1

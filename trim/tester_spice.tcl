@@ -298,8 +298,8 @@ echo @@threshold $low_plates $high_plates
 }
 
 # Source and sink output currents in uA, at the current codes, with the
-# enable on and both outputs held at the threshold level through bench
-# sources: the mirrors as they start the first pulse after tracking.
+# enable on and both outputs and the dump node held at the threshold level
+# through bench sources: the mirrors as they start the first pulse after tracking.
 proc tester_spice::mirrors {name} {
     upvar #0 ::tester_spice::${name}::state state
     set params [format {
@@ -319,10 +319,11 @@ vratio0 r0 0 {vdd*%d}
 venable en_source 0 {vdd}
 renable en_source en 1k
 xtrim iref src_ref snk_ref g4 g3 g2 g1 g0 r3 r2 r1 r0 vdda 0 trim_mirror
-xsource out_source en src_ref vdda 0 rccm_p
-xsink out_sink en snk_ref vdda 0 rccm_n
+xsource out_source dump en src_ref vdda 0 rccm_p
+xsink out_sink dump en snk_ref vdda 0 rccm_n
 vsource out_source 0 0.85
 vsink out_sink 0 0.85
+vdump dump 0 0.85
 } {*}[bits [dict get $state gain] 5] {*}[bits [dict get $state ratio] 4]]
     set control {
 op

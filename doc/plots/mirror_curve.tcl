@@ -33,10 +33,11 @@ vg4 g4 0 {supply}
 vratio3 r3 0 {supply}
 venable en 0 {supply}
 xtrim iref src_ref snk_ref g4 0 0 0 0 r3 0 0 0 vdda 0 trim_mirror
-xsource out_source en src_ref vdda 0 rccm_p
-xsink out_sink en snk_ref vdda 0 rccm_n
+xsource out_source dump en src_ref vdda 0 rccm_p
+xsink out_sink dump en snk_ref vdda 0 rccm_n
 vsource out_source 0 0.85
 vsink out_sink 0 0.85
+vdump dump 0 0.85
 .control
 set num_threads=1
 set wr_singlescale
