@@ -83,3 +83,32 @@ proc place {def x y} {
 proc span {nf l} {expr {$nf * ($l + 0.29) + 0.29}}
 proc stripe {x nf l j} {expr {$x - ($nf * ($l + 0.29) + 0.29) / 2.0 + 0.145 + $j * ($l + 0.29)}}
 proc finger {x nf l i} {expr {[stripe $x $nf $l $i] + 0.145 + $l / 2.0}}
+
+# As generate, for device types whose gate layer generate does not look for,
+# such as nnfet, the gate of the native nfet_03v3_nvt
+proc n_generate {type args} {
+    set key [list $type {*}$args]
+    if {[info exists ::generated($key)]} {
+        return $::generated($key)
+    }
+    set top [cellname list self]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type probe guard 0 {*}$::device_options {*}$args
+    select top cell
+    edit
+    select cell probe
+    set def [instance list celldef]
+    delete
+    load $def
+    box values -200um -200um 200um 200um
+    select area nnfet,mvnnfet,mvnfet,mvpfet
+    lassign [select bbox] x1 y1 x2 y2
+    if {$x1 >= $x2} {
+        error "no native or thick-oxide gate in $def"
+    }
+    set ::origin($def) [list [magic::i2u [expr {($x1 + $x2) / 2.0}]] [magic::i2u [expr {($y1 + $y2) / 2.0}]]]
+    select clear
+    load $top
+    set ::generated($key) $def
+    return $def
+}
