@@ -15,13 +15,6 @@ proc dummy {type w l} {
     list $type $w $l 1 [list $bulk $bulk] $bulk
 }
 
-# MOS CAPACITORS
-# CF on ref and CR on rep, under C1
-set rows [list \
-    [list tap {nfet_01v8_lvt 20 20 6 {vssa vssa vssa vssa vssa vssa vssa} ref} tap] \
-    [list tap {nfet_01v8_lvt 20 20 6 {vssa vssa vssa vssa vssa vssa vssa} rep} tap] \
-]
-
 # COMMON CENTROID STACKS
 # M1 (reference) and M2 (copy) units in ABBA over two rows for each level of the stacks,
 # M1a and M2a in the lower two. A dummy of L = 20 with every terminal on vssa closes each row.
@@ -30,69 +23,28 @@ set lowercopy {nfet_01v8 8 20 2 {vssa stack_copy vssa} ref}
 set upperref {nfet_01v8 8 20 2 {stack_ref a stack_ref} ref}
 set uppercopy {nfet_01v8 8 20 2 {stack_copy b stack_copy} ref}
 set stackdummy [dummy nfet_01v8 8 20]
-lappend rows \
+set rows [list \
     [list tap $stackdummy $lowerref $lowercopy $stackdummy tap] \
     [list tap $stackdummy $lowercopy $lowerref $stackdummy tap] \
     [list tap $stackdummy $upperref $uppercopy $stackdummy tap] \
-    [list tap $stackdummy $uppercopy $upperref $stackdummy tap]
+    [list tap $stackdummy $uppercopy $upperref $stackdummy tap] \
+]
 
-# AMPLIFIER LOADS
-# M9/M10 and R9/R10 each as ABBA fingers of half width about a shared source.
+# AMPLIFIER LOADS AND DIODE TOP
+# M9/M10 as ABBA fingers of half width about a shared source, M3 in eight fingers.
 set loaddummy [dummy nfet_01v8_lvt 0.5 8]
 lappend rows [list tap \
     {nfet_01v8 1 2 1 {pb vssa} ref} \
-    {nfet_01v8 0.5 4 1 {dump vssa} dump} \
     tap $loaddummy {nfet_01v8_lvt 0.5 8 4 {mirror vssa amp vssa mirror} mirror} $loaddummy \
-    tap $loaddummy {nfet_01v8_lvt 0.5 8 4 {rep_mirror vssa rep vssa rep_mirror} rep_mirror} $loaddummy tap]
+    tap {nfet_01v8_lvt 5 0.5 8 {a ref a ref a ref a ref a} ref} tap]
 
-# NMOS CASCODES AND SWITCHES
-# The gate switches, I1 and I2 at the left end, next to M4 and M5, each pfet in the row
-# above over its nfet (the space there stands for U1 and U2). Wiring on these nets and on
-# go and gd moves the mirror's memory figure: the first cut, with every spine at the right,
-# moved it by 9 %. M4 and M5 share the source b in one diffusion between two dummies, and
-# R2 is split in two fingers about a tap column.
-set cascodedummy [dummy nfet_01v8_lvt 8 2]
-set inverter {nfet_01v8 0.5 0.15 1}
-lappend rows [list tap \
-    {nfet_01v8_lvt 2 0.15 1 {go amp} ao} \
-    {nfet_01v8_lvt 2 0.15 1 {go go_switch} dl2b} \
-    {nfet_01v8_lvt 4 0.15 1 {go_switch rep} enp} \
-    {nfet_01v8_lvt 2 0.15 1 {gd amp} dl1b} \
-    {nfet_01v8_lvt 2 0.15 1 {gd gd_switch} dl2} \
-    {nfet_01v8_lvt 4 0.15 1 {gd_switch rep} enb} \
-    {nfet_01v8 1 2 2 {go - vssa} {dl2b enb}} \
-    {nfet_01v8 1 0.15 1 {gd gd_pulldown} dl2} \
-    {nfet_01v8 1 0.15 1 {gd_pulldown vssa} enp} \
-    tap \
-    [concat $inverter {{enb vssa} en}] [concat $inverter {{enp vssa} enb}] \
-    tap \
-    $cascodedummy {nfet_01v8_lvt 8 2 2 {out b dump} {go gd}} $cascodedummy \
-    {nfet_01v8_lvt 8 2 1 {rep_diode br} rep} \
-    {nfet_01v8_lvt 5 0.5 8 {a ref a ref a ref a ref a} ref} \
-    tap {nfet_01v8 8 14 1 {vssa br} ref} tap {nfet_01v8 8 14 1 {br vssa} ref} tap]
-
-# PMOS SWITCHES AND AMPLIFIERS
-# One well on vdda. The input pairs M7/M8 and R7/R8 as ABBA fingers about their tails.
-set inverter {pfet_01v8 1 0.15 1}
+# PMOS BIAS AND INPUT PAIR
+# One well on vdda. The input pair M7/M8 as ABBA fingers about its tail.
 set pairdummy [dummy pfet_01v8 2 4]
 lappend rows [list tap \
-    {pfet_01v8_hvt 1 0.15 1 {amp go} aob} \
-    {pfet_01v8_hvt 1 0.15 1 {go_switch go} dl2} \
-    {pfet_01v8_hvt 4 0.15 1 {rep go_switch} enb} \
-    {pfet_01v8_hvt 1 0.15 1 {amp gd} dl1} \
-    {pfet_01v8_hvt 1 0.15 1 {gd_switch gd} dl2b} \
-    {pfet_01v8_hvt 4 0.15 1 {rep gd_switch} enp} \
-    {space 7.83} \
-    tap \
-    [concat $inverter {{enb vdda} en}] [concat $inverter {{enp vdda} enb}] \
-    tap \
-    {pfet_01v8_lvt 5 4 2 {vdda dump vdda} pb} \
     {pfet_01v8_lvt 1 4 1 {tail vdda} pb} \
     {pfet_01v8_lvt 1 4 1 {pb vdda} pb} \
-    {pfet_01v8_lvt 4 4 1 {rep_diode vdda} rep_diode} \
-    {pfet_01v8_lvt 2 4 1 {rep_tail vdda} pb} \
     tap $pairdummy {pfet_01v8 2 4 4 {mirror tail amp tail mirror} {a b b a}} $pairdummy \
-    tap $pairdummy {pfet_01v8 2 4 4 {rep_mirror rep_tail rep rep_tail rep_mirror} {a br br a}} $pairdummy \
     tap]
 
 # FLOORPLAN
@@ -156,17 +108,17 @@ for {set k 0} {$k < $nrows} {incr k} {
 }
 set ytop [expr {$cursor + 0.3}]
 
-# Nets on more than one track, and every port or probed net, get a metal 3 spine. vdda,
-# ref, vssa, out and amp run over the right end of the rows, clear of C1, with ref between
-# the supplies. Every other spine runs beside its own vias.
+# Nets on more than one track, and the probed nets a and b, get a metal 3 spine. vssa, ref,
+# vdda and amp run over the right end of the rows, right of C1, with ref between the
+# supplies. b's spine rises to M4's source, and every other spine runs beside its own vias.
 set count [dict create]
 foreach key [array names track] {
     foreach net [dict keys $track($key)] {dict incr count $net}
 }
-set bank {vdda ref vssa out amp}
+set bank {vssa ref vdda amp}
 set local {}
 dict for {net n} $count {
-    if {$net ni $bank && ($n > 1 || $net in {en a b go ao aob gd rep enb dl1 dl1b dl2 dl2b})} {
+    if {$net ni $bank && ($n > 1 || $net in {a b})} {
         lappend local $net
     }
 }
@@ -241,101 +193,314 @@ for {set k 0} {$k < $nrows} {incr k} {
     }
 }
 
-# DELAY CHAIN
-# D1 to D3 and E1 to E5 as one strip over the top channel, each pfet over its nfet with the
-# gates joined straight across and each output carried in metal 2 to the next input, so
-# that the weak delay inverters drive little more than the next gate. E6 and E7 (aob, ao)
-# follow at its end. enb comes in, and the outputs that the switches need leave on spines
-# that start in the strip.
-set chain {
-    delay1 {0.42 0.42 0.15} delay2 {0.42 0.42 0.15} dl1 {0.42 0.42 0.15} dl1b {0.5 1 0.15}
-    chain2 {0.5 1 0.15} chain3 {0.5 1 0.15} dl2 {0.5 1 0.15} dl2b {0.5 1 0.15}
-    aob {0.5 1 0.15} ao {0.5 1 0.15}
+# ENABLE LOGIC AND STEERING
+# Standard-cell style, as in the source mirror: nfets hang from yn over a vssa rail, pfets
+# stand on yp under a vdda rail, and the nets run on metal 3 tracks in the band between
+# them, each track only as long as its users. M4 ends the block with the transmission gates
+# beside its drain, so that d is a few um of metal 2, and its gate takes amp from C1's top
+# plate in metal 4. The nfet half is as tall as M4.
+proc logicdevice {type w l} {
+    set options [expr {[string match p* $type] ? {topc 0 botc 1} : {}}]
+    set def [generate $type w $w l $l nf 1 {*}$options]
+    set ::width($def) $w
+    set ::length($def) $l
+    return $def
 }
-set ybase [expr {$ytop + 0.5}]          ;# vssa rail
-set yn [expr {$ybase + 1.0}]            ;# bottom of the nfets
-set yp [expr {$yn + 2.5}]               ;# bottom of the pfets
-set lane [expr {$yn + 1.3}]             ;# links from each output to the next input
-set exit [expr {$yn + 1.75}]            ;# spines leave the outputs here
-set x [expr {$x0 + 1.5}]
-set xstart $x
-set previous {}
-set input enb
-foreach {net size} $chain {
-    lassign $size wn wp l
-    if {$net eq "aob"} {set x [expr {$x + 0.6}]}   ;# room for the bridge beside dl2b's spine
-    set x [expr {$x + [span 1 $l] / 2.0}]
-    place [generate nfet_01v8 w $wn l $l nf 1] $x [expr {$yn + $wn / 2.0}]
-    place [generate pfet_01v8 w $wp l $l nf 1 topc 0 botc 1] $x [expr {$yp + $wp / 2.0}]
-    set xs [stripe $x 1 $l 0]
-    set xd [stripe $x 1 $l 1]
-    rect m1 [expr {$xs - 0.115}] [expr {$ybase + 0.25}] [expr {$xs + 0.115}] [expr {$yn + 0.1}]
-    rect m1 [expr {$xs - 0.115}] [expr {$yp + $wp - 0.1}] [expr {$xs + 0.115}] [expr {$yp + 1.75}]
-    rect m1 [expr {$x - 0.085}] [expr {$yn + $wn + 0.2}] [expr {$x + 0.085}] [expr {$yp - 0.2}]
-    rect m1 [expr {$x - 0.63}] [expr {$lane - 0.16}] [expr {$x + 0.085}] [expr {$lane + 0.16}]
-    via1 [expr {$x - 0.5}] $lane
-    via1 $xd [expr {$yn + $wn / 2.0}]
-    via1 $xd [expr {$yp + $wp / 2.0}]
-    rect m2 [expr {$xd - 0.14}] [expr {$yn + $wn / 2.0}] [expr {$xd + 0.14}] [expr {$yp + $wp / 2.0}]
-    if {$previous eq ""} {
-        via2 [expr {$x - 0.5}] $lane
-        set spine($input) [expr {$x - 0.5}]
-        lappend ends($input) $lane
-    } elseif {$net eq "aob"} {
-        # E6 takes dl1 over a metal 3 bridge above the strip, clear of the spines below it
-        set bridge [expr {$yp + 2.6}]
-        via2 [expr {$x - 0.5}] $lane
-        rect m3 [expr {$x - 0.7}] [expr {$lane - 0.2}] [expr {$x - 0.3}] [expr {$bridge + 0.2}]
-        rect m3 [expr {$spine(dl1) - 0.2}] [expr {$bridge - 0.2}] [expr {$x - 0.3}] [expr {$bridge + 0.2}]
-        lappend ends(dl1) $bridge
+
+proc use {net args} {
+    foreach x $args {dict lappend ::users $net $x}
+}
+
+proc drop {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# Metal 2 from a stripe's vias to its net's track
+proc line {net x ys} {
+    set ys [concat $ys $::yband($net)]
+    rect m2 [expr {$x - 0.14}] [expr {[tcl::mathfunc::min {*}$ys] - 0.13}] \
+        [expr {$x + 0.14}] [expr {[tcl::mathfunc::max {*}$ys] + 0.13}]
+    via2v $x $::yband($net)
+}
+
+# An nfet under a pfet of the same length, with one gate net. A supply stripe runs to its
+# rail, and two nets never share the x of a stripe.
+proc column {x n nstripes p pstripes gate} {
+    global yn yp ybase yrail draw
+    set l $::length($n)
+    if {$::length($p) != $l} {
+        error "column at $x: nfet and pfet of different lengths"
+    }
+    set xc [expr {$x + 0.645 + $l / 2.0}]
+    set ends [dict create]
+    foreach def [list $n $p] stripes [list $nstripes $pstripes] side {n p} {
+        set w $::width($def)
+        if {$draw} {
+            place $def $xc [expr {$side eq "n" ? $yn - $w / 2.0 : $yp + $w / 2.0}]
+        }
+        foreach net $stripes j {0 1} {
+            set xs [stripe $xc 1 $l $j]
+            if {$net eq "vssa"} {
+                if {$draw} {rect m1 [expr {$xs - 0.115}] [expr {$ybase + 0.3}] [expr {$xs + 0.115}] [expr {$yn - $w + 0.05}]}
+                continue
+            }
+            if {$net eq "vdda"} {
+                if {$draw} {rect m1 [expr {$xs - 0.115}] [expr {$yp + $w - 0.05}] [expr {$xs + 0.115}] [expr {$yrail + 0.1}]}
+                continue
+            }
+            # vias on the two stripes staggered where the device is tall enough
+            set offset [expr {0.21 + ($w > 0.9 ? 0.45 * $j : 0)}]
+            if {[dict exists $ends $xs] && [lindex [dict get $ends $xs] 0] ne $net} {
+                error "column at $x: $net and [lindex [dict get $ends $xs] 0] on one stripe"
+            }
+            dict lappend ends $xs $net $side $offset
+        }
+    }
+    dict for {xs vias} $ends {
+        set net [lindex $vias 0]
+        use $net $xs
+        if {$draw} {
+            set ys [lmap {name side offset} $vias {expr {$side eq "n" ? $yn - $offset : $yp + $offset}}]
+            foreach yv $ys {via1 $xs $yv}
+            line $net $xs $ys
+        }
+    }
+    use $gate $x
+    if {$draw} {
+        rect m1 [expr {$x - 0.085}] [expr {$yn + 0.16}] [expr {$xc + 0.1}] [expr {$yn + 0.39}]
+        rect m1 [expr {$x - 0.085}] [expr {$yp - 0.435}] [expr {$xc + 0.1}] [expr {$yp - 0.205}]
+        rect m1 [expr {$x - 0.085}] [expr {$yn + 0.16}] [expr {$x + 0.085}] [expr {$yp - 0.205}]
+        drop $x $::yband($gate)
+    }
+    return [expr {[stripe $xc 1 $l 1] + 0.6}]
+}
+
+# COLUMNS
+# {name, nfet w, pfet type and w, length, nfet stripes, pfet stripes, gate}, as named in the
+# schematic. The two phases alternate after the splitter, so that no net runs far, and
+# each NOR gate takes two columns.
+set stages {
+    A   0.42 pfet_01v8     1.5  0.15 {vssa ena}  {vdda ena}  en
+    R1  0.42 pfet_01v8_hvt 0.64 0.15 {vssa enr}  {vdda enr}  ena
+    R2a 0.65 pfet_01v8_hvt 1    0.15 {vssa enc}  {vdda enc}  enr
+    R2b 0.65 pfet_01v8_hvt 1    0.15 {enc vssa}  {enc vdda}  enr
+    SE  0.42 pfet_01v8     1.2  0.18 {vssa et}   {vdda et}   enc
+    SQ1 0.84 pfet_01v8     2    0.15 {vssa eq}   {vdda eq}   enc
+    DT1 0.42 pfet_01v8     0.84 0.15 {vssa et1}  {vdda et1}  et
+    SQ2 0.84 pfet_01v8     2    0.15 {vssa ec}   {vdda ec}   eq
+    DT2 0.42 pfet_01v8     0.84 0.15 {vssa etd}  {vdda etd}  et1
+    DC1 0.42 pfet_01v8     0.84 0.15 {vssa ec1}  {vdda ec1}  ec
+    GOb 0.5  pfet_01v8     2    0.15 {vssa xo}   {xom vdda}  etd
+    DC2 0.42 pfet_01v8     0.84 0.15 {vssa ecd}  {vdda ecd}  ec1
+    GOa 0.5  pfet_01v8     2    0.15 {xo vssa}   {xo xom}    et
+    GDb 0.5  pfet_01v8     2    0.15 {vssa xd}   {xdm vdda}  ecd
+    BO  1    pfet_01v8     2.5  0.15 {vssa so}   {vdda so}   xo
+    GDa 0.5  pfet_01v8     2    0.15 {xd vssa}   {xd xdm}    ec
+    FO  1    pfet_01v8     2.5  0.15 {vssa sob}  {vdda sob}  so
+    BD  1    pfet_01v8     2.5  0.15 {vssa sd}   {vdda sd}   xd
+    FD  1    pfet_01v8     2.5  0.15 {vssa sdb}  {vdda sdb}  sd
+}
+set cascode [generate nfet_01v8_lvt w 8 l 2 nf 1 topc 0 botc 1]
+set switch_n [n_generate nfet_03v3_nvt w 1.1 l 0.9 nf 2]
+set switch_p [generate pfet_01v8_lvt w 1.5 l 0.35 nf 2 topc 0 botc 1]
+
+# TRACKS IN THE BAND
+# Each net takes the lowest track where it meets no other. Beside the switches the n gates
+# must lie under out and dump, and the p gates over them, with dump under out because it
+# leaves further right.
+proc overlaps {net level} {
+    lassign $::span($net) left right
+    foreach other [array names ::level] {
+        lassign $::span($other) otherleft otherright
+        if {$::level($other) == $level && $left < $otherright + 0.7 && $otherleft < $right + 0.7} {
+            return 1
+        }
+    }
+    return 0
+}
+
+proc assign {net floor} {
+    set level $floor
+    while {[overlaps $net $level]} {incr level}
+    set ::level($net) $level
+}
+
+# Two passes: the first finds the users of each track, the second draws.
+set ybase [expr {$ytop + 0.2}]
+set yn [expr {$ybase + 9.3}]
+set xcap [expr {$spine(vssa) - 0.7 - 31.86}]    ;# C1's cell is 31.86 x 30.4 um
+set ycap $strip(4)
+set users [dict create]
+foreach draw {0 1} {
+    set x [expr {$draw ? $xb : 0}]
+    set xstart $x
+    use en [expr {$x - 0.6}]
+    foreach {name wn ptype wp l nstripes pstripes gate} $stages {
+        set x [column $x [logicdevice nfet_01v8 $wn $l] $nstripes [logicdevice $ptype $wp $l] $pstripes $gate]
+    }
+
+    # M4 AND THE SWITCHES
+    # The switches' fingers share d's stripe in the middle, with 0.6 um of field from M4's drain.
+    set xm [expr {$x + 1.645}]
+    set xsource [expr {$xm - 1.145}]
+    set xdrain [expr {$xm + 1.145}]
+    set xt [expr {$xdrain + 2.08}]
+    set xout [expr {$xt + 1.9}]
+    set xdump [expr {$xt + 2.7}]
+    use so [expr {$xt - 0.595}]
+    use sd [expr {$xt + 0.595}]
+    use sob [expr {$xt - 1.14}]
+    use sdb [expr {$xt + 1.14}]
+    use out [expr {$xt - 1.19}] [expr {$xt - 0.64}] $xout
+    use dump [expr {$xt + 0.64}] [expr {$xt + 1.19}] $xdump
+    set xe [expr {$xdump + 0.5}]
+    if {$draw} {
+        # source down to b's spine, gate into C1's top plate
+        place $cascode $xm [expr {$yn - 4.0}]
+        set ysource [expr {$yn - 7.6}]
+        drop $xsource $ysource
+        set spine(b) $xsource
+        lappend ends(b) $ysource
+        set yamp [expr {$yn - 8.32}]
+        if {$yamp < $ycap + 0.7 || $yamp > $ycap + 29.7} {
+            error "M4's gate at $yamp misses C1's top plate"
+        }
+        drop $xm $yamp
+        via3 $xm $yamp 0.2
+        rect m3 [expr {$xm - 0.25}] [expr {$yamp - 0.25}] [expr {$xm + 0.25}] [expr {$yamp + 0.25}]
+        rect m4 [expr {$xm - 0.165}] [expr {$yamp - 0.25}] [expr {$xcap + 1.0}] [expr {$yamp + 0.25}]
+
+        # d from M4's drain under the nfets' outer stripes to the shared stripes
+        set yd [expr {$yn - 1.5}]
+        via1 $xdrain $yd
+        rect m2 [expr {$xdrain - 0.16}] [expr {$yd - 0.14}] [expr {$xt + 0.14}] [expr {$yd + 0.14}]
+        rect m2 [expr {$xt - 0.14}] [expr {$yd - 0.14}] [expr {$xt + 0.14}] [expr {$yp + 0.34}]
+        place $switch_n $xt [expr {$yn - 0.55}]
+        place $switch_p $xt [expr {$yp + 0.75}]
+        via1 $xt [expr {$yn - 0.3}]
+        via1 $xt [expr {$yp + 0.21}]
+        foreach net {out dump} sign {-1 1} {
+            set xs [expr {$xt + $sign * 1.19}]
+            via1 $xs [expr {$yn - 0.3}]
+            line $net $xs [expr {$yn - 0.3}]
+            set xs [expr {$xt + $sign * 0.64}]
+            via1 $xs [expr {$yp + 0.21}]
+            line $net $xs [expr {$yp + 0.21}]
+        }
+        foreach net {so sd} sign {-1 1} {
+            set xg [expr {$xt + $sign * 0.595}]
+            rect m1 [expr {$xg - 0.085}] [expr {$yn + 0.16}] [expr {$xg + 0.085}] [expr {$yband($net) + 0.16}]
+            drop $xg $yband($net)
+        }
+        # the pfets' gates turn outwards, clear of the stripes' lines
+        foreach net {sob sdb} sign {-1 1} {
+            set xf [expr {$xt + $sign * 0.32}]
+            set xg [expr {$xt + $sign * 1.14}]
+            rect m1 [expr {min($xf, $xg) - 0.1}] [expr {$yp - 0.435}] [expr {max($xf, $xg) + 0.1}] [expr {$yp - 0.205}]
+            rect m1 [expr {$xg - 0.085}] [expr {$yband($net) - 0.16}] [expr {$xg + 0.085}] [expr {$yp - 0.205}]
+            drop $xg $yband($net)
+        }
     } else {
-        rect m2 [expr {$previous - 0.14}] [expr {$lane - 0.14}] [expr {$x - 0.5}] [expr {$lane + 0.14}]
+        dict for {net xs} $users {
+            set span($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        set steering {dump out sob sdb}
+        set order [lsort -real -index 1 [lmap net [dict keys $users] {
+            if {$net in $steering} continue
+            list $net [lindex $span($net) 0]
+        }]]
+        foreach item $order {assign [lindex $item 0] 0}
+        assign dump [expr {max($level(so), $level(sd)) + 1}]
+        assign out [expr {$level(dump) + 1}]
+        assign sob [expr {$level(out) + 1}]
+        assign sdb [expr {$level(out) + 1}]
+        set highest [tcl::mathfunc::max {*}[lmap net [array names level] {set level($net)}]]
+        foreach net [array names level] {
+            set yband($net) [expr {$yn + 1.1 + 0.65 * $level($net)}]
+        }
+        # no track above a net may cross the place where it leaves
+        foreach {net exit} [list en -0.6 out [expr {$xout - $xstart}] dump [expr {$xdump - $xstart}]] {
+            foreach other [array names level] {
+                lassign $span($other) left right
+                if {$other ne $net && $level($other) > $level($net) && $left < $exit + 0.7 && $exit < $right + 0.7} {
+                    error "$other crosses the exit of $net"
+                }
+            }
+        }
+        set yp [expr {$yn + 1.1 + 0.65 * $highest + 1.1}]
+        set yrail [expr {$yp + 3.0}]
+        set xb [expr {$xcap - 0.6 - ($xe - $xstart)}]
+        set users [dict create]
     }
-    if {$net in {dl1 dl1b dl2 dl2b aob ao}} {
-        via2 $xd $exit
-        set spine($net) $xd
-        lappend ends($net) $exit
-    }
-    set previous $xd
-    set x [expr {$x + [span 1 $l] / 2.0 + 0.6}]
 }
-set xend [expr {$x - 0.6}]
-tap p $xstart $ybase $xend [expr {$ybase + 0.5}]
-tap n $xstart [expr {$yp + 1.5}] $xend [expr {$yp + 2.0}]
-rect nwell [expr {$xstart - 0.5}] [expr {$yp - 0.9}] [expr {$xend + 0.5}] [expr {$yp + 2.4}]
-foreach {net y} [list vssa [expr {$ybase + 0.25}] vdda [expr {$yp + 1.75}]] {
-    rect m1 $xend [expr {$y - 0.25}] [expr {$spine($net) + 0.13}] [expr {$y + 0.25}]
+
+# BAND AND EXITS
+dict for {net xs} $users {
+    set y $yband($net)
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.165}] [expr {$y - 0.165}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.165}] [expr {$y + 0.165}]
+}
+foreach net {en out dump} x [list [expr {$xb - 0.6}] $xout $xdump] {
+    set spine($net) $x
+    lappend ends($net) $yband($net)
+}
+
+# RAILS AND WELL
+tap p $xb $ybase $xe [expr {$ybase + 0.42}]
+tap n $xb $yrail $xe [expr {$yrail + 0.42}]
+rect nwell [expr {$xb - 0.4}] [expr {$yp - 1.0}] [expr {$xe + 0.4}] [expr {$yrail + 0.8}]
+foreach {net y} [list vssa [expr {$ybase + 0.21}] vdda [expr {$yrail + 0.21}]] {
+    rect m1 $xe [expr {$y - 0.21}] [expr {$spine($net) + 0.13}] [expr {$y + 0.21}]
     via1 $spine($net) $y
     via2 $spine($net) $y
     lappend ends($net) $y
 }
-set ytop [expr {$yp + 3.3}]
+
+# COMPENSATION CAPACITOR
+# C1 stands beside the logic block, where only the tracks to the bank run under it. Its
+# bottom plate meets vssa's spine in metal 3, and its top plate reaches amp's spine over
+# the top in metal 4.
+box values [format %.3fum $xcap] [format %.3fum $ycap] [format %.3fum $xcap] [format %.3fum $ycap]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c1 w 30 l 30
+select top cell
+edit
+set ymiddle [expr {$ycap + 15.2}]
+rect m3 [expr {$xcap + 31.5}] [expr {$ymiddle - 1.0}] [expr {$spine(vssa) + 0.2}] [expr {$ymiddle + 1.0}]
+lappend ends(vssa) $ymiddle
+set yamp [expr {$ycap + 31.0}]
+rect m4 [expr {$xcap + 14.0}] [expr {$ycap + 29.5}] [expr {$xcap + 18.0}] [expr {$yamp + 0.25}]
+rect m4 [expr {$xcap + 14.0}] [expr {$yamp - 0.25}] [expr {$spine(amp) + 0.2}] [expr {$yamp + 0.25}]
+via3 $spine(amp) $yamp 0.2
+lappend ends(amp) $yamp
+set ytop [expr {max($yrail + 0.92, $ycap + 31.6)}]
 
 # Local spines take the free place nearest the middle of their vias, 0.8 um from any other,
-# on a 10 nm grid, and to the right of C1 if they reach down beside it.
-set xcap $x0
-set ycap [expr {[dict get $track(0,sd) vssa] + 1.0}]
-set captop [expr {$ycap + 57.0}]
-set capright [expr {$xcap + 58.5}]
+# on a 10 nm grid, and clear of C1.
+set captop [expr {$ycap + 30.4}]
+set capright [expr {$xcap + 31.86}]
 set placed {}
 foreach net $local {
     if {[info exists spine($net)]} continue
     set sum 0.0
     set n 0
     set low 1e9
+    set high -1e9
     foreach id [array names leftmost "* $net"] {
         set sum [expr {$sum + ($leftmost($id) + $rightmost($id)) / 2.0}]
-        set low [expr {min($low, [dict get $track([lindex $id 0]) $net])}]
+        set y [dict get $track([lindex $id 0]) $net]
+        set low [expr {min($low, $y)}]
+        set high [expr {max($high, $y)}]
         incr n
     }
-    lappend placed [list $net [expr {round($sum / $n * 100) / 100.0}] $low]
+    lappend placed [list $net [expr {round($sum / $n * 100) / 100.0}] $low $high]
 }
-set taken [lmap net [concat $bank {enb dl1 dl1b dl2 dl2b aob ao}] {set spine($net)}]
+set taken [lmap net [concat $bank b] {set spine($net)}]
 foreach entry [lsort -real -index 1 $placed] {
-    lassign $entry net centre low
+    lassign $entry net centre low high
     for {set step 0} {$step < 2000} {incr step} {
         set x [expr {$centre + 0.1 * ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-        set clear [expr {$low > $captop || $x > $capright}]
+        set clear [expr {$high < $ycap - 0.5 || $low > $captop + 0.5 || $x < $xcap - 0.8 || $x > $capright + 0.8}]
         foreach other $taken {
             if {abs($x - $other) < 0.79} {set clear 0; break}
         }
@@ -344,7 +509,6 @@ foreach entry [lsort -real -index 1 $placed] {
     set spine($net) $x
     lappend taken $x
 }
-set spines [concat $bank $local]
 
 # TRACKS
 foreach id [array names leftmost] {
@@ -361,30 +525,16 @@ foreach id [array names leftmost] {
     rect m2 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
 }
 
-# COMPENSATION CAPACITOR
-# C1 sits over the left end of the MOS capacitor rows, where only metal 1 and 2 run.
-# Its bottom plate takes vssa from the lowest track and its top plate leaves in metal 4.
-# The generator stops a side at 30 um unless wmax and lmax are raised with it.
-box values [format %.3fum $xcap] [format %.3fum $ycap] [format %.3fum $xcap] [format %.3fum $ycap]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c1 w 56 l 56 wmax 56 lmax 56
-select top cell
-edit
-set yv [dict get $track(0,sd) vssa]
-rect m3 [expr {$xcap + 2.0}] [expr {$yv - 0.2}] [expr {$xcap + 8.0}] [expr {$ycap + 0.1}]
-for {set i 0} {$i < 8} {incr i} {via2 [expr {$xcap + 2.4 + 0.74 * $i}] $yv}
-set yamp [expr {$ycap + 57.5}]
-rect m4 [expr {$xcap + 20.0}] [expr {$ycap + 55.0}] [expr {$xcap + 24.0}] [expr {$yamp + 0.5}]
-rect m4 [expr {$xcap + 20.0}] [expr {$yamp - 0.5}] [expr {$spine(amp) + 0.2}] [expr {$yamp + 0.5}]
-via3 $spine(amp) $yamp 0.2
-lappend ends(amp) $yamp
-
 # SPINES
-# out (facing the plate) and en leave at the top edge, the other ports at the bottom edge,
-# which faces the trim mirror.
-foreach net {out en} {lappend ends($net) $ytop}
+# out, dump and en leave at the top edge, the other ports at the bottom edge, which faces
+# the trim mirror.
+set exits {out dump en}
+set spines [concat $bank $local $exits]
+foreach net $exits {lappend ends($net) $ytop}
 foreach net {ref vdda vssa} {lappend ends($net) 0}
 foreach net $spines {
-    set low [expr {max(0, [tcl::mathfunc::min {*}$ends($net)] - 0.2)}]
+    # an exit starts flush with its track, 0.3 um over the track under it
+    set low [expr {max(0, [tcl::mathfunc::min {*}$ends($net)] - ($net in $exits ? 0.165 : 0.2))}]
     set high [expr {min($ytop, [tcl::mathfunc::max {*}$ends($net)] + 0.2)}]
     rect m3 [expr {$spine($net) - 0.2}] $low [expr {$spine($net) + 0.2}] $high
     set middle($net) [expr {($low + $high) / 2.0}]
@@ -392,22 +542,25 @@ foreach net $spines {
 
 # PORTS
 set i 0
-foreach net {out en ref vdda vssa} {
-    set y [expr {$net in {out en} ? $ytop - 0.5 : 0}]
+foreach net {out dump en ref vdda vssa} {
+    set y [expr {$net in $exits ? $ytop - 0.5 : 0}]
     box values [format %.3fum [expr {$spine($net) - 0.2}]] [format %.3fum $y] \
         [format %.3fum [expr {$spine($net) + 0.2}]] [format %.3fum [expr {$y + 0.5}]]
     label $net center m3
     port make [incr i]
 }
-foreach net {a b amp go ao aob gd rep} {
+foreach net {a b amp} {
     set y $middle($net)
     box values [format %.3fum [expr {$spine($net) - 0.2}]] [format %.3fum $y] \
         [format %.3fum [expr {$spine($net) + 0.2}]] [format %.3fum [expr {$y + 0.5}]]
     label $net center m3
 }
+box values [format %.3fum [expr {$xt - 0.14}]] [format %.3fum [expr {$yd - 0.14}]] \
+    [format %.3fum [expr {$xt + 0.14}]] [format %.3fum [expr {$yd + 0.14}]]
+label d center m2
 
 select top cell
 lassign [box values] x1 y1 x2 y2
-puts "rccm_n: [magic::i2u [expr {$x2 - $x1}]] x [magic::i2u [expr {$y2 - $y1}]] um, [llength $spines] spines"
+puts "rccm_n: [magic::i2u [expr {$x2 - $x1}]] x [magic::i2u [expr {$y2 - $y1}]] um, [llength $spines] spines, [expr {$highest + 1}] tracks in the band"
 gds write rccm_n.gds
 quit -noprompt
