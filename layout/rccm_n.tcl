@@ -196,9 +196,9 @@ for {set k 0} {$k < $nrows} {incr k} {
 # ENABLE LOGIC AND STEERING
 # Standard-cell style, as in the source mirror: nfets hang from yn over a vssa rail, pfets
 # stand on yp under a vdda rail, and the nets run on metal 3 tracks in the band between
-# them, each track only as long as its users. M4 ends the block with the transmission gates
-# beside its drain, so that d is a few um of metal 2, and its gate takes amp from C1's top
-# plate in metal 4. The nfet half is as tall as M4.
+# them, each track only as long as its users. The transmission gates follow the drivers and
+# M4 ends the block beside them, so that d is a few um of metal 2 and M4's gate takes amp
+# from C1's top plate in metal 4. The nfet half is as tall as M4.
 proc logicdevice {type w l} {
     set options [expr {[string match p* $type] ? {topc 0 botc 1} : {}}]
     set def [generate $type w $w l $l nf 1 {*}$options]
@@ -340,21 +340,25 @@ foreach draw {0 1} {
         set x [column $x [logicdevice nfet_01v8 $wn $l] $nstripes [logicdevice $ptype $wp $l] $pstripes $gate]
     }
 
-    # M4 AND THE SWITCHES
-    # The switches' fingers share d's stripe in the middle, with 0.6 um of field from M4's drain.
-    set xm [expr {$x + 1.645}]
-    set xsource [expr {$xm - 1.145}]
-    set xdrain [expr {$xm + 1.145}]
-    set xt [expr {$xdrain + 2.08}]
+    # SWITCHES AND M4
+    # The switches' fingers share d's stripe in the middle, with M4's drain 0.6 um of field to
+    # their right, so that no logic track runs over M4's gate. Their dump side faces FD,
+    # whose output coupled 0.7 fF into out when out faced it and moved the charge into out
+    # per pulse from 0.49 fC (schematic) to 0.30 fC; with dump there it is 0.41 fC (scratch
+    # transients at tt, 200 ns pulses into held pins).
+    set xt [expr {$x + 1.48}]
+    set xdrain [expr {$xt + 2.08}]
+    set xm [expr {$xdrain + 1.145}]
+    set xsource [expr {$xm + 1.145}]
     set xout [expr {$xt + 1.9}]
     set xdump [expr {$xt + 2.7}]
-    use so [expr {$xt - 0.595}]
-    use sd [expr {$xt + 0.595}]
-    use sob [expr {$xt - 1.14}]
-    use sdb [expr {$xt + 1.14}]
-    use out [expr {$xt - 1.19}] [expr {$xt - 0.64}] $xout
-    use dump [expr {$xt + 0.64}] [expr {$xt + 1.19}] $xdump
-    set xe [expr {$xdump + 0.5}]
+    use sd [expr {$xt - 0.595}]
+    use so [expr {$xt + 0.595}]
+    use sdb [expr {$xt - 1.14}]
+    use sob [expr {$xt + 1.14}]
+    use dump [expr {$xt - 1.19}] [expr {$xt - 0.64}] $xdump
+    use out [expr {$xt + 0.64}] [expr {$xt + 1.19}] $xout
+    set xe [expr {$xsource + 0.6}]
     if {$draw} {
         # source down to b's spine, gate into C1's top plate
         place $cascode $xm [expr {$yn - 4.0}]
@@ -371,16 +375,16 @@ foreach draw {0 1} {
         rect m3 [expr {$xm - 0.25}] [expr {$yamp - 0.25}] [expr {$xm + 0.25}] [expr {$yamp + 0.25}]
         rect m4 [expr {$xm - 0.165}] [expr {$yamp - 0.25}] [expr {$xcap + 1.0}] [expr {$yamp + 0.25}]
 
-        # d from M4's drain under the nfets' outer stripes to the shared stripes
+        # d from the shared stripes down and under the nfets' out stripe to M4's drain
         set yd [expr {$yn - 1.5}]
         via1 $xdrain $yd
-        rect m2 [expr {$xdrain - 0.16}] [expr {$yd - 0.14}] [expr {$xt + 0.14}] [expr {$yd + 0.14}]
+        rect m2 [expr {$xt - 0.14}] [expr {$yd - 0.14}] [expr {$xdrain + 0.16}] [expr {$yd + 0.14}]
         rect m2 [expr {$xt - 0.14}] [expr {$yd - 0.14}] [expr {$xt + 0.14}] [expr {$yp + 0.34}]
         place $switch_n $xt [expr {$yn - 0.55}]
         place $switch_p $xt [expr {$yp + 0.75}]
         via1 $xt [expr {$yn - 0.3}]
         via1 $xt [expr {$yp + 0.21}]
-        foreach net {out dump} sign {-1 1} {
+        foreach net {dump out} sign {-1 1} {
             set xs [expr {$xt + $sign * 1.19}]
             via1 $xs [expr {$yn - 0.3}]
             line $net $xs [expr {$yn - 0.3}]
@@ -388,13 +392,13 @@ foreach draw {0 1} {
             via1 $xs [expr {$yp + 0.21}]
             line $net $xs [expr {$yp + 0.21}]
         }
-        foreach net {so sd} sign {-1 1} {
+        foreach net {sd so} sign {-1 1} {
             set xg [expr {$xt + $sign * 0.595}]
             rect m1 [expr {$xg - 0.085}] [expr {$yn + 0.16}] [expr {$xg + 0.085}] [expr {$yband($net) + 0.16}]
             drop $xg $yband($net)
         }
         # the pfets' gates turn outwards, clear of the stripes' lines
-        foreach net {sob sdb} sign {-1 1} {
+        foreach net {sdb sob} sign {-1 1} {
             set xf [expr {$xt + $sign * 0.32}]
             set xg [expr {$xt + $sign * 1.14}]
             rect m1 [expr {min($xf, $xg) - 0.1}] [expr {$yp - 0.435}] [expr {max($xf, $xg) + 0.1}] [expr {$yp - 0.205}]
@@ -430,7 +434,7 @@ foreach draw {0 1} {
         }
         set yp [expr {$yn + 1.1 + 0.65 * $highest + 1.1}]
         set yrail [expr {$yp + 3.0}]
-        set xb [expr {$xcap - 0.6 - ($xe - $xstart)}]
+        set xb [expr {$xcap - 0.8 - ($xe - $xstart)}]   ;# b's spine keeps 1.34 um from C1 (capm.11)
         set users [dict create]
     }
 }
