@@ -83,3 +83,19 @@ proc place {def x y} {
 proc span {nf l} {expr {$nf * ($l + 0.29) + 0.29}}
 proc stripe {x nf l j} {expr {$x - ($nf * ($l + 0.29) + 0.29) / 2.0 + 0.145 + $j * ($l + 0.29)}}
 proc finger {x nf l i} {expr {[stripe $x $nf $l $i] + 0.145 + $l / 2.0}}
+
+# generate, for channel types that it does not search: native nfets and thick-oxide pfets
+proc p_generate {type args} {
+    set def [generate $type {*}$args]
+    set top [cellname list self]
+    load $def
+    box values -200um -200um 200um 200um
+    select area nnfet,mvnnfet,mvpfet
+    lassign [select bbox] x1 y1 x2 y2
+    if {$x2 - $x1 > 1} {
+        set ::origin($def) [list [magic::i2u [expr {($x1 + $x2) / 2.0}]] [magic::i2u [expr {($y1 + $y2) / 2.0}]]]
+    }
+    select clear
+    load $top
+    return $def
+}

@@ -47,8 +47,7 @@ proc strap {net x y} {
 # the mirror array's well taps.
 set channel 202.0
 set spines {
-    vdda ref a b net1 net2 br rep amp net4 net5 net7 net8 nb net6 net3 out
-    vssa en
+    vdda ref a b net1 net2 amp net3 net4 nb out dump vssa en
 }
 set i 0
 foreach net $spines {
@@ -131,13 +130,13 @@ for {set r 0} {$r <= $rows} {incr r} {
     strap vdda $xr $y
 }
 
-# REPLICA COPY, DIODE TOP AND MOS CAPACITOR
-# One row of 20 um devices on the array's well: M3, R2 in two fingers, CR in six.
+# DIODE TOP
+# M3 alone in a row of 20 um devices on the array's well
 set yt [expr {10.0 + $rows * $pitch - 9.2 + 10.8}]
 set ytop [expr {$yt + 10}]
-set striptracks {vdda 0 ref 1 a 2 br 3 rep 4}
+set striptracks {ref 1 a 2}
 proc sty {net} {expr {$::yt - 2.0 + [dict get $::striptracks $net]}}
-set nets [dict create vdda {} ref {} a {} br {} rep {}]
+set nets [dict create ref {} a {}]
 
 set def [generate pfet_01v8_lvt w 20 l 0.5 nf 1]
 set x [expr {$xl + [span 1 0.5] / 2.0}]
@@ -145,35 +144,15 @@ place $def $x $yt
 tie $x $ytop 1 0.5 0 0 0.045
 dict lappend nets ref [stripe $x 1 0.5 0]
 dict lappend nets a [stripe $x 1 0.5 1]
-set x [expr {$x + [span 1 0.5] / 2.0 + $gap}]
-
-set def [generate pfet_01v8_lvt w 20 l 8 nf 2]
-set x [expr {$x + [span 2 8] / 2.0}]
-place $def $x $yt
-bar $x $ytop 2 8 0 1 0.045
-foreach net {br vdda br} j {0 1 2} {dict lappend nets $net [stripe $x 2 8 $j]}
-set xf [finger $x 2 8 0]
-rect m1 [expr {$xf - 0.085}] [sty ref] [expr {$xf + 0.085}] [expr {$ytop + 0.3}]
-dict lappend nets ref $xf
-set x [expr {$x + [span 2 8] / 2.0 + $gap}]
-
-set def [generate pfet_01v8_lvt w 20 l 20 nf 6]
-set x [expr {$x + [span 6 20] / 2.0}]
-place $def $x $yt
-bar $x $ytop 6 20 0 5 0.045
-for {set j 0} {$j <= 6} {incr j} {dict lappend nets vdda [stripe $x 6 20 $j]}
-set xf [finger $x 6 20 0]
-rect m1 [expr {$xf - 0.085}] [sty rep] [expr {$xf + 0.085}] [expr {$ytop + 0.3}]
-dict lappend nets rep $xf
-set xend [expr {$x + [span 6 20] / 2.0}]
+set xend [expr {$x + [span 1 0.5] / 2.0}]
 
 dict for {net xs} $nets {
     foreach x $xs {via1 $x [sty $net]}
     track $net $xl $xend [sty $net]
 }
 set ytap [expr {$ytop + 1.0}]
-tap n $xl [expr {$ytap - 0.21}] $xend [expr {$ytap + 0.21}]
-strap vdda $xend $ytap
+tap n $xl [expr {$ytap - 0.21}] $xr [expr {$ytap + 0.21}]
+strap vdda $xr $ytap
 rect nwell [expr {$xl - 1.2}] -0.2 [expr {$xr + 1.2}] [expr {$ytap + 0.6}]
 
 # SMALL DEVICE ROWS
@@ -258,59 +237,43 @@ proc smallrow {x y kind tapnet spacing devices} {
 
 set xs 90.0  ;# the small rows end about 4 um short of the spine channel
 
-# Amplifier input pairs, thick oxide, each in ABBA between dummies; abutted so that their
+# Amplifier input pair, thick oxide, in ABBA between dummies; abutted so that their
 # thick-oxide marker is one shape
 set pair [generate nfet_g5v0d10v5 w 4 l 8 nf 4]
 set end [generate nfet_g5v0d10v5 w 4 l 8 nf 1]
 smallrow $xs [expr {$ytap + 1.8}] mvp vssa 0.33 [list \
     [list $end 1 8 4 {vssa vssa} vssa] \
-    [list $pair 4 8 4 {net4 net5 amp net5 net4} {a b b a}] \
-    [list $end 1 8 4 {vssa vssa} vssa] \
-    [list $end 1 8 4 {vssa vssa} vssa] \
-    [list $pair 4 8 4 {net7 net8 rep net8 net7} {a br br a}] \
+    [list $pair 4 8 4 {net3 net4 amp net4 net3} {a b b a}] \
     [list $end 1 8 4 {vssa vssa} vssa] \
 ]
 
-# PMOS loads in ABBA between dummies, bias and replica cascode
+# PMOS loads in ABBA between dummies, and bias
 set load [generate pfet_01v8_lvt w 2 l 16 nf 4]
 set end [generate pfet_01v8_lvt w 2 l 16 nf 1]
 smallrow $xs [expr {$rowtop + 1.5}] n vdda 0.6 [list \
     [list $end 1 16 2 {vdda vdda} vdda] \
-    [list $load 4 16 2 {net4 vdda amp vdda net4} net4] \
+    [list $load 4 16 2 {net3 vdda amp vdda net3} net3] \
     [list $end 1 16 2 {vdda vdda} vdda] \
     [list [generate pfet_01v8_lvt w 1 l 4 nf 1] 1 4 1 {nb vdda} ref] \
-    [list [generate pfet_01v8_lvt w 10 l 2 nf 1] 1 2 10 {net6 br} rep] \
 ]
 
-# NMOS tails and bias
+# NMOS tail and bias
 smallrow $xs [expr {$rowtop + 1.2}] p vssa 0.6 [list \
-    [list [generate nfet_01v8 w 0.5 l 4 nf 1] 1 4 0.5 {net3 vssa} net3] \
-    [list [generate nfet_01v8 w 2 l 4 nf 1] 1 4 2 {net5 vssa} nb] \
     [list [generate nfet_01v8 w 1 l 4 nf 1] 1 4 1 {nb vssa} nb] \
-    [list [generate nfet_01v8 w 2 l 4 nf 1] 1 4 2 {net6 vssa} net6] \
-    [list [generate nfet_01v8 w 8 l 4 nf 1] 1 4 8 {net8 vssa} nb] \
+    [list [generate nfet_01v8 w 2 l 4 nf 1] 1 4 2 {net4 vssa} nb] \
 ]
 
-# Replica loads
-smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
-    [list $end 1 16 2 {vdda vdda} vdda] \
-    [list $load 4 16 2 {net7 vdda rep vdda net7} net7] \
-    [list $end 1 16 2 {vdda vdda} vdda] \
-]
-
-# ENABLE LOGIC AND GATE SWITCHES
+# ENABLE LOGIC, OUTPUT CASCODE AND STEERING SWITCHES
 # Standard-cell style: nfets on a vssa rail, pfets under a vdda rail, gates facing a band of
 # metal 3 tracks. Every logic net stays inside the block because the minimum inverters were
-# sized for their own loads: routed through the channel, dl1 came 30 ns late. The output
-# cascode M4 and its twin M5 sit at the end, so that go and gd stay inside too and the
-# precharge from rep still completes before ao.
+# sized for their own loads: routed through the channel, dl1 came 30 ns late.
 # A column is {n-device n-stripes n-gate p-device p-stripes p-gate}, either half may be empty.
-set band {b net13 net14 net15 net16 en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao rep gd net3 amp out go}
-set leaving {b rep en net3 amp out}
-set xb 152.0  ;# its end stays 2.9 um short of the spine channel at 202 um
+set band {en ena enr enc et eq ec et1 etd ec1 ecd xom xo xdm xd so sd sob sdb amp}
+set leaving {en amp}
+set xb 152.0
 set yb [expr {$rowtop + 1.2}]
-set yn [expr {$yb + 4.82}]
-set prow 10.5  ;# p devices up to the 10 um cascodes, then the vdda rail
+set yn [expr {$yb + 2.2}]
+set prow 10.5  ;# p devices up to the 10 um cascode, then the vdda rail
 set yp [expr {$yn + 1.1 + 0.65 * ([llength $band] - 1) + 1.1}]
 set k 0
 foreach net $band {set yband($net) [expr {$yn + 1.1 + 0.65 * $k}]; incr k}
@@ -390,41 +353,88 @@ proc logicdevice {type w l} {
     set ::length($def) $l
     return $def
 }
-set inv_n [logicdevice nfet_01v8 0.5 0.15]
-set inv_p [logicdevice pfet_01v8 1 0.15]
-set delay_n [logicdevice nfet_01v8 0.42 0.15]
-set delay_p [logicdevice pfet_01v8 0.42 0.15]
-set switch_n [logicdevice nfet_01v8_lvt 1 0.15]
-set switch_p [logicdevice pfet_01v8_hvt 1 0.15]
-set wide_n [logicdevice nfet_01v8_lvt 4 0.15]
-set wide_p [logicdevice pfet_01v8_hvt 4 0.15]
-set long_p [logicdevice pfet_01v8_hvt 1 0.35]
-set cascode [logicdevice pfet_01v8_lvt 10 2]
 set users [dict create]
 set x $xb
+set n042 [logicdevice nfet_01v8 0.42 0.15]
+set n065 [logicdevice nfet_01v8 0.65 0.15]
+set n084 [logicdevice nfet_01v8 0.84 0.15]
+set n050 [logicdevice nfet_01v8 0.5 0.15]
+set n100 [logicdevice nfet_01v8 1 0.15]
+set p084 [logicdevice pfet_01v8 0.84 0.15]
+set p150 [logicdevice pfet_01v8 1.5 0.15]
+set p200 [logicdevice pfet_01v8 2 0.15]
+set p250 [logicdevice pfet_01v8 2.5 0.15]
+set hvt064 [logicdevice pfet_01v8_hvt 0.64 0.15]
+set hvt100 [logicdevice pfet_01v8_hvt 1 0.15]
+set slow_n [logicdevice nfet_01v8 0.42 0.18]
+set slow_p [logicdevice pfet_01v8 1.2 0.18]
+
+# buffer copy, phase splitter and delay stages
 foreach {n p in out} [list \
-    $inv_n $inv_p en enb  $inv_n $inv_p enb enp \
-    $delay_n $delay_p enb net9  $delay_n $delay_p net9 net10  $delay_n $delay_p net10 dl1 \
-    $inv_n $inv_p dl1 dl1b  $inv_n $inv_p dl1b net11  $inv_n $inv_p net11 net12 \
-    $inv_n $inv_p net12 dl2  $inv_n $inv_p dl2 dl2b  $inv_n $inv_p dl1 aob  $inv_n $inv_p aob ao] {
+    $n042 $p150 en ena  $n042 $hvt064 ena enr  $n065 $hvt100 enr enc  $n065 $hvt100 enr enc \
+    $slow_n $slow_p enc et  $n084 $p200 enc eq  $n084 $p200 eq ec \
+    $n042 $p084 et et1  $n042 $p084 et1 etd  $n042 $p084 ec ec1  $n042 $p084 ec1 ecd] {
     set x [column $x $n [list vssa $out] $in $p [list vdda $out] $in]
 }
-foreach {n p a b ngate pgate} [list \
-    $switch_n $switch_p go amp ao aob \
-    $wide_n $wide_p go net13 dl2b dl2 \
-    $wide_n $wide_p net13 rep enp enb \
-    "" $long_p net14 vdda "" enp \
-    "" $long_p go net14 "" dl2 \
-    $switch_n $switch_p gd amp dl1b dl1 \
-    $wide_n $wide_p gd net15 dl2 dl2b \
-    $wide_n $wide_p net15 rep enb enp \
-    "" $switch_p net16 vdda "" enb \
-    "" $switch_p gd net16 "" dl2b \
-    "" $cascode out b "" go \
-    "" $cascode b net3 "" gd] {
-    set x [column $x $n [list $a $b] $ngate $p [list $a $b] $pgate]
+
+# NOR gates, pfets in series
+foreach {out mid first second} {xo xom etd et  xd xdm ecd ec} {
+    set x [column $x $n050 [list vssa $out] $first $p200 [list $mid vdda] $first]
+    set x [column $x $n050 [list vssa $out] $second $p200 [list $mid $out] $second]
 }
-set xe $x
+
+# switch drivers
+foreach {in out} {xo so  so sob  xd sd  sd sdb} {
+    set x [column $x $n100 [list vssa $out] $in $p250 [list vdda $out] $in]
+}
+
+# M4 and the four switches around one short metal 2 line for d. The native halves sit just
+# outside the well, level with the pfets, so that d never crosses the band.
+set cascode [logicdevice pfet_01v8_lvt 10 2]
+set switch_p [p_generate pfet_01v8_lvt w 1.5 l 0.35 nf 2 topc 0 botc 1]
+set switch_n [p_generate nfet_03v3_nvt w 1.1 l 0.9 nf 2 topc 0 botc 1]
+set xcascode [expr {$x + 0.3 + [span 1 2] / 2.0}]
+set xp [expr {$xcascode + [span 1 2] / 2.0 + 0.4 + [span 2 0.35] / 2.0}]
+set xwell [expr {$xp + [span 2 0.35] / 2.0 + 0.25}]
+set xnative [expr {$xwell + 0.85 + [span 2 0.9] / 2.0}]
+set ynative [expr {$yp + 0.65}]
+place $cascode $xcascode [expr {$yp + 5.0}]
+place $switch_p $xp [expr {$yp + 0.75}]
+place $switch_n $xnative $ynative
+foreach {net y} [list dump [expr {$yp + 0.3}] d [expr {$yp + 0.75}] out [expr {$yp + 1.2}]] {
+    set ysteer($net) $y
+}
+
+# gates down to the band
+set gates [list $xcascode [expr {$yp - 0.25}] amp]
+foreach i {0 1} net {sob sdb} {lappend gates [finger $xp 2 0.35 $i] [expr {$yp - 0.25}] $net}
+foreach i {0 1} net {so sd} {lappend gates [finger $xnative 2 0.9 $i] [expr {$ynative - 0.75}] $net}
+foreach {xg ycontact net} $gates {
+    rect m1 [expr {$xg - 0.085}] [expr {$yband($net) - 0.16}] [expr {$xg + 0.085}] $ycontact
+    drop $xg $yband($net)
+    dict lappend users $net $xg
+}
+
+# drain lines
+set xb4 [stripe $xcascode 1 2 0]
+via1 $xb4 [expr {$yp + 5.0}]
+set xd4 [stripe $xcascode 1 2 1]
+via1 $xd4 $ysteer(d)
+foreach net {out d dump} j {0 1 2} {
+    via1 [stripe $xp 2 0.35 $j] $ysteer($net)
+    via1 [stripe $xnative 2 0.9 $j] $ysteer($net)
+}
+set xe [expr {$xnative + [span 2 0.9] / 2.0 + 0.3}]
+track b $xb4 $xb4 [expr {$yp + 5.0}]
+track d $xd4 [stripe $xnative 2 0.9 1] $ysteer(d)
+track out [stripe $xp 2 0.35 0] $xe $ysteer(out)
+track dump [stripe $xp 2 0.35 2] $xe $ysteer(dump)
+
+# thick-oxide substrate tap over the native switches
+set ysub [expr {$ynative + 0.55 + 0.45 + 0.21}]
+tap mvp [expr {$xnative - [span 2 0.9] / 2.0}] [expr {$ysub - 0.21}] [expr {$xnative + [span 2 0.9] / 2.0}] [expr {$ysub + 0.21}]
+strap vssa [expr {$xnative + [span 2 0.9] / 2.0}] $ysub
+
 dict for {net xs} $users {
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
@@ -438,18 +448,18 @@ dict for {net xs} $users {
 tap p $xb $yb $xe [expr {$yb + 0.42}]
 strap vssa $xe [expr {$yb + 0.21}]
 set yrail [expr {$yp + $prow}]
-tap n $xb $yrail $xe [expr {$yrail + 0.42}]
-strap vdda $xe [expr {$yrail + 0.21}]
-rect nwell [expr {$xb - 0.4}] [expr {$yp - 1.0}] [expr {$xe + 0.4}] [expr {$yrail + 0.8}]
+tap n $xb $yrail [expr {$xwell - 0.3}] [expr {$yrail + 0.42}]
+strap vdda [expr {$xwell - 0.3}] [expr {$yrail + 0.21}]
+rect nwell [expr {$xb - 0.4}] [expr {$yp - 1.0}] $xwell [expr {$yrail + 0.8}]
 set top [expr {$yrail + 0.42}]
 
 # COMPENSATION CAPACITOR
-# C1 as four 28 um plates, beside the small rows so that no signal runs under its bottom plate.
-# The generator joins the plates only column by column; metal 4 bars join the columns.
-set cx 32.0
-set cy [expr {$ytap + 1.8 + 30.5}]
+# C1 beside the small rows, so that no signal runs under its bottom plate. Its top plate drops
+# to the diode row's well tap, and the bottom plate leaves along the lower edge in metal 4.
+set cx [expr {$xl + 16.5}]
+set cy [expr {$ytap + 16.9}]
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w 28 l 28 nx 2 ny 2
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w 30 l 30
 select top cell
 edit
 select cell probe
@@ -458,26 +468,22 @@ delete
 box values 0 0 0 0
 getcell $def child 0 0 parent [format %.3fum $cx] [format %.3fum $cy]
 select clear
-foreach x {-16.26 14.8} {
-    rect m4 [expr {$cx + $x - 0.26}] [expr {$cy + 29.5}] [expr {$cx + $x + 0.26}] [expr {$cy + 30.5}]
-}
-rect m4 [expr {$cx - 16.52}] [expr {$cy + 30.0}] [expr {$spine(vdda) + 0.165}] [expr {$cy + 30.5}]
-via3 $spine(vdda) [expr {$cy + 30.25}]
-foreach x {-0.86 30.2} {
-    rect m4 [expr {$cx + $x - 0.26}] [expr {$cy - 30.5}] [expr {$cx + $x + 0.26}] [expr {$cy - 29.5}]
-}
-# the bottom plates leave along the lower edge, over the thick row's vssa tap and no signal
-rect m4 [expr {$cx - 1.12}] [expr {$cy - 30.5}] [expr {$spine(amp) + 0.165}] [expr {$cy - 30.0}]
-via3 $spine(amp) [expr {$cy - 30.25}]
-lappend reach(amp) [expr {$cy - 30.25}]
-lappend reach(vdda) [expr {$cy + 30.25}]
-set top [expr {max($top, $cy + 30.7)}]
+set xtop [expr {$cx - 12.0}]
+rect m4 [expr {$xtop - 0.3}] $ytap [expr {$xtop + 0.3}] [expr {$cy - 14.5}]
+via3 $xtop $ytap 0.25
+via2 $xtop $ytap
+via1 $xtop $ytap
+rect m4 [expr {$cx + 15.43}] [expr {$ytap - 0.25}] [expr {$cx + 15.91}] [expr {$cy - 14.5}]
+rect m4 [expr {$cx + 15.43}] [expr {$ytap - 0.25}] [expr {$spine(amp) + 0.165}] [expr {$ytap + 0.25}]
+via3 $spine(amp) $ytap
+lappend reach(amp) $ytap
+set top [expr {max($top, $cy + 15.2)}]
 
 # SPINES
 # Each spine spans its own vias only, except for the ports: ref and the supplies reach the
-# bottom edge, out and en the top edge.
+# bottom edge, out, dump and en the top edge.
 set bottom {ref vdda vssa}
-set upper {out en}
+set upper {out dump en}
 foreach net $spines {
     set y1 [expr {$net in $bottom ? 0 : [tcl::mathfunc::min {*}$reach($net)] - 0.3}]
     set y2 [expr {$net in $upper ? $top : [tcl::mathfunc::max {*}$reach($net)] + 0.3}]
@@ -486,13 +492,10 @@ foreach net $spines {
 }
 
 # PORTS AND NAMED NETS
-foreach net {ao aob go gd} {
-    set x [tcl::mathfunc::min {*}[dict get $users $net]]
-    box values [format %.3fum [expr {$x - 0.15}]] [format %.3fum [expr {$yband($net) - 0.15}]] \
-        [format %.3fum [expr {$x + 0.15}]] [format %.3fum [expr {$yband($net) + 0.15}]]
-    label $net center m3
-}
-foreach net {out en ref vdda vssa a b amp rep} {
+box values [format %.3fum [expr {$xd4 + 0.5}]] [format %.3fum [expr {$ysteer(d) - 0.14}]] \
+    [format %.3fum [expr {$xd4 + 0.8}]] [format %.3fum [expr {$ysteer(d) + 0.14}]]
+label d center m2
+foreach net {out dump en ref vdda vssa a b amp} {
     lassign $span($net) y1 y2
     set y [expr {$net in $upper ? $y2 - 0.5 : $y1}]
     box values [format %.3fum [expr {$spine($net) - 0.2}]] [format %.3fum $y] \
@@ -500,7 +503,7 @@ foreach net {out en ref vdda vssa a b amp rep} {
     label $net center m3
 }
 set i 0
-foreach net {out en ref vdda vssa} {
+foreach net {out dump en ref vdda vssa} {
     findlabel $net
     port make [incr i]
 }
