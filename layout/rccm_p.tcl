@@ -131,29 +131,23 @@ for {set r 0} {$r <= $rows} {incr r} {
 }
 
 # DIODE TOP
-# M3 alone in a row of 20 um devices on the array's well
-set yt [expr {10.0 + $rows * $pitch - 9.2 + 10.8}]
-set ytop [expr {$yt + 10}]
-set striptracks {ref 1 a 2}
-proc sty {net} {expr {$::yt - 2.0 + [dict get $::striptracks $net]}}
-set nets [dict create ref {} a {}]
-
-set def [generate pfet_01v8_lvt w 20 l 0.5 nf 1]
-set x [expr {$xl + [span 1 0.5] / 2.0}]
-place $def $x $yt
-tie $x $ytop 1 0.5 0 0 0.045
-dict lappend nets ref [stripe $x 1 0.5 0]
-dict lappend nets a [stripe $x 1 0.5 1]
-set xend [expr {$x + [span 1 0.5] / 2.0}]
-
-dict for {net xs} $nets {
-    foreach x $xs {via1 $x [sty $net]}
-    track $net $xl $xend [sty $net]
-}
-set ytap [expr {$ytop + 1.0}]
-tap n $xl [expr {$ytap - 0.21}] $xr [expr {$ytap + 0.21}]
-strap vdda $xr $ytap
+# M3 lies turned over the array's top tap, its gate contact towards the channel, so that ref
+# and a reach their spines in a few microns and the rows above start right over the array.
+set ytap [expr {10.0 + $rows * $pitch - 9.2}]
 rect nwell [expr {$xl - 1.2}] -0.2 [expr {$xr + 1.2}] [expr {$ytap + 0.6}]
+set def [generate pfet_01v8_lvt w 20 l 0.5 nf 1]
+set xm3 [expr {$xr - 11.0}]
+set ym3 [expr {$ytap + 1.1}]
+lassign $origin($def) cx cy
+box values 0 0 0 0
+getcell $def 90 child [format %.3fum $cx] [format %.3fum $cy] parent [format %.3fum $xm3] [format %.3fum $ym3]
+select clear
+rect m1 [expr {$xm3 + 9.8}] $ym3 [expr {$xm3 + 10.435}] [expr {$ym3 + 0.51}]
+foreach net {ref a} side {1 -1} {
+    set y [expr {$ym3 + 0.395 * $side}]
+    via1 [expr {$xm3 + 9.4}] $y
+    track $net [expr {$xm3 + 9.4}] [expr {$xm3 + 9.4}] $y
+}
 
 # SMALL DEVICE ROWS
 # Diffusion tops on one line, drain and source stripes down to tracks below the row, gates up
@@ -235,7 +229,7 @@ proc smallrow {x y kind tapnet spacing devices} {
     }
 }
 
-set xs 90.0  ;# the small rows end about 4 um short of the spine channel
+set xs 90.0  ;# the loads row ends 7 um short of the spine channel
 
 # Amplifier input pair, thick oxide, in ABBA between dummies; abutted so that their
 # thick-oxide marker is one shape
@@ -265,12 +259,13 @@ smallrow $xs [expr {$rowtop + 1.2}] p vssa 0.6 [list \
 
 # ENABLE LOGIC, OUTPUT CASCODE AND STEERING SWITCHES
 # Standard-cell style: nfets on a vssa rail, pfets under a vdda rail, gates facing a band of
-# metal 3 tracks. Every logic net stays inside the block because the minimum inverters were
-# sized for their own loads: routed through the channel, dl1 came 30 ns late.
+# metal 3 tracks. Every logic net stays inside the block because the minimum inverters are
+# sized for their own loads: routed through the channel, a delay stage of the earlier logic
+# came 30 ns late.
 # A column is {n-device n-stripes n-gate p-device p-stripes p-gate}, either half may be empty.
 set band {en ena enr enc et eq ec et1 etd ec1 ecd xom xo xdm xd so sd sob sdb amp}
 set leaving {en amp}
-set xb 152.0
+set xb 160.0  ;# its end stays 3.6 um short of the spine channel
 set yb [expr {$rowtop + 1.2}]
 set yn [expr {$yb + 2.2}]
 set prow 10.5  ;# p devices up to the 10 um cascode, then the vdda rail
@@ -355,37 +350,39 @@ proc logicdevice {type w l} {
 }
 set users [dict create]
 set x $xb
-set n042 [logicdevice nfet_01v8 0.42 0.15]
-set n065 [logicdevice nfet_01v8 0.65 0.15]
-set n084 [logicdevice nfet_01v8 0.84 0.15]
-set n050 [logicdevice nfet_01v8 0.5 0.15]
-set n100 [logicdevice nfet_01v8 1 0.15]
-set p084 [logicdevice pfet_01v8 0.84 0.15]
-set p150 [logicdevice pfet_01v8 1.5 0.15]
-set p200 [logicdevice pfet_01v8 2 0.15]
-set p250 [logicdevice pfet_01v8 2.5 0.15]
-set hvt064 [logicdevice pfet_01v8_hvt 0.64 0.15]
-set hvt100 [logicdevice pfet_01v8_hvt 1 0.15]
+set input_n [logicdevice nfet_01v8 0.42 0.15]
+set input_p [logicdevice pfet_01v8 1.5 0.15]
+set buffer_p [logicdevice pfet_01v8_hvt 0.64 0.15]
+set drive_n [logicdevice nfet_01v8 0.65 0.15]
+set drive_p [logicdevice pfet_01v8_hvt 1 0.15]
 set slow_n [logicdevice nfet_01v8 0.42 0.18]
 set slow_p [logicdevice pfet_01v8 1.2 0.18]
+set phase_n [logicdevice nfet_01v8 0.84 0.15]
+set phase_p [logicdevice pfet_01v8 2 0.15]
+set delay_n [logicdevice nfet_01v8 0.42 0.15]
+set delay_p [logicdevice pfet_01v8 0.84 0.15]
+set nor_n [logicdevice nfet_01v8 0.5 0.15]
+set nor_p [logicdevice pfet_01v8 2 0.15]
+set driver_n [logicdevice nfet_01v8 1 0.15]
+set driver_p [logicdevice pfet_01v8 2.5 0.15]
 
 # buffer copy, phase splitter and delay stages
 foreach {n p in out} [list \
-    $n042 $p150 en ena  $n042 $hvt064 ena enr  $n065 $hvt100 enr enc  $n065 $hvt100 enr enc \
-    $slow_n $slow_p enc et  $n084 $p200 enc eq  $n084 $p200 eq ec \
-    $n042 $p084 et et1  $n042 $p084 et1 etd  $n042 $p084 ec ec1  $n042 $p084 ec1 ecd] {
+    $input_n $input_p en ena  $input_n $buffer_p ena enr  $drive_n $drive_p enr enc  $drive_n $drive_p enr enc \
+    $slow_n $slow_p enc et  $phase_n $phase_p enc eq  $phase_n $phase_p eq ec \
+    $delay_n $delay_p et et1  $delay_n $delay_p et1 etd  $delay_n $delay_p ec ec1  $delay_n $delay_p ec1 ecd] {
     set x [column $x $n [list vssa $out] $in $p [list vdda $out] $in]
 }
 
 # NOR gates, pfets in series
-foreach {out mid first second} {xo xom etd et  xd xdm ecd ec} {
-    set x [column $x $n050 [list vssa $out] $first $p200 [list $mid vdda] $first]
-    set x [column $x $n050 [list vssa $out] $second $p200 [list $mid $out] $second]
+foreach {out middle first second} {xo xom etd et  xd xdm ecd ec} {
+    set x [column $x $nor_n [list vssa $out] $first $nor_p [list $middle vdda] $first]
+    set x [column $x $nor_n [list vssa $out] $second $nor_p [list $middle $out] $second]
 }
 
 # switch drivers
 foreach {in out} {xo so  so sob  xd sd  sd sdb} {
-    set x [column $x $n100 [list vssa $out] $in $p250 [list vdda $out] $in]
+    set x [column $x $driver_n [list vssa $out] $in $driver_p [list vdda $out] $in]
 }
 
 # M4 and the four switches around one short metal 2 line for d. The native halves sit just
@@ -401,9 +398,7 @@ set ynative [expr {$yp + 0.65}]
 place $cascode $xcascode [expr {$yp + 5.0}]
 place $switch_p $xp [expr {$yp + 0.75}]
 place $switch_n $xnative $ynative
-foreach {net y} [list dump [expr {$yp + 0.3}] d [expr {$yp + 0.75}] out [expr {$yp + 1.2}]] {
-    set ysteer($net) $y
-}
+array set ysteer [list dump [expr {$yp + 0.3}] d [expr {$yp + 0.75}] out [expr {$yp + 1.2}]]
 
 # gates down to the band
 set gates [list $xcascode [expr {$yp - 0.25}] amp]
@@ -416,24 +411,24 @@ foreach {xg ycontact net} $gates {
 }
 
 # drain lines
-set xb4 [stripe $xcascode 1 2 0]
-via1 $xb4 [expr {$yp + 5.0}]
-set xd4 [stripe $xcascode 1 2 1]
-via1 $xd4 $ysteer(d)
+set xsource [stripe $xcascode 1 2 0]
+via1 $xsource [expr {$yp + 5.0}]
+set xdrain [stripe $xcascode 1 2 1]
+via1 $xdrain $ysteer(d)
 foreach net {out d dump} j {0 1 2} {
     via1 [stripe $xp 2 0.35 $j] $ysteer($net)
     via1 [stripe $xnative 2 0.9 $j] $ysteer($net)
 }
 set xe [expr {$xnative + [span 2 0.9] / 2.0 + 0.3}]
-track b $xb4 $xb4 [expr {$yp + 5.0}]
-track d $xd4 [stripe $xnative 2 0.9 1] $ysteer(d)
+track b $xsource $xsource [expr {$yp + 5.0}]
+track d $xdrain [stripe $xnative 2 0.9 1] $ysteer(d)
 track out [stripe $xp 2 0.35 0] $xe $ysteer(out)
 track dump [stripe $xp 2 0.35 2] $xe $ysteer(dump)
 
 # thick-oxide substrate tap over the native switches
-set ysub [expr {$ynative + 0.55 + 0.45 + 0.21}]
-tap mvp [expr {$xnative - [span 2 0.9] / 2.0}] [expr {$ysub - 0.21}] [expr {$xnative + [span 2 0.9] / 2.0}] [expr {$ysub + 0.21}]
-strap vssa [expr {$xnative + [span 2 0.9] / 2.0}] $ysub
+set ysubstrate [expr {$ynative + 0.55 + 0.45 + 0.21}]
+tap mvp [expr {$xnative - [span 2 0.9] / 2.0}] [expr {$ysubstrate - 0.21}] [expr {$xnative + [span 2 0.9] / 2.0}] [expr {$ysubstrate + 0.21}]
+strap vssa [expr {$xnative + [span 2 0.9] / 2.0}] $ysubstrate
 
 dict for {net xs} $users {
     set x1 [tcl::mathfunc::min {*}$xs]
@@ -455,7 +450,7 @@ set top [expr {$yrail + 0.42}]
 
 # COMPENSATION CAPACITOR
 # C1 beside the small rows, so that no signal runs under its bottom plate. Its top plate drops
-# to the diode row's well tap, and the bottom plate leaves along the lower edge in metal 4.
+# to the array's top well tap, and the bottom plate leaves along the lower edge in metal 4.
 set cx [expr {$xl + 16.5}]
 set cy [expr {$ytap + 16.9}]
 box values 0 0 0 0
@@ -492,8 +487,8 @@ foreach net $spines {
 }
 
 # PORTS AND NAMED NETS
-box values [format %.3fum [expr {$xd4 + 0.5}]] [format %.3fum [expr {$ysteer(d) - 0.14}]] \
-    [format %.3fum [expr {$xd4 + 0.8}]] [format %.3fum [expr {$ysteer(d) + 0.14}]]
+box values [format %.3fum [expr {$xdrain + 0.5}]] [format %.3fum [expr {$ysteer(d) - 0.14}]] \
+    [format %.3fum [expr {$xdrain + 0.8}]] [format %.3fum [expr {$ysteer(d) + 0.14}]]
 label d center m2
 foreach net {out dump en ref vdda vssa a b amp} {
     lassign $span($net) y1 y2
