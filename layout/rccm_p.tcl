@@ -47,7 +47,7 @@ proc strap {net x y} {
 # the mirror array's well taps.
 set channel 202.0
 set spines {
-    vdda ref a b net1 net2 amp net3 net4 nb out dump vssa en
+    en vdda ref a b net1 net2 amp net3 net4 nb out dump vssa
 }
 set i 0
 foreach net $spines {
@@ -261,25 +261,22 @@ smallrow $xs [expr {$rowtop + 1.2}] p vssa 0.6 [list \
 # Standard-cell style: nfets on a vssa rail, pfets under a vdda rail, gates facing a band of
 # metal 3 tracks. Every logic net stays inside the block because the minimum inverters are
 # sized for their own loads: routed through the channel, a delay stage of the earlier logic
-# came 30 ns late.
+# came 30 ns late. Nets whose spans do not overlap share a track, so the band and every
+# vertical through it stay short.
 # A column is {n-device n-stripes n-gate p-device p-stripes p-gate}, either half may be empty.
-set band {en ena enr enc et eq ec et1 etd ec1 ecd xom xo xdm xd so sd sob sdb amp}
-set leaving {en amp}
-set xb 160.0  ;# its end stays 3.6 um short of the spine channel
+set xb 160.0  ;# its end stays 2.8 um short of the spine channel
 set yb [expr {$rowtop + 1.2}]
 set yn [expr {$yb + 2.2}]
-set prow 10.5  ;# p devices up to the 10 um cascode, then the vdda rail
-set yp [expr {$yn + 1.1 + 0.65 * ([llength $band] - 1) + 1.1}]
-set k 0
-foreach net $band {set yband($net) [expr {$yn + 1.1 + 0.65 * $k}]; incr k}
+set prow 11.0  ;# p devices up to the 10 um cascode and its gate contact, then the vdda rail
 
 proc drop {x y} {
     via1 $x $y
     via2 $x $y
 }
 
+# Without drawing, a column only notes where its nets meet the band.
 proc column {x n nstripes ngate p pstripes pgate} {
-    global yn yp yb yband users
+    global yn yp yb yband users drawing
     set l 0
     foreach def [list $n $p] {if {$def ne ""} {set l [expr {max($l, $::length($def))}]}}
     set xgn $x
@@ -288,6 +285,19 @@ proc column {x n nstripes ngate p pstripes pgate} {
     set xright [stripe $xc 1 $l 1]
     set xgp [expr {$xright + 0.5}]
     set xnext [expr {$xright + 0.6}]
+    if {$p ne "" && $pgate ne $ngate} {set xnext [expr {$xgp + 0.6}]}
+    if {!$drawing} {
+        if {$n ne "" && $ngate ne "en"} {dict lappend users $ngate $xgn}
+        if {$p ne "" && $pgate ne $ngate} {dict lappend users $pgate $xgp}
+        foreach def [list $n $p] stripes [list $nstripes $pstripes] rail {vssa vdda} {
+            if {$def eq ""} continue
+            foreach net $stripes xs [list $xleft $xright] {
+                if {$net ne $rail} {dict lappend users $net $xs}
+            }
+        }
+        return $xnext
+    }
+
     set lines {}
     if {$n ne ""} {
         set w $::width($n)
@@ -303,9 +313,10 @@ proc column {x n nstripes ngate p pstripes pgate} {
             }
         }
         rect m1 [expr {$xgn - 0.085}] [expr {$yn + 0.16}] [expr {$xc + 0.1}] [expr {$yn + 0.39}]
-        rect m1 [expr {$xgn - 0.085}] [expr {$yn + 0.16}] [expr {$xgn + 0.085}] [expr {$yband($ngate) + 0.16}]
-        drop $xgn $yband($ngate)
-        dict lappend users $ngate $xgn
+        if {$ngate ne "en"} {
+            rect m1 [expr {$xgn - 0.085}] [expr {$yn + 0.16}] [expr {$xgn + 0.085}] [expr {$yband($ngate) + 0.16}]
+            drop $xgn $yband($ngate)
+        }
     }
     if {$p ne ""} {
         set w $::width($p)
@@ -326,8 +337,6 @@ proc column {x n nstripes ngate p pstripes pgate} {
             rect m1 [expr {$xc - 0.1}] [expr {$yp - 0.435}] [expr {$xgp + 0.085}] [expr {$yp - 0.205}]
             rect m1 [expr {$xgp - 0.085}] [expr {$yband($pgate) - 0.16}] [expr {$xgp + 0.085}] [expr {$yp - 0.205}]
             drop $xgp $yband($pgate)
-            dict lappend users $pgate $xgp
-            set xnext [expr {$xgp + 0.6}]
         }
     }
     # drain and switch terminals: one metal 2 line per stripe through the band
@@ -337,7 +346,6 @@ proc column {x n nstripes ngate p pstripes pgate} {
         rect m2 [expr {$xs - 0.14}] [expr {[tcl::mathfunc::min {*}$ys] - 0.13}] \
             [expr {$xs + 0.14}] [expr {[tcl::mathfunc::max {*}$ys] + 0.13}]
         via2v $xs $yband($net)
-        dict lappend users $net $xs
     }
     return $xnext
 }
@@ -348,8 +356,6 @@ proc logicdevice {type w l} {
     set ::length($def) $l
     return $def
 }
-set users [dict create]
-set x $xb
 set input_n [logicdevice nfet_01v8 0.42 0.15]
 set input_p [logicdevice pfet_01v8 1.5 0.15]
 set buffer_p [logicdevice pfet_01v8_hvt 0.64 0.15]
@@ -366,48 +372,97 @@ set nor_p [logicdevice pfet_01v8 2 0.15]
 set driver_n [logicdevice nfet_01v8 1 0.15]
 set driver_p [logicdevice pfet_01v8 2.5 0.15]
 
-# buffer copy, phase splitter and delay stages
-foreach {n p in out} [list \
-    $input_n $input_p en ena  $input_n $buffer_p ena enr  $drive_n $drive_p enr enc  $drive_n $drive_p enr enc \
-    $slow_n $slow_p enc et  $phase_n $phase_p enc eq  $phase_n $phase_p eq ec \
-    $delay_n $delay_p et et1  $delay_n $delay_p et1 etd  $delay_n $delay_p ec ec1  $delay_n $delay_p ec1 ecd] {
-    set x [column $x $n [list vssa $out] $in $p [list vdda $out] $in]
+# columns: the buffer copy, the two phases side by side, then their NOR gates and switch
+# drivers, so that the true phase, which has the weaker driver, runs the shorter wires
+set columns {}
+proc inverter {n p in out} {
+    lappend ::columns [list $n [list vssa $out] $in $p [list vdda $out] $in]
 }
-
-# NOR gates, pfets in series
-foreach {out middle first second} {xo xom etd et  xd xdm ecd ec} {
-    set x [column $x $nor_n [list vssa $out] $first $nor_p [list $middle vdda] $first]
-    set x [column $x $nor_n [list vssa $out] $second $nor_p [list $middle $out] $second]
+proc nor {out middle first second} {
+    lappend ::columns [list $::nor_n [list vssa $out] $first $::nor_p [list $middle vdda] $first]
+    lappend ::columns [list $::nor_n [list vssa $out] $second $::nor_p [list $middle $out] $second]
 }
-
-# switch drivers
-foreach {in out} {xo so  so sob  xd sd  sd sdb} {
-    set x [column $x $driver_n [list vssa $out] $in $driver_p [list vdda $out] $in]
-}
+inverter $input_n $input_p en ena
+inverter $input_n $buffer_p ena enr
+inverter $drive_n $drive_p enr enc
+inverter $drive_n $drive_p enr enc
+inverter $phase_n $phase_p enc eq
+inverter $phase_n $phase_p eq ec
+inverter $delay_n $delay_p ec ec1
+inverter $delay_n $delay_p ec1 ecd
+nor xd xdm ecd ec
+inverter $slow_n $slow_p enc et
+inverter $delay_n $delay_p et et1
+inverter $delay_n $delay_p et1 etd
+nor xo xom etd et
+inverter $driver_n $driver_p xd sd
+inverter $driver_n $driver_p sd sdb
+inverter $driver_n $driver_p xo so
+inverter $driver_n $driver_p so sob
 
 # M4 and the four switches around one short metal 2 line for d. The native halves sit just
 # outside the well, level with the pfets, so that d never crosses the band.
-set cascode [logicdevice pfet_01v8_lvt 10 2]
+set cascode [generate pfet_01v8_lvt w 10 l 2 nf 1]
 set switch_p [p_generate pfet_01v8_lvt w 1.5 l 0.35 nf 2 topc 0 botc 1]
 set switch_n [p_generate nfet_03v3_nvt w 1.1 l 0.9 nf 2 topc 0 botc 1]
-set xcascode [expr {$x + 0.3 + [span 1 2] / 2.0}]
+
+# where each net meets the band
+set drawing 0
+set users [dict create]
+set x $xb
+foreach entry $columns {set x [column $x {*}$entry]}
+set xcascode [expr {$x + 1.5 + [span 1 2] / 2.0}]
 set xp [expr {$xcascode + [span 1 2] / 2.0 + 0.4 + [span 2 0.35] / 2.0}]
 set xwell [expr {$xp + [span 2 0.35] / 2.0 + 0.25}]
 set xnative [expr {$xwell + 0.85 + [span 2 0.9] / 2.0}]
+set xe [expr {$xnative + [span 2 0.9] / 2.0 + 0.3}]
+foreach i {0 1} net {sob sdb} {dict lappend users $net [finger $xp 2 0.35 $i]}
+foreach i {0 1} net {so sd} {dict lappend users $net [finger $xnative 2 0.9 $i]}
+
+# band tracks, left edge first
+set spans {}
+dict for {net xs} $users {
+    lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net]
+}
+set ends {}
+foreach interval [lsort -real -index 0 $spans] {
+    lassign $interval x1 x2 net
+    set k 0
+    while {$k < [llength $ends] && [lindex $ends $k] > $x1 - 0.8} {incr k}
+    lset ends $k $x2
+    set yband($net) [expr {$yn + 1.1 + 0.65 * $k}]
+}
+set yp [expr {$yn + 1.1 + 0.65 * ([llength $ends] - 1) + 1.1}]
+
+# logic
+set drawing 1
+set x $xb
+foreach entry $columns {set x [column $x {*}$entry]}
+
+# output cascode and switches
 set ynative [expr {$yp + 0.65}]
 place $cascode $xcascode [expr {$yp + 5.0}]
+# A vdda strip beside and under M4 keeps the drivers' edges off b and amp: 0.1 fF from sob to
+# b moved q by 0.2 fC in a scratch transient of the extracted block (tt, 1.8 V).
+set xshield [expr {$x + 0.55}]
+rect m1 [expr {$xshield - 0.115}] [expr {$yp - 0.75}] [expr {$xshield + 0.115}] [expr {$yp + $prow}]
+rect m1 [expr {$xshield - 0.115}] [expr {$yp - 0.75}] [expr {$xcascode + [span 1 2] / 2.0}] [expr {$yp - 0.52}]
 place $switch_p $xp [expr {$yp + 0.75}]
 place $switch_n $xnative $ynative
 array set ysteer [list dump [expr {$yp + 0.3}] d [expr {$yp + 0.75}] out [expr {$yp + 1.2}]]
 
-# gates down to the band
-set gates [list $xcascode [expr {$yp - 0.25}] amp]
+# M4's gate contact is on top, so that amp leaves above the switches and meets no logic net
+set yamp [expr {$yp + 10.32}]
+via1 $xcascode $yamp
+track amp $xcascode $xcascode $yamp
+
+# switch gates down to the band
+set gates {}
 foreach i {0 1} net {sob sdb} {lappend gates [finger $xp 2 0.35 $i] [expr {$yp - 0.25}] $net}
 foreach i {0 1} net {so sd} {lappend gates [finger $xnative 2 0.9 $i] [expr {$ynative - 0.75}] $net}
 foreach {xg ycontact net} $gates {
     rect m1 [expr {$xg - 0.085}] [expr {$yband($net) - 0.16}] [expr {$xg + 0.085}] $ycontact
     drop $xg $yband($net)
-    dict lappend users $net $xg
 }
 
 # drain lines
@@ -419,7 +474,6 @@ foreach net {out d dump} j {0 1 2} {
     via1 [stripe $xp 2 0.35 $j] $ysteer($net)
     via1 [stripe $xnative 2 0.9 $j] $ysteer($net)
 }
-set xe [expr {$xnative + [span 2 0.9] / 2.0 + 0.3}]
 track b $xsource $xsource [expr {$yp + 5.0}]
 track d $xdrain [stripe $xnative 2 0.9 1] $ysteer(d)
 track out [stripe $xp 2 0.35 0] $xe $ysteer(out)
@@ -433,11 +487,6 @@ strap vssa [expr {$xnative + [span 2 0.9] / 2.0}] $ysubstrate
 dict for {net xs} $users {
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
-    if {$net in $leaving} {
-        set x2 [expr {$xe + 0.2}]
-        via2 $x2 $yband($net)
-        track $net $x2 $x2 $yband($net)
-    }
     rect m3 [expr {$x1 - 0.165}] [expr {$yband($net) - 0.165}] [expr {$x2 + 0.165}] [expr {$yband($net) + 0.165}]
 }
 tap p $xb $yb $xe [expr {$yb + 0.42}]
@@ -446,7 +495,18 @@ set yrail [expr {$yp + $prow}]
 tap n $xb $yrail [expr {$xwell - 0.3}] [expr {$yrail + 0.42}]
 strap vdda [expr {$xwell - 0.3}] [expr {$yrail + 0.21}]
 rect nwell [expr {$xb - 0.4}] [expr {$yp - 1.0}] $xwell [expr {$yrail + 0.8}]
-set top [expr {$yrail + 0.42}]
+
+# en comes in over the vdda rail and down beside the first column, away from the band and
+# from the amplifier's bias tracks under the block. A metal 2 strip on the rail keeps it off
+# amp, which runs just under the rail: 0.35 fF between them moved q by 0.34 fC in a scratch
+# transient of the extracted block (tt, 1.8 V).
+rect m2 [expr {$xb + 0.4}] [expr {$yrail + 0.07}] $spine(vdda) [expr {$yrail + 0.35}]
+set yen [expr {$yrail + 1.1}]
+set xen [expr {$xb - 0.1}]
+via1 $xen [expr {$yp - 0.32}]
+rect m2 [expr {$xen - 0.14}] [expr {$yp - 0.45}] [expr {$xen + 0.14}] [expr {$yen + 0.14}]
+track en $xen $xen $yen
+set top [expr {$yen + 0.3}]
 
 # COMPENSATION CAPACITOR
 # C1 beside the small rows, so that no signal runs under its bottom plate. Its top plate drops
@@ -490,6 +550,12 @@ foreach net $spines {
 box values [format %.3fum [expr {$xdrain + 0.5}]] [format %.3fum [expr {$ysteer(d) - 0.14}]] \
     [format %.3fum [expr {$xdrain + 0.8}]] [format %.3fum [expr {$ysteer(d) + 0.14}]]
 label d center m2
+foreach net [dict keys $users] {
+    set x [tcl::mathfunc::min {*}[dict get $users $net]]
+    box values [format %.3fum [expr {$x - 0.15}]] [format %.3fum [expr {$yband($net) - 0.15}]] \
+        [format %.3fum [expr {$x + 0.15}]] [format %.3fum [expr {$yband($net) + 0.15}]]
+    label $net center m3
+}
 foreach net {out dump en ref vdda vssa a b amp} {
     lassign $span($net) y1 y2
     set y [expr {$net in $upper ? $y2 - 0.5 : $y1}]
