@@ -302,7 +302,7 @@ set stages {
     FD  1    pfet_01v8     2.5  0.15 {vssa sdb}  {vdda sdb}  sd
 }
 set cascode [generate nfet_01v8_lvt w 8 l 2 nf 1 topc 0 botc 1]
-set switch_n [n_generate nfet_03v3_nvt w 1.1 l 0.9 nf 2]
+set switch_n [generate nfet_03v3_nvt w 1.1 l 0.9 nf 2]
 set switch_p [generate pfet_01v8_lvt w 1.5 l 0.35 nf 2 topc 0 botc 1]
 
 # TRACKS IN THE BAND

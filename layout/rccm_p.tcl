@@ -47,8 +47,7 @@ proc strap {net x y} {
 # the mirror array's well taps.
 set channel 202.0
 set spines {
-    vdda ref a b net1 net2 br rep amp net4 net5 net7 net8 nb net6 net3 out
-    vssa en
+    en vdda ref a b net1 net2 amp net3 net4 nb out dump vssa
 }
 set i 0
 foreach net $spines {
@@ -131,50 +130,24 @@ for {set r 0} {$r <= $rows} {incr r} {
     strap vdda $xr $y
 }
 
-# REPLICA COPY, DIODE TOP AND MOS CAPACITOR
-# One row of 20 um devices on the array's well: M3, R2 in two fingers, CR in six.
-set yt [expr {10.0 + $rows * $pitch - 9.2 + 10.8}]
-set ytop [expr {$yt + 10}]
-set striptracks {vdda 0 ref 1 a 2 br 3 rep 4}
-proc sty {net} {expr {$::yt - 2.0 + [dict get $::striptracks $net]}}
-set nets [dict create vdda {} ref {} a {} br {} rep {}]
-
-set def [generate pfet_01v8_lvt w 20 l 0.5 nf 1]
-set x [expr {$xl + [span 1 0.5] / 2.0}]
-place $def $x $yt
-tie $x $ytop 1 0.5 0 0 0.045
-dict lappend nets ref [stripe $x 1 0.5 0]
-dict lappend nets a [stripe $x 1 0.5 1]
-set x [expr {$x + [span 1 0.5] / 2.0 + $gap}]
-
-set def [generate pfet_01v8_lvt w 20 l 8 nf 2]
-set x [expr {$x + [span 2 8] / 2.0}]
-place $def $x $yt
-bar $x $ytop 2 8 0 1 0.045
-foreach net {br vdda br} j {0 1 2} {dict lappend nets $net [stripe $x 2 8 $j]}
-set xf [finger $x 2 8 0]
-rect m1 [expr {$xf - 0.085}] [sty ref] [expr {$xf + 0.085}] [expr {$ytop + 0.3}]
-dict lappend nets ref $xf
-set x [expr {$x + [span 2 8] / 2.0 + $gap}]
-
-set def [generate pfet_01v8_lvt w 20 l 20 nf 6]
-set x [expr {$x + [span 6 20] / 2.0}]
-place $def $x $yt
-bar $x $ytop 6 20 0 5 0.045
-for {set j 0} {$j <= 6} {incr j} {dict lappend nets vdda [stripe $x 6 20 $j]}
-set xf [finger $x 6 20 0]
-rect m1 [expr {$xf - 0.085}] [sty rep] [expr {$xf + 0.085}] [expr {$ytop + 0.3}]
-dict lappend nets rep $xf
-set xend [expr {$x + [span 6 20] / 2.0}]
-
-dict for {net xs} $nets {
-    foreach x $xs {via1 $x [sty $net]}
-    track $net $xl $xend [sty $net]
-}
-set ytap [expr {$ytop + 1.0}]
-tap n $xl [expr {$ytap - 0.21}] $xend [expr {$ytap + 0.21}]
-strap vdda $xend $ytap
+# DIODE TOP
+# M3 lies turned over the array's top tap, its gate contact towards the channel, so that ref
+# and a reach their spines in a few microns and the rows above start right over the array.
+set ytap [expr {10.0 + $rows * $pitch - 9.2}]
 rect nwell [expr {$xl - 1.2}] -0.2 [expr {$xr + 1.2}] [expr {$ytap + 0.6}]
+set def [generate pfet_01v8_lvt w 20 l 0.5 nf 1]
+set xm3 [expr {$xr - 11.0}]
+set ym3 [expr {$ytap + 1.1}]
+lassign $origin($def) cx cy
+box values 0 0 0 0
+getcell $def 90 child [format %.3fum $cx] [format %.3fum $cy] parent [format %.3fum $xm3] [format %.3fum $ym3]
+select clear
+rect m1 [expr {$xm3 + 9.8}] $ym3 [expr {$xm3 + 10.435}] [expr {$ym3 + 0.51}]
+foreach net {ref a} side {1 -1} {
+    set y [expr {$ym3 + 0.395 * $side}]
+    via1 [expr {$xm3 + 9.4}] $y
+    track $net [expr {$xm3 + 9.4}] [expr {$xm3 + 9.4}] $y
+}
 
 # SMALL DEVICE ROWS
 # Diffusion tops on one line, drain and source stripes down to tracks below the row, gates up
@@ -256,72 +229,54 @@ proc smallrow {x y kind tapnet spacing devices} {
     }
 }
 
-set xs 90.0  ;# the small rows end about 4 um short of the spine channel
+set xs 90.0  ;# the loads row ends 7 um short of the spine channel
 
-# Amplifier input pairs, thick oxide, each in ABBA between dummies; abutted so that their
+# Amplifier input pair, thick oxide, in ABBA between dummies; abutted so that their
 # thick-oxide marker is one shape
 set pair [generate nfet_g5v0d10v5 w 4 l 8 nf 4]
 set end [generate nfet_g5v0d10v5 w 4 l 8 nf 1]
 smallrow $xs [expr {$ytap + 1.8}] mvp vssa 0.33 [list \
     [list $end 1 8 4 {vssa vssa} vssa] \
-    [list $pair 4 8 4 {net4 net5 amp net5 net4} {a b b a}] \
-    [list $end 1 8 4 {vssa vssa} vssa] \
-    [list $end 1 8 4 {vssa vssa} vssa] \
-    [list $pair 4 8 4 {net7 net8 rep net8 net7} {a br br a}] \
+    [list $pair 4 8 4 {net3 net4 amp net4 net3} {a b b a}] \
     [list $end 1 8 4 {vssa vssa} vssa] \
 ]
 
-# PMOS loads in ABBA between dummies, bias and replica cascode
+# PMOS loads in ABBA between dummies, and bias
 set load [generate pfet_01v8_lvt w 2 l 16 nf 4]
 set end [generate pfet_01v8_lvt w 2 l 16 nf 1]
 smallrow $xs [expr {$rowtop + 1.5}] n vdda 0.6 [list \
     [list $end 1 16 2 {vdda vdda} vdda] \
-    [list $load 4 16 2 {net4 vdda amp vdda net4} net4] \
+    [list $load 4 16 2 {net3 vdda amp vdda net3} net3] \
     [list $end 1 16 2 {vdda vdda} vdda] \
     [list [generate pfet_01v8_lvt w 1 l 4 nf 1] 1 4 1 {nb vdda} ref] \
-    [list [generate pfet_01v8_lvt w 10 l 2 nf 1] 1 2 10 {net6 br} rep] \
 ]
 
-# NMOS tails and bias
+# NMOS tail and bias
 smallrow $xs [expr {$rowtop + 1.2}] p vssa 0.6 [list \
-    [list [generate nfet_01v8 w 0.5 l 4 nf 1] 1 4 0.5 {net3 vssa} net3] \
-    [list [generate nfet_01v8 w 2 l 4 nf 1] 1 4 2 {net5 vssa} nb] \
     [list [generate nfet_01v8 w 1 l 4 nf 1] 1 4 1 {nb vssa} nb] \
-    [list [generate nfet_01v8 w 2 l 4 nf 1] 1 4 2 {net6 vssa} net6] \
-    [list [generate nfet_01v8 w 8 l 4 nf 1] 1 4 8 {net8 vssa} nb] \
+    [list [generate nfet_01v8 w 2 l 4 nf 1] 1 4 2 {net4 vssa} nb] \
 ]
 
-# Replica loads
-smallrow $xs [expr {$rowtop + 1.2}] n vdda 0.6 [list \
-    [list $end 1 16 2 {vdda vdda} vdda] \
-    [list $load 4 16 2 {net7 vdda rep vdda net7} net7] \
-    [list $end 1 16 2 {vdda vdda} vdda] \
-]
-
-# ENABLE LOGIC AND GATE SWITCHES
+# ENABLE LOGIC, OUTPUT CASCODE AND STEERING SWITCHES
 # Standard-cell style: nfets on a vssa rail, pfets under a vdda rail, gates facing a band of
-# metal 3 tracks. Every logic net stays inside the block because the minimum inverters were
-# sized for their own loads: routed through the channel, dl1 came 30 ns late. The output
-# cascode M4 and its twin M5 sit at the end, so that go and gd stay inside too and the
-# precharge from rep still completes before ao.
+# metal 3 tracks. Every logic net stays inside the block because the minimum inverters are
+# sized for their own loads: routed through the channel, a delay stage of the earlier logic
+# came 30 ns late. Nets whose spans do not overlap share a track, so the band and every
+# vertical through it stay short.
 # A column is {n-device n-stripes n-gate p-device p-stripes p-gate}, either half may be empty.
-set band {b net13 net14 net15 net16 en enb enp net9 net10 dl1 dl1b net11 net12 dl2 dl2b aob ao rep gd net3 amp out go}
-set leaving {b rep en net3 amp out}
-set xb 152.0  ;# its end stays 2.9 um short of the spine channel at 202 um
+set xb 160.0  ;# its end stays 2.8 um short of the spine channel
 set yb [expr {$rowtop + 1.2}]
-set yn [expr {$yb + 4.82}]
-set prow 10.5  ;# p devices up to the 10 um cascodes, then the vdda rail
-set yp [expr {$yn + 1.1 + 0.65 * ([llength $band] - 1) + 1.1}]
-set k 0
-foreach net $band {set yband($net) [expr {$yn + 1.1 + 0.65 * $k}]; incr k}
+set yn [expr {$yb + 2.2}]
+set prow 11.0  ;# p devices up to the 10 um cascode and its gate contact, then the vdda rail
 
 proc drop {x y} {
     via1 $x $y
     via2 $x $y
 }
 
+# Without drawing, a column only notes where its nets meet the band.
 proc column {x n nstripes ngate p pstripes pgate} {
-    global yn yp yb yband users
+    global yn yp yb yband users drawing
     set l 0
     foreach def [list $n $p] {if {$def ne ""} {set l [expr {max($l, $::length($def))}]}}
     set xgn $x
@@ -330,6 +285,19 @@ proc column {x n nstripes ngate p pstripes pgate} {
     set xright [stripe $xc 1 $l 1]
     set xgp [expr {$xright + 0.5}]
     set xnext [expr {$xright + 0.6}]
+    if {$p ne "" && $pgate ne $ngate} {set xnext [expr {$xgp + 0.6}]}
+    if {!$drawing} {
+        if {$n ne "" && $ngate ne "en"} {dict lappend users $ngate $xgn}
+        if {$p ne "" && $pgate ne $ngate} {dict lappend users $pgate $xgp}
+        foreach def [list $n $p] stripes [list $nstripes $pstripes] rail {vssa vdda} {
+            if {$def eq ""} continue
+            foreach net $stripes xs [list $xleft $xright] {
+                if {$net ne $rail} {dict lappend users $net $xs}
+            }
+        }
+        return $xnext
+    }
+
     set lines {}
     if {$n ne ""} {
         set w $::width($n)
@@ -345,9 +313,10 @@ proc column {x n nstripes ngate p pstripes pgate} {
             }
         }
         rect m1 [expr {$xgn - 0.085}] [expr {$yn + 0.16}] [expr {$xc + 0.1}] [expr {$yn + 0.39}]
-        rect m1 [expr {$xgn - 0.085}] [expr {$yn + 0.16}] [expr {$xgn + 0.085}] [expr {$yband($ngate) + 0.16}]
-        drop $xgn $yband($ngate)
-        dict lappend users $ngate $xgn
+        if {$ngate ne "en"} {
+            rect m1 [expr {$xgn - 0.085}] [expr {$yn + 0.16}] [expr {$xgn + 0.085}] [expr {$yband($ngate) + 0.16}]
+            drop $xgn $yband($ngate)
+        }
     }
     if {$p ne ""} {
         set w $::width($p)
@@ -368,8 +337,6 @@ proc column {x n nstripes ngate p pstripes pgate} {
             rect m1 [expr {$xc - 0.1}] [expr {$yp - 0.435}] [expr {$xgp + 0.085}] [expr {$yp - 0.205}]
             rect m1 [expr {$xgp - 0.085}] [expr {$yband($pgate) - 0.16}] [expr {$xgp + 0.085}] [expr {$yp - 0.205}]
             drop $xgp $yband($pgate)
-            dict lappend users $pgate $xgp
-            set xnext [expr {$xgp + 0.6}]
         }
     }
     # drain and switch terminals: one metal 2 line per stripe through the band
@@ -379,7 +346,6 @@ proc column {x n nstripes ngate p pstripes pgate} {
         rect m2 [expr {$xs - 0.14}] [expr {[tcl::mathfunc::min {*}$ys] - 0.13}] \
             [expr {$xs + 0.14}] [expr {[tcl::mathfunc::max {*}$ys] + 0.13}]
         via2v $xs $yband($net)
-        dict lappend users $net $xs
     }
     return $xnext
 }
@@ -390,66 +356,165 @@ proc logicdevice {type w l} {
     set ::length($def) $l
     return $def
 }
-set inv_n [logicdevice nfet_01v8 0.5 0.15]
-set inv_p [logicdevice pfet_01v8 1 0.15]
+set input_n [logicdevice nfet_01v8 0.42 0.15]
+set input_p [logicdevice pfet_01v8 1.5 0.15]
+set buffer_p [logicdevice pfet_01v8_hvt 0.64 0.15]
+set drive_n [logicdevice nfet_01v8 0.65 0.15]
+set drive_p [logicdevice pfet_01v8_hvt 1 0.15]
+set slow_n [logicdevice nfet_01v8 0.42 0.18]
+set slow_p [logicdevice pfet_01v8 1.2 0.18]
+set phase_n [logicdevice nfet_01v8 0.84 0.15]
+set phase_p [logicdevice pfet_01v8 2 0.15]
 set delay_n [logicdevice nfet_01v8 0.42 0.15]
-set delay_p [logicdevice pfet_01v8 0.42 0.15]
-set switch_n [logicdevice nfet_01v8_lvt 1 0.15]
-set switch_p [logicdevice pfet_01v8_hvt 1 0.15]
-set wide_n [logicdevice nfet_01v8_lvt 4 0.15]
-set wide_p [logicdevice pfet_01v8_hvt 4 0.15]
-set long_p [logicdevice pfet_01v8_hvt 1 0.35]
-set cascode [logicdevice pfet_01v8_lvt 10 2]
+set delay_p [logicdevice pfet_01v8 0.84 0.15]
+set nor_n [logicdevice nfet_01v8 0.5 0.15]
+set nor_p [logicdevice pfet_01v8 2 0.15]
+set driver_n [logicdevice nfet_01v8 1 0.15]
+set driver_p [logicdevice pfet_01v8 2.5 0.15]
+
+# columns: the buffer copy, the two phases side by side, then their NOR gates and switch
+# drivers, so that the true phase, which has the weaker driver, runs the shorter wires
+set columns {}
+proc inverter {n p in out} {
+    lappend ::columns [list $n [list vssa $out] $in $p [list vdda $out] $in]
+}
+proc nor {out middle first second} {
+    lappend ::columns [list $::nor_n [list vssa $out] $first $::nor_p [list $middle vdda] $first]
+    lappend ::columns [list $::nor_n [list vssa $out] $second $::nor_p [list $middle $out] $second]
+}
+inverter $input_n $input_p en ena
+inverter $input_n $buffer_p ena enr
+inverter $drive_n $drive_p enr enc
+inverter $drive_n $drive_p enr enc
+inverter $phase_n $phase_p enc eq
+inverter $phase_n $phase_p eq ec
+inverter $delay_n $delay_p ec ec1
+inverter $delay_n $delay_p ec1 ecd
+nor xd xdm ecd ec
+inverter $slow_n $slow_p enc et
+inverter $delay_n $delay_p et et1
+inverter $delay_n $delay_p et1 etd
+nor xo xom etd et
+inverter $driver_n $driver_p xd sd
+inverter $driver_n $driver_p sd sdb
+inverter $driver_n $driver_p xo so
+inverter $driver_n $driver_p so sob
+
+# M4 and the four switches around one short metal 2 line for d. The native halves sit just
+# outside the well, level with the pfets, so that d never crosses the band.
+set cascode [generate pfet_01v8_lvt w 10 l 2 nf 1]
+set switch_p [generate pfet_01v8_lvt w 1.5 l 0.35 nf 2 topc 0 botc 1]
+set switch_n [generate nfet_03v3_nvt w 1.1 l 0.9 nf 2 topc 0 botc 1]
+
+# where each net meets the band
+set drawing 0
 set users [dict create]
 set x $xb
-foreach {n p in out} [list \
-    $inv_n $inv_p en enb  $inv_n $inv_p enb enp \
-    $delay_n $delay_p enb net9  $delay_n $delay_p net9 net10  $delay_n $delay_p net10 dl1 \
-    $inv_n $inv_p dl1 dl1b  $inv_n $inv_p dl1b net11  $inv_n $inv_p net11 net12 \
-    $inv_n $inv_p net12 dl2  $inv_n $inv_p dl2 dl2b  $inv_n $inv_p dl1 aob  $inv_n $inv_p aob ao] {
-    set x [column $x $n [list vssa $out] $in $p [list vdda $out] $in]
+foreach entry $columns {set x [column $x {*}$entry]}
+set xcascode [expr {$x + 1.5 + [span 1 2] / 2.0}]
+set xp [expr {$xcascode + [span 1 2] / 2.0 + 0.4 + [span 2 0.35] / 2.0}]
+set xwell [expr {$xp + [span 2 0.35] / 2.0 + 0.25}]
+set xnative [expr {$xwell + 0.85 + [span 2 0.9] / 2.0}]
+set xe [expr {$xnative + [span 2 0.9] / 2.0 + 0.3}]
+foreach i {0 1} net {sob sdb} {dict lappend users $net [finger $xp 2 0.35 $i]}
+foreach i {0 1} net {so sd} {dict lappend users $net [finger $xnative 2 0.9 $i]}
+
+# band tracks, left edge first
+set spans {}
+dict for {net xs} $users {
+    lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net]
 }
-foreach {n p a b ngate pgate} [list \
-    $switch_n $switch_p go amp ao aob \
-    $wide_n $wide_p go net13 dl2b dl2 \
-    $wide_n $wide_p net13 rep enp enb \
-    "" $long_p net14 vdda "" enp \
-    "" $long_p go net14 "" dl2 \
-    $switch_n $switch_p gd amp dl1b dl1 \
-    $wide_n $wide_p gd net15 dl2 dl2b \
-    $wide_n $wide_p net15 rep enb enp \
-    "" $switch_p net16 vdda "" enb \
-    "" $switch_p gd net16 "" dl2b \
-    "" $cascode out b "" go \
-    "" $cascode b net3 "" gd] {
-    set x [column $x $n [list $a $b] $ngate $p [list $a $b] $pgate]
+set ends {}
+foreach interval [lsort -real -index 0 $spans] {
+    lassign $interval x1 x2 net
+    set k 0
+    while {$k < [llength $ends] && [lindex $ends $k] > $x1 - 0.8} {incr k}
+    lset ends $k $x2
+    set yband($net) [expr {$yn + 1.1 + 0.65 * $k}]
 }
-set xe $x
+set yp [expr {$yn + 1.1 + 0.65 * ([llength $ends] - 1) + 1.1}]
+
+# logic
+set drawing 1
+set x $xb
+foreach entry $columns {set x [column $x {*}$entry]}
+
+# output cascode and switches
+set ynative [expr {$yp + 0.65}]
+place $cascode $xcascode [expr {$yp + 5.0}]
+# A vdda strip beside and under M4 keeps the drivers' edges off b and amp: 0.1 fF from sob to
+# b moved q by 0.2 fC in a scratch transient of the extracted block (tt, 1.8 V).
+set xshield [expr {$x + 0.55}]
+rect m1 [expr {$xshield - 0.115}] [expr {$yp - 0.75}] [expr {$xshield + 0.115}] [expr {$yp + $prow}]
+rect m1 [expr {$xshield - 0.115}] [expr {$yp - 0.75}] [expr {$xcascode + [span 1 2] / 2.0}] [expr {$yp - 0.52}]
+place $switch_p $xp [expr {$yp + 0.75}]
+place $switch_n $xnative $ynative
+array set ysteer [list dump [expr {$yp + 0.3}] d [expr {$yp + 0.75}] out [expr {$yp + 1.2}]]
+
+# M4's gate contact is on top, so that amp leaves above the switches and meets no logic net
+set yamp [expr {$yp + 10.32}]
+via1 $xcascode $yamp
+track amp $xcascode $xcascode $yamp
+
+# switch gates down to the band
+set gates {}
+foreach i {0 1} net {sob sdb} {lappend gates [finger $xp 2 0.35 $i] [expr {$yp - 0.25}] $net}
+foreach i {0 1} net {so sd} {lappend gates [finger $xnative 2 0.9 $i] [expr {$ynative - 0.75}] $net}
+foreach {xg ycontact net} $gates {
+    rect m1 [expr {$xg - 0.085}] [expr {$yband($net) - 0.16}] [expr {$xg + 0.085}] $ycontact
+    drop $xg $yband($net)
+}
+
+# drain lines
+set xsource [stripe $xcascode 1 2 0]
+via1 $xsource [expr {$yp + 5.0}]
+set xdrain [stripe $xcascode 1 2 1]
+via1 $xdrain $ysteer(d)
+foreach net {out d dump} j {0 1 2} {
+    via1 [stripe $xp 2 0.35 $j] $ysteer($net)
+    via1 [stripe $xnative 2 0.9 $j] $ysteer($net)
+}
+track b $xsource $xsource [expr {$yp + 5.0}]
+track d $xdrain [stripe $xnative 2 0.9 1] $ysteer(d)
+track out [stripe $xp 2 0.35 0] $xe $ysteer(out)
+track dump [stripe $xp 2 0.35 2] $xe $ysteer(dump)
+
+# thick-oxide substrate tap over the native switches
+set ysubstrate [expr {$ynative + 0.55 + 0.45 + 0.21}]
+tap mvp [expr {$xnative - [span 2 0.9] / 2.0}] [expr {$ysubstrate - 0.21}] [expr {$xnative + [span 2 0.9] / 2.0}] [expr {$ysubstrate + 0.21}]
+strap vssa [expr {$xnative + [span 2 0.9] / 2.0}] $ysubstrate
+
 dict for {net xs} $users {
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
-    if {$net in $leaving} {
-        set x2 [expr {$xe + 0.2}]
-        via2 $x2 $yband($net)
-        track $net $x2 $x2 $yband($net)
-    }
     rect m3 [expr {$x1 - 0.165}] [expr {$yband($net) - 0.165}] [expr {$x2 + 0.165}] [expr {$yband($net) + 0.165}]
 }
 tap p $xb $yb $xe [expr {$yb + 0.42}]
 strap vssa $xe [expr {$yb + 0.21}]
 set yrail [expr {$yp + $prow}]
-tap n $xb $yrail $xe [expr {$yrail + 0.42}]
-strap vdda $xe [expr {$yrail + 0.21}]
-rect nwell [expr {$xb - 0.4}] [expr {$yp - 1.0}] [expr {$xe + 0.4}] [expr {$yrail + 0.8}]
-set top [expr {$yrail + 0.42}]
+tap n $xb $yrail [expr {$xwell - 0.3}] [expr {$yrail + 0.42}]
+strap vdda [expr {$xwell - 0.3}] [expr {$yrail + 0.21}]
+rect nwell [expr {$xb - 0.4}] [expr {$yp - 1.0}] $xwell [expr {$yrail + 0.8}]
+
+# en comes in over the vdda rail and down beside the first column, away from the band and
+# from the amplifier's bias tracks under the block. A metal 2 strip on the rail keeps it off
+# amp, which runs just under the rail: 0.35 fF between them moved q by 0.34 fC in a scratch
+# transient of the extracted block (tt, 1.8 V).
+rect m2 [expr {$xb + 0.4}] [expr {$yrail + 0.07}] $spine(vdda) [expr {$yrail + 0.35}]
+set yen [expr {$yrail + 1.1}]
+set xen [expr {$xb - 0.1}]
+via1 $xen [expr {$yp - 0.32}]
+rect m2 [expr {$xen - 0.14}] [expr {$yp - 0.45}] [expr {$xen + 0.14}] [expr {$yen + 0.14}]
+track en $xen $xen $yen
+set top [expr {$yen + 0.3}]
 
 # COMPENSATION CAPACITOR
-# C1 as four 28 um plates, beside the small rows so that no signal runs under its bottom plate.
-# The generator joins the plates only column by column; metal 4 bars join the columns.
-set cx 32.0
-set cy [expr {$ytap + 1.8 + 30.5}]
+# C1 beside the small rows, so that no signal runs under its bottom plate. Its top plate drops
+# to the array's top well tap, and the bottom plate leaves along the lower edge in metal 4.
+set cx [expr {$xl + 16.5}]
+set cy [expr {$ytap + 16.9}]
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w 28 l 28 nx 2 ny 2
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w 30 l 30
 select top cell
 edit
 select cell probe
@@ -458,26 +523,22 @@ delete
 box values 0 0 0 0
 getcell $def child 0 0 parent [format %.3fum $cx] [format %.3fum $cy]
 select clear
-foreach x {-16.26 14.8} {
-    rect m4 [expr {$cx + $x - 0.26}] [expr {$cy + 29.5}] [expr {$cx + $x + 0.26}] [expr {$cy + 30.5}]
-}
-rect m4 [expr {$cx - 16.52}] [expr {$cy + 30.0}] [expr {$spine(vdda) + 0.165}] [expr {$cy + 30.5}]
-via3 $spine(vdda) [expr {$cy + 30.25}]
-foreach x {-0.86 30.2} {
-    rect m4 [expr {$cx + $x - 0.26}] [expr {$cy - 30.5}] [expr {$cx + $x + 0.26}] [expr {$cy - 29.5}]
-}
-# the bottom plates leave along the lower edge, over the thick row's vssa tap and no signal
-rect m4 [expr {$cx - 1.12}] [expr {$cy - 30.5}] [expr {$spine(amp) + 0.165}] [expr {$cy - 30.0}]
-via3 $spine(amp) [expr {$cy - 30.25}]
-lappend reach(amp) [expr {$cy - 30.25}]
-lappend reach(vdda) [expr {$cy + 30.25}]
-set top [expr {max($top, $cy + 30.7)}]
+set xtop [expr {$cx - 12.0}]
+rect m4 [expr {$xtop - 0.3}] $ytap [expr {$xtop + 0.3}] [expr {$cy - 14.5}]
+via3 $xtop $ytap 0.25
+via2 $xtop $ytap
+via1 $xtop $ytap
+rect m4 [expr {$cx + 15.43}] [expr {$ytap - 0.25}] [expr {$cx + 15.91}] [expr {$cy - 14.5}]
+rect m4 [expr {$cx + 15.43}] [expr {$ytap - 0.25}] [expr {$spine(amp) + 0.165}] [expr {$ytap + 0.25}]
+via3 $spine(amp) $ytap
+lappend reach(amp) $ytap
+set top [expr {max($top, $cy + 15.2)}]
 
 # SPINES
 # Each spine spans its own vias only, except for the ports: ref and the supplies reach the
-# bottom edge, out and en the top edge.
+# bottom edge, out, dump and en the top edge.
 set bottom {ref vdda vssa}
-set upper {out en}
+set upper {out dump en}
 foreach net $spines {
     set y1 [expr {$net in $bottom ? 0 : [tcl::mathfunc::min {*}$reach($net)] - 0.3}]
     set y2 [expr {$net in $upper ? $top : [tcl::mathfunc::max {*}$reach($net)] + 0.3}]
@@ -486,13 +547,16 @@ foreach net $spines {
 }
 
 # PORTS AND NAMED NETS
-foreach net {ao aob go gd} {
+box values [format %.3fum [expr {$xdrain + 0.5}]] [format %.3fum [expr {$ysteer(d) - 0.14}]] \
+    [format %.3fum [expr {$xdrain + 0.8}]] [format %.3fum [expr {$ysteer(d) + 0.14}]]
+label d center m2
+foreach net [dict keys $users] {
     set x [tcl::mathfunc::min {*}[dict get $users $net]]
     box values [format %.3fum [expr {$x - 0.15}]] [format %.3fum [expr {$yband($net) - 0.15}]] \
         [format %.3fum [expr {$x + 0.15}]] [format %.3fum [expr {$yband($net) + 0.15}]]
     label $net center m3
 }
-foreach net {out en ref vdda vssa a b amp rep} {
+foreach net {out dump en ref vdda vssa a b amp} {
     lassign $span($net) y1 y2
     set y [expr {$net in $upper ? $y2 - 0.5 : $y1}]
     box values [format %.3fum [expr {$spine($net) - 0.2}]] [format %.3fum $y] \
@@ -500,7 +564,7 @@ foreach net {out en ref vdda vssa a b amp rep} {
     label $net center m3
 }
 set i 0
-foreach net {out en ref vdda vssa} {
+foreach net {out dump en ref vdda vssa} {
     findlabel $net
     port make [incr i]
 }
