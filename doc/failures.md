@@ -31,6 +31,14 @@ Each failure met while building snap-pulse, with its cause and the fix.
 
 - **Output current far from a rectangle, not fixed.** In a scratch run of one 8-period pulse of the drawn mirrors at tt, 1.62 V (the mirror bench's deck from the CI run, not committed), the source current reached 1.55 uA 5 ns after the edge and its final 1.70 uA only about 40 ns later, and the sink was still settling at the end of the 62.5 ns pulse. The copy drain b dipped 2 mV at turn-on and 5 mV at turn-off and came back with the slow regulation loop. This is the memory and the nonlinear charge per pulse that the mirror rows miss. With the fourfold cascodes, in a scratch deck of one 8-period pulse on the schematics at tt and 1.8 V (not committed), the source current stood 2.2 % high 5 ns after the edge and settled within 20 ns, while the sink current stood 3.5 % low and took about 40 ns to come within 0.1 %, and still carried 5 nA 7.5 ns after the pulse ended. The replica precharge does not bring the incoming sink cascode gate to its final level, and the slow loop takes up the rest.
 - **Gate-steered mirrors, left for steered drains.** The first mirrors steered their current by switching the gates of an output cascode and a dummy cascode, and precharged the incoming gate from a replica loop. Every edge still handed a cascode gate to the regulation amplifier, and the slow loop carried the difference into the pulse and the pulses after it. Their last sign-off run (the circuits of 431d537, the three blocks extracted) gave q of -0.39 to +0.78 fC (source) and -1.30 to -0.78 fC (sink) against 0.15 fC, a seven-pulse memory of -4.76 to -0.53 % and -2.37 to -1.67 % against 0.1 %, a model DNL of 1.10 to 1.29 LSB against 0.9, and code 1 read as 0 at every corner. Three recorded attempts on each of q and memory kept the gate steering. The model on the parameters that CI extracted at tt gave 0.84 LSB of DNL as built and 0.35 LSB at +3 sigma of comparator offset with q and memory at zero (design review, third round). The cascodes now conduct all the time with their gates on the amplifier, and two switches at each cascode's drain steer the current to the plate or to a dump node that the plate follower holds at the plate's voltage, so no enable edge reaches the loop.
+- **Low-Vt switches too large for the steered drain.** A low-Vt transmission gate of 1 um devices dropped 52 mV at 2 uA (ss, -40 C, 1.62 V), because mid-span both devices sit near threshold with their sources far from their bulks. Meeting 15 mV needed about 4 um each and 19 to 27 fF on d. The NMOS half is a native thick-oxide device (nfet_03v3_nvt), which drops at most 9.8 mV.
+- **Native switch leaking 3 nA.** At L = 0.5 um the open out switch leaked 2.9 nA at ff, 125 C and 0.45 V, with only the dump switch's 6 mV across it, from threshold roll-off. At L = 0.9 um the mirror leaks about 0.02 nA into out.
+- **Switch PMOS well on d.** Tying the switch PMOS well to d to remove its body effect doubled d at 0.45 V (12 to 24 fF), because the open device's gate couples through the well. The wells stay on vdda.
+- **Net switch charge of 0.1 to 0.2 fC.** NOR gates that drove the switch gates directly rose slowly through two series PMOS, so each switch gave back a different share of its charge on its two edges. Balanced inverters (P/N 2.5) on every switch gate brought it to 0.01 fC.
+- **Unequal overlaps from one inverter chain.** Overlaps of one stage on one edge and three on the other (60 against 120 ps at tt) let the charge settle differently on the two edges, 0.15 to 0.3 fC of q of opposite sign in source and sink. A phase splitter equalises them within 13 ps. Overlaps of 50 to 70 ps brought the imbalance back, so they stay near 90 ps at tt.
+- **Kit buffer stretching en.** The kit buffer that drives en lengthens a pulse by 17 to 69 ps over corners and supplies (0.03 to 0.12 fC of q), because its first stage pulls up through a 0.64 um high-Vt PMOS. A copy of its two stages inside the cell, behind an inverter, cancels it to within 4 ps.
+- **Dump offset and overlap current.** With dump 2.5 mV off the plate, q reached 0.157 fC (sink, ss_cold, 0.45 V) with 1.5 um native switches. Beside the charge on d, the offset drives current from dump to out through both closed gates during the overlaps. The native switches at 1.1 um bring it to 0.128 fC, still above the 0.05 fC that the follower's share of q allows.
+- **Effective steered-drain capacitance at the span ends, not fixed.** With 0.16 to 0.17 V across the cascode (source at 1.25 V from 1.62 V, sink at 0.45 V) its gain is about 6 at 125 C, so the 200 fF on b appears at d as 27 to 33 fF. No cascode from 10/2 to 40/4 um helped.
 
 ## Trim mirror, second cut
 
@@ -132,3 +140,9 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **Two n-wells 0.4 um apart.** Two PMOS rows with wells of their own broke nwell.2a and hvi.5. They share one well.
 - **vdda shorted to out and en after the cascodes grew.** The fourfold cascodes at the end of the source's logic block made it 2 um wider, so its end reached 170.1 um, past the spine channel at 170 um, and Magic reported vdda shorted to out and en. The block starts 2 um further left (x = 120 um) and ends at 168.1 um, as before. With the spine channel at 202 um since the larger copy stacks, the block starts at x = 152 um and ends 2.9 um short of it (1.9 um before the delay stages went to minimum length).
 - **Enable logic routed through the analog channel.** Routing the source mirror's logic nets through the spine channel like the analog nets (about 90 fF each) made dl1 about 30 ns late, which gave 8.8 fC per pulse and -2.2 % memory at tt, while DRC, LVS and the regulation row all passed. Only the transient mirror bench showed it. The logic is drawn as one block with cell-style local wiring, with M4 and M5 at its end so that go and gd never leave it (15 fF each instead of 58 fF). The drawn source still gives -0.35 fC at tt and -1.38 % memory at ff_hot against -0.09 fC and -0.36 % on the schematic, because even 2 to 20 fF slows the minimum-size inverters and the L = 0.5 um delay stages.
+- **Native switches off-centre.** The device generator's cell was placed by the centre of the gate layers it looked for, which left out the native gate, so the native switches landed 0.155 um off. The shared generator now looks for native and thick-oxide gates too.
+- **Native switches too near an n-well.** At 0.55 um from the logic's n-well they broke Magic's hvi.5 with nsd/psd.5 (0.825 um). They sit 0.85 um out.
+- **MIM via stacks too near the plate.** The via stack of the new single C1 broke capm.11 and capm.2b_a, and its via3 with a 0.165 um pad broke m3.6 and via3.5. The plate moved away from the stack, and the via pads are 0.2 to 0.25 um.
+- **Logic too slow after the redraw.** Every logic output of the source mirror ran a metal 2 line through the full height of its band, 4 to 9 fF on each net, which doubled the enable delay and gave +0.47 fC per pulse in a scratch deck. Shared tracks, with the two phases drawn side by side, brought the slowest net from 9.0 to 4.2 fF.
+- **Edges coupling into the loop.** 0.35 fF from en to amp moved the charge per pulse by 0.34 fC, and 0.1 fF from a switch gate to b by 0.2 fC (scratch decks). A metal 2 strip over the rail and a vdda strip beside and under M4 shield them, and in the sink M4 ends the block so that no switch-gate track passes its gate.
+- **out facing the last driver.** In the sink, 0.72 fF from a switch gate into out moved the charge per pulse at tt from 0.49 to 0.30 fC in a scratch deck. The switches are mirrored so that dump faces the driver.
