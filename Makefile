@@ -6,7 +6,7 @@ export PDK_ROOT PDK
 XSCHEM ?= xschem
 IVERILOG ?= iverilog
 
-LEAVES := sample_switch rccm_p rccm_n trim_mirror comparator
+LEAVES := sample_switch rccm_p rccm_n trim_mirror comparator plate_follower
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl kit convert clean

@@ -24,8 +24,7 @@ xsw_dac sig_in plate_dac track vdda 0 sample_switch
 xsw_ref thr_in plate_ref track vdda 0 sample_switch
 
 * HELD PLATES
-* Four 1 pF units and the core's wire estimate on each plate. The mirrors'
-* off drains are not yet on the DAC plate.
+* Four 1 pF units and the core's wire estimate on each plate.
 xcap_dac0 plate_dac 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcap_dac1 plate_dac 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcap_dac2 plate_dac 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -36,6 +35,15 @@ xcap_ref2 plate_ref 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcap_ref3 plate_ref 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 cwire_dac plate_dac 0 40f
 cwire_ref plate_ref 0 40f
+
+* PLATE FOLLOWER AS A LOAD
+* Its input on the DAC plate and its twin on the reference plate, biased from an
+* iref diode built like the trim mirror's.
+iref 0 iref 1.6u
+xiref_top iref iref iref_mid 0 sky130_fd_pr__nfet_01v8_lvt W=1944 L=1 nf=243
+xiref_bottom iref_mid iref 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1944 L=4 nf=243
+xfollow plate_dac plate_ref dump iref vdda 0 plate_follower
+cdump dump 0 30f
 .ic v(plate_dac)={vth+diff} v(plate_ref)={vth} v(xdut.q)={qstart} v(xdut.q_n)={vdd-qstart}
 
 * COMPARATOR AND ITS LOAD

@@ -26,8 +26,13 @@ xref3 vr vssa sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * CURRENT MIRRORS
 xtrim iref src_ref snk_ref gain_code[4] gain_code[3] gain_code[2] gain_code[1] gain_code[0]
 + ratio_code[3] ratio_code[2] ratio_code[1] ratio_code[0] vdda vssa trim_mirror
-xsource vc src_en src_ref vdda vssa rccm_p
-xsink vc snk_en snk_ref vdda vssa rccm_n
+xsource vc dump src_en src_ref vdda vssa rccm_p
+xsink vc dump snk_en snk_ref vdda vssa rccm_n
+
+* PLATE FOLLOWER
+* Holds the dump node at the plate. Its twin input sits on vr, so that both plates
+* carry the same input capacitance and the strobe's kick stays common-mode.
+xfollow vc vr dump iref vdda vssa plate_follower
 
 * COMPARATOR
 xcompare vc vr strobe cmp vdda vssa comparator
@@ -36,12 +41,11 @@ xcompare vc vr strobe cmp vdda vssa comparator
 * Estimates for the blocks still simulated from their schematics. The trim
 * mirror and both mirrors are drawn, and their extracted netlists carry the
 * wiring on iref, src_ref and snk_ref. The reference plate's wiring follows the
-* DAC plate's. The mirrors' off drains add 3 fF to vc alone (4.245 pF against
-* 4.242 pF at tt), so 0.07 % of the strobe's common-mode kick is left as a
-* differential error.
+* DAC plate's. The dump node runs between the two mirrors and the follower.
 cwire_vc vc vssa 40f
 cwire_vr vr vssa 40f
 cwire_vin vin vssa 20f
+cwire_dump dump vssa 15f
 cwire_vth vth vssa 20f
 cwire_cmp cmp vssa 10f
 cwire_track track vssd 15f

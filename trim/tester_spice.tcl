@@ -362,7 +362,7 @@ proc tester_spice::typical_header {dir} {
 proc tester_spice::project_cells {dir root} {
     set path [file join $dir cells.spice]
     set out [::open $path w]
-    foreach leaf {sample_switch rccm_p rccm_n trim_mirror comparator} {
+    foreach leaf {sample_switch rccm_p rccm_n trim_mirror comparator plate_follower} {
         puts $out ".include [file join $root build xschem $leaf.spice]"
     }
     puts $out ".include [file join $root build spice kit_cells.spice]"

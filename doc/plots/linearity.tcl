@@ -18,7 +18,8 @@ set f [open $cells w]
 foreach path [list \
         [file join $root build layout rccm_p.spice] [file join $root build layout rccm_n.spice] \
         [file join $root build layout trim_mirror.spice] [file join $root build xschem sample_switch.spice] \
-        [file join $root build xschem comparator.spice] [file join $root build spice kit_cells.spice]] {
+        [file join $root build xschem comparator.spice] [file join $root build xschem plate_follower.spice] \
+        [file join $root build spice kit_cells.spice]] {
     if {![file exists $path]} {
         error "no netlist $path (run make all)"
     }
