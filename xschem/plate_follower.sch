@@ -216,9 +216,9 @@ C {devices/lab_pin.sym} 540 1530 0 1 {name=l79 sig_type=std_logic lab=vdda}
 N 480 1560 520 1560 {lab=vdda}
 C {devices/lab_pin.sym} 520 1560 0 1 {name=l80 sig_type=std_logic lab=vdda}
 T {28 units, 2.8 uA: sources 2.1 uA and leaves 0.7 uA in MO for its gm} 400 1610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1820 0 0 {name=CC model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1820 0 0 {name=CC model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 N 0 1790 60 1790 {lab=out}
 C {devices/lab_pin.sym} 60 1790 0 1 {name=l81 sig_type=std_logic lab=out}
 N 0 1850 60 1850 {lab=o1}
 C {devices/lab_pin.sym} 60 1850 0 1 {name=l82 sig_type=std_logic lab=o1}
-T {Miller capacitor, about 20 fF: 10 MHz and 45 degrees or more with 2.1 uA sourced} -60 1870 0 0 0.15 0.15 {}
+T {Miller capacitor, about 35 fF: 7 MHz, so that the loop keeps 45 degrees while MO runs on 0.7 uA} -60 1870 0 0 0.15 0.15 {}
