@@ -122,6 +122,14 @@ Each failure met while building snap-pulse, with its cause and the fix.
 
 - **Held plate drifting 0.015 LSB in two clocks at ff, 125 C and 1.62 V.** When the input-side gate of the sample switch opened, its channel charge made the small node between the two gates jump 0.25 V above the plate (input at 1.25 V), and that node leaked back through the open plate-side gate, which is low-Vt and barely off at 1.62 V. A 0.6 pF MIM on the middle node holds the jump to 50 mV, and the comparator bench's charge left at that crossing fell from 0.015 to 0.0014 LSB.
 
+## Plate follower
+
+The follower must track the plate within 2.5 mV over 0.45 to 1.25 V at 1.62 V, carry 2.1 uA either way and settle the strobe's release, a 95 mV drop of both plates for one clock, within two clocks, on at most 4 uA. Scratch decks at tt, ss_cold and ff_hot with 60 fF on the output gave these figures.
+
+- **Class-A output at 2.35 uA.** A folded cascode with a native input pair (0.8 uA tail) and an NMOS output against a 2.35 uA PMOS source tracked within 0.5 mV, but while it sourced 2.1 uA the output device ran on 0.25 uA and the phase margin fell to 0 to 11 degrees. The output source went to 2.8 uA and the tail to 0.3 uA.
+- **Class-AB output with a floating control pair.** The translinear bias stacks set 0.7 to 1 uA in the output at tt, and the margin with a Miller capacitor on each output gate was 10 to 20 degrees (55 to 71 with the capacitors on the cascode sources). At ff_hot the low-Vt PMOS needs only 0.17 V to carry the output current, which left the output gate above the PMOS cascode and gave 12 mV of offset and 5 uA of supply. A regular-Vt output device needs 1.1 V at ss_cold and leaves no room for the bias stack at 1.62 V. We went back to class A.
+- **Class-A output at 2.8 uA, as built.** Tracking, drive, supply and the loop's phase margin are met (signoff sim signoff/snap_pulse.toml follower and follower_loop on the circuits of f73c5b4), but the 0.3 uA tail slews the Miller capacitor at a few millivolts per nanosecond, so the dump node is still 26 to 34 mV off the plate two clocks after the strobe's release, and 40 to 69 mV off at the turn-ons of the pulses bench. That puts 0.7 to 1.3 fC on each turn-on. A smaller capacitor raised the bandwidth but lost the phase margin while sourcing, and a faster bottom mirror made the loop ring. A follower that meets the row needs an output stage that does not spend most of the current budget standing still, or a strobe that kicks the plates less.
+
 ## Layout
 
 - **Finger width taken as total width.** Magic's device generator reads `w` as the width of one finger, so passing the total width drew devices nf times too wide. The script passes the finger width.
