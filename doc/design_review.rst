@@ -1,11 +1,12 @@
 Design review
 =============
 
-The architecture (snap-pulse architecture, all sections) was reviewed twice,
-before and during the first transistor cut. The first review worked concrete
-cases through headroom, range, stability, budgets and simulation time. The
-second read the architecture and the snap-pulse specification again and raised
-four more cases (S1 to S4). Each row below gives the failing case as found, its
+The architecture (snap-pulse architecture, all sections) was reviewed three times,
+before and during the first transistor cut and once the whole specification was
+built. The first review worked concrete cases through headroom, range,
+stability, budgets and simulation time. The second read the architecture and
+the snap-pulse specification again and raised four more cases (S1 to S4). The
+third took the model's DNL apart term by term and raised N1 to N9. Each row below gives the failing case as found, its
 severity, what was changed, and the test or run that now covers it. Where the
 part that would show the case is not built yet, the row says so and the case
 stands in ``signoff/pending``.
@@ -207,3 +208,76 @@ stands in ``signoff/pending``.
        mirrors, enable on and outputs held at 0.85 V, the state at the end of
        tracking before the first pulse.
      - mismatch_before_trim and mismatch_after_trim
+   * - N1
+     - The charge per pulse and the memory of the gate-steered mirrors set the
+       DNL: 0.84 LSB at tt with CI's parameters, 0.20 with q at zero and 0.65
+       with the memory at zero.
+     - high
+     - The output cascode conducts all the time, and two switches at its
+       drain steer the current to the plate or to the dump node, which the
+       plate follower holds at the plate.
+     - project rows ``source_memory``, ``sink_memory``,
+       ``source_charge_error`` and ``sink_charge_error`` from the pulses
+       bench; ``make dnl-budget`` runs the model with each term at zero. The
+       source's memory is met; the charge rows and the sink's memory at ff_hot
+       still miss, because the dump node has not settled at the turn-on (N5),
+       and stand in ``signoff/pending``
+   * - N2
+     - Code 1 reads 0 at every corner, because seven source pulses in a row
+       add up q and memory.
+     - high
+     - As N1.
+     - ``static_typical`` at tt
+   * - N3
+     - A point of the trim or static bench read another point's trim.
+     - medium
+     - Each point trims itself. The shared trim and its test went.
+     - the static, trim and model benches read nothing outside their own
+       run folder
+   * - N4
+     - The model and the transistors trim to different ratio codes, and the
+       model overstates DNL at the major carries.
+     - medium
+     - q and memory come from a core transient with free plates (N9). The
+       comparison of major-carry code widths on the model and the
+       transistors at the same codes is the next piece of work.
+     - not covered yet
+   * - N5
+     - The follower must settle the strobe's release before the next
+       turn-on.
+     - high
+     - The steered drain is kept within 20 fF extracted, and two clock
+       periods separate the strobe's release from the next turn-on (the
+       sequencer's gap clock).
+     - project row ``follower_settling`` from the follower bench, and the
+       dump-to-plate difference at every turn-on of the pulses bench. The
+       class-A follower is still 26 to 34 mV off; the row stands in
+       ``signoff/pending`` with three attempts
+   * - N6
+     - The follower's input makes the strobe's kick differential.
+     - high
+     - The follower's twin input device sits on vr with its own tail, and the
+       comparator bench loads both plates with the follower.
+     - ``comparator_kick``
+   * - N7
+     - The dump current at the top trim codes exceeds the follower's rating.
+     - high
+     - The follower's PMOS source carries 2.8 uA, so it sources and sinks at
+       least 2.1 uA, within 4 uA of supply.
+     - project rows ``follower_drive``, ``follower_tracking`` and
+       ``follower_supply`` at both supply ends of every corner
+   * - N8
+     - An input outside the span would reach the regulation loops.
+     - medium
+     - The follower's output is to be held inside 0.45 to 1.25 V. The clamp
+       is not built yet.
+     - project row ``recovery`` at tt; the clamp stands in ``signoff/pending``
+   * - N9
+     - A held-plate bench cannot see N5 to N7.
+     - high
+     - q and memory come from the pulses bench, a core transient with free
+       plates, the follower in place and the comparator strobing at the
+       sequencer's timing, with q split by the previous pulse's direction.
+       follower_loop runs with one and with both steered drains at both ends
+       of the span and mid-span.
+     - the mirror rows for q and memory; ``follower_loop_stability``

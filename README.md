@@ -6,17 +6,19 @@ snap-pulse is an 8-bit, 100 kS/s successive-approximation ADC hard macro on SKY1
            track                      src_en    snk_en            strobe
              |                          |         |                 |
   vin --[sample_switch]--+---- vc ----[rccm_p]  [rccm_n]    +--[comparator]--> cmp
-                         |     |         ^         ^        |    |
-                      4 pF MIM +---------+---------+--------+    | vr
-                                    src_ref   snk_ref             |
-                                         |         |        4 pF MIM
+                         |     |       |  ^      |  ^       |    |
+                      4 pF MIM |  dump +--|------+  |       |    | vr
+                               |       |  |         |       |    |
+                               +--[plate_follower]--|-------+----+ (twin input)
+                                          |         |            |
+                                    src_ref   snk_ref       4 pF MIM
   vth --[sample_switch]---------------------------------------------+
   iref (1.6 uA) --[trim_mirror]<-- gain_code[4:0], ratio_code[3:0]
 
   clk, rst_n, start --[snap_pulse_seq]--> track, src_en, snk_en, strobe, code[7:0], done, busy
 ```
 
-The enable of each mirror steers a current that never stops between the output cascode and a dummy cascode, so the regulation amplifier always drives one cascode gate. The incoming gate is precharged from a replica loop before it is handed to the amplifier.
+Each mirror's output cascode conducts all the time with its gate on the regulation amplifier. Two switches at its drain steer the current to the plate (out) or to the dump node, make-before-break, so no enable edge reaches the regulation loop. The plate follower holds the dump node at the plate's voltage, and its twin input device puts the same capacitance on the reference plate.
 
 ## Results
 

@@ -2,7 +2,7 @@
 
 snap-pulse is an 8-bit, 100 kS/s successive-approximation ADC hard macro on SKY130 (sky130A) for the housekeeping inputs of a microcontroller. Its DAC is one 4 pF MIM plate. The input is sampled onto the plate and the 0.85 V threshold onto a matched twin, a latch comparator compares the two, and after each decision a regulated clocked current mirror discharges the plate (input above the threshold) or charges it (below) for 64, 32, 16, 8, 4, 2 and finally 1 period of the 128 MHz clock. One period of about 1.7 uA moves the plate by one LSB (3.125 mV), so the residue walks toward the threshold and the plate stays inside the 0.45 to 1.25 V span.
 
-The mirror current never stops. Each mirror's enable steers it between the output cascode and a dummy cascode, and the regulation amplifier holds the copy drain at the reference drain whichever cascode conducts. The incoming cascode gate is precharged from a replica loop before the amplifier takes it over. Two trim codes set the mirror current (gain) and the sink-to-source ratio, which also nulls the comparator offset. They are found once at 27 C and 1.8 V by the production procedure below.
+The mirror current never stops. Each mirror's output cascode conducts all the time with its gate on the regulation amplifier, and two switches at its drain steer the current to the plate or to a dump node, make-before-break. A plate follower holds the dump node at the plate's voltage, and its twin input device loads the reference plate alike. Two trim codes set the mirror current (gain) and the sink-to-source ratio, which also nulls the comparator offset. They are found once at 27 C and 1.8 V by the production procedure below.
 
 ## Block diagram
 
@@ -10,10 +10,12 @@ The mirror current never stops. Each mirror's enable steers it between the outpu
            track                      src_en    snk_en            strobe
              |                          |         |                 |
   vin --[sample_switch]--+---- vc ----[rccm_p]  [rccm_n]    +--[comparator]--> cmp
-                         |     |         ^         ^        |    |
-                      4 pF MIM +---------+---------+--------+    | vr
-                                    src_ref   snk_ref             |
-                                         |         |        4 pF MIM
+                         |     |       |  ^      |  ^       |    |
+                      4 pF MIM |  dump +--|------+  |       |    | vr
+                               |       |  |         |       |    |
+                               +--[plate_follower]--|-------+----+ (twin input)
+                                          |         |            |
+                                    src_ref   snk_ref       4 pF MIM
   vth --[sample_switch]---------------------------------------------+
   iref (1.6 uA) --[trim_mirror]<-- gain_code[4:0], ratio_code[3:0]
 

@@ -26,7 +26,7 @@ At every rising clock edge, each enable that was high in the period just ended m
     vc += I_source * T / plate_capacitance              (source, charges)
     vc -= I_sink * T / plate_capacitance                (sink, discharges)
 
-The first period of a pulse also adds `source_charge` (or removes `sink_charge`) over the plate capacitance. When a pulse ends, its mirror's memory factor moves by the memory per pulse, `s += source_memory`, so the next pulse of the same mirror carries the change. Both factors return to 1 at the fall of track.
+The first period of a pulse also adds a charge per turn-on over the plate capacitance, one of three by what came before it: `source_charge_first` for the first pulse after tracking, `source_charge_same` after a pulse of the same mirror and `source_charge_opposite` after a pulse of the other (and the sink's three, taken away). When a pulse ends, its mirror's memory factor moves by the memory per pulse, `s += source_memory`, so the next pulse of the same mirror carries the change. Both factors return to 1 at the fall of track.
 
 On the rising strobe the comparator takes the overdrive `v = vc - vr - comparator_offset` and decides `cmp = (v >= 0)` after
 
@@ -46,8 +46,8 @@ One `name value...` per line, `#` starts a comment. A missing, unknown, repeated
 | plate_capacitance | F | 1 | AC current into the held DAC plate of the core at 1 MHz, switch open, mirrors off |
 | source_current, sink_current | A | 32, by gain code | operating points of trim_mirror, rccm_p and rccm_n with the outputs held at 0.85 V, ratio code 8, scaled to the pulse current of the train at the centre codes |
 | source_ratio, sink_ratio | | 16, by ratio code | the same operating points at gain code 16, against ratio code 8 |
-| source_charge, sink_charge | C | 1 | intercept of the least-squares line through the charges of the train's pulses (64 to 1 periods and an 8-period probe, 3 clocks apart) into plates held at 0.85 V, each from its edge to the next pulse's edge and taken back to the first pulse's current by the memory; positive moves the plate further in the pulse's own direction |
-| source_memory, sink_memory | | 1 | the train's probe current 5 to 60 ns after its edge against the first pulse's, minus 1, over the seven pulses before it |
+| source_charge_first, _same, _opposite (and the sink's) | C | 1 each | least-squares fit of the charges of the pulses of 16 periods or fewer in four trains on the core with free plates, the follower in place and the comparator strobing at the sequencer's timing, one intercept for each class of turn-on; each charge is read from the plate at the turn-on edges; positive moves the plate further in the pulse's own direction |
+| source_memory, sink_memory | | 1 | a 64-period probe after seven full-scale pulses of the same mirror against one after a single pulse, in the same trains, as a change per pulse |
 | comparator_offset | V | 1 | held plate difference at which the decision flips, in place in the core, bisected over +-8 mV in 10 transients |
 | comparator_resolve | s | 1 | clock edge of the strobe to the output's mid level at 1 mV of overdrive about that threshold, in place |
 | comparator_overdrive | V | 1 | the overdrive of comparator_resolve (1 mV) |
@@ -56,7 +56,7 @@ One `name value...` per line, `#` starts a comment. A missing, unknown, repeated
 | noise_sigma | V | 1 | an estimate: the .noise output of the plate difference while both switches track through 1 kohm, integrated from 1 kHz to 100 GHz |
 | noise_seed | | 1 | seed of the sampled noise |
 
-Note that the charge per pulse is the charge that arrives before the next pulse, as in a conversion. The mirror rows' q waits for the whole tail of a fresh pulse, so the two differ where a mirror settles slowly.
+The pulses bench prints the same charges and memory for the project rows, so the model and the rows read one transient.
 
 The current tables are two sweeps, not all 512 code pairs. The trim mirror scales both references with the gain code and splits them with the ratio code, so a current is the product of the two. The extraction also runs the four corner code pairs and writes the worst product error into the file's comments (0.003 % at tt on the schematics).
 
@@ -85,6 +85,14 @@ The `model` bench (`signoff sim signoff/snap_pulse.toml model --corner tt`) extr
 | charge_plus, charge_minus | both mirrors' charge per pulse at + and - the larger of the 0.15 fC budget and the extracted charges |
 
 The `static` bench converts its eight inputs on the model too, with parameters extracted at the point and the trim codes found on the transistors, and prints the largest code difference as `model_diff_lsb`.
+
+## DNL budget
+
+`make dnl-budget` runs the model bench at each corner with each error term at zero in turn and writes the table below. It is not part of CI.
+
+<!-- dnl-budget begin -->
+Not run yet on the drain-steered mirrors and the plate follower.
+<!-- dnl-budget end -->
 
 ## Results
 
