@@ -89,6 +89,13 @@ proc tester_spice::simulate {deck root} {
     }
     file copy -force $source [file join $dir $image]
 
+    # The kit's init file sets ngspice's HSPICE mode, in which nf splits W into fingers as
+    # in signoff's own runs. Without it some multi-finger devices take other model bins.
+    set init [file join $dir .spiceinit]
+    if {![file exists $init]} {
+        file copy [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice spinit] $init
+    }
+
     set log [file rootname $deck].log
     set here [pwd]
     cd $dir
