@@ -92,3 +92,10 @@ xcore vin vth iref track src_en snk_en strobe cmp
 + gain_code4 gain_code3 gain_code2 gain_code1 gain_code0
 + ratio_code3 ratio_code2 ratio_code1 ratio_code0
 + vdda vssa vssd snap_pulse_core
+
+* PLATES AT THE START
+* A run stands for a converter that has been tracking, so both plates and the dump node
+* start at their source levels. Left to the operating point, the open DAC plate sat near
+* vdda at ff, the follower took the dump node there, the source mirror left compliance,
+* and its loop had not recovered when the first conversion began.
+.ic v(xcore.vc)={vin_v} v(xcore.vr)={vth_v} v(xcore.dump)={vin_v}
