@@ -40,6 +40,8 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **Dump offset and overlap current.** With dump 2.5 mV off the plate, q reached 0.157 fC (sink, ss_cold, 0.45 V) with 1.5 um native switches. Beside the charge on d, the offset drives current from dump to out through both closed gates during the overlaps. The native switches at 1.1 um bring it to 0.128 fC, still above the 0.05 fC that the follower's share of q allows.
 - **Effective steered-drain capacitance at the span ends, not fixed.** With 0.16 to 0.17 V across the cascode (source at 1.25 V from 1.62 V, sink at 0.45 V) its gain is about 6 at 125 C, so the 200 fF on b appears at d as 27 to 33 fF. No cascode from 10/2 to 40/4 um helped.
 
+- **Charge per turn-on with the drain-steered mirrors.** Three attempts stand on the charge rows since the mirrors were redrawn. The schematics with an ideal follower (a voltage source from the plate to the dump node in a scratch copy of the core) stayed within 0.14 fC. The extracted mirrors with the same stand-in gave -0.32 to -0.04 fC, because their drawn logic is about 1.7 times slower than the schematic's. With the plate follower in place the pulses bench gave -1.27 to +0.89 fC and the dump node 40 to 69 mV off the plate at the turn-ons (signoff sim signoff/snap_pulse.toml pulses on the circuits of f73c5b4), so the follower's settling, not the switches, now sets q (Plate follower).
+
 ## Trim mirror, second cut
 
 - **2 % sigma of ratio mismatch.** The first cut ran its legs and copy devices in weak inversion. The reference legs and the source mirror are now long stacks in strong inversion (gm/Id 4 to 6), which gave 0.165 % sigma of the trim mirror's own sink-to-source ratio over 30 samples at tt.
