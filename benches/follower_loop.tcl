@@ -1,53 +1,21 @@
-proc signoff_env {name} {
-    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
-        error "SIGNOFF_$name is not set"
-    }
-    return $::env(SIGNOFF_$name)
+source [file join [file dirname [file normalize [info script]]] lib loop.tcl]
+
+# LOOP BREAK
+# The follower's feedback input, the device with its gate on out, moves to a net of its
+# own (out_loop), and the deck closes the loop again through a probe.
+proc any_device {drain source body} {
+    return 1
 }
 
-# LOOP BREAK IN A COPY OF THE NETLIST
-# The feedback input of plate_follower, the device with its gate on out, moves to a
-# net of its own (out_loop), and the deck closes the loop again through a probe.
-proc break_loop {netlist copy} {
-    set in [open $netlist]
-    set lines [split [read $in] \n]
-    close $in
-
-    set cell ""
-    set broken 0
-    set out {}
-    foreach line $lines {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
-            set cell [string tolower $name]
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            set cell ""
-        } elseif {$cell eq "plate_follower"
-                && [regexp {^([XxMm]\S*)(\s+)(\S+)(\s+)(\S+)(\s+)(\S+)(\s+)(\S+)(\s+)(\S*fet\S*)(.*)$} \
-                    $line -> device s1 drain s2 gate s3 source s4 body s5 model rest]
-                && $gate eq "out"} {
-            set line "$device$s1$drain${s2}out_loop$s3$source$s4$body$s5$model$rest"
-            incr broken
-        }
-        lappend out $line
-    }
-    if {$broken == 0} {
-        error "no device with its gate on out found in plate_follower of $netlist"
-    }
-
-    set file [open $copy w]
-    puts $file [join $out \n]
-    close $file
-}
-
-set dir [signoff_env DIR]
+set dir [loop::env DIR]
 set copy [file join $dir loop_netlist.spice]
-break_loop [signoff_env NETLIST] $copy
+loop::break_gate [loop::env NETLIST] $copy {plate_follower} out any_device
 
 # DECK
 set deck [file join $dir follower_loop.sp]
 set file [open $deck w]
 puts $file "follower_loop: loop gain of the plate follower with the steered drains as its load"
-puts $file ".include [signoff_env HEADER]"
+puts $file ".include [loop::env HEADER]"
 puts $file ".include $copy"
 puts $file {
 * SUPPLY, REFERENCE AND TRIM CODES AT THE CENTRE
@@ -167,27 +135,7 @@ end
 close $file
 
 # RUN
-set log [file join $dir follower_loop.log]
-set here [pwd]
-cd $dir
-set failed [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
-cd $here
-if {$failed} {
-    puts stderr "ngspice failed on $deck: $message (log $log)"
+if {[catch {loop::run $deck {follower_pm_deg follower_ugf_mhz follower_dc_gain_db}} message]} {
+    puts stderr $message
     exit 1
-}
-
-set in [open $log]
-set text [read $in]
-close $in
-if {[string first loop_bench_done $text] < 0} {
-    puts stderr "the loop deck finished without its figures (log $log)"
-    exit 1
-}
-foreach name {follower_pm_deg follower_ugf_mhz follower_dc_gain_db} {
-    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-        puts stderr "the loop deck printed no number for $name (log $log)"
-        exit 1
-    }
-    puts "$name = $value"
 }

@@ -1,58 +1,22 @@
-proc signoff_env {name} {
-    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
-        error "SIGNOFF_$name is not set"
-    }
-    return $::env(SIGNOFF_$name)
+source [file join [file dirname [file normalize [info script]]] lib loop.tcl]
+
+# LOOP BREAK
+# The output cascode's gate moves to a net of its own (amp_loop) inside rccm_p and rccm_n,
+# and the deck closes the loop again through a probe. The cascode is the device with its
+# gate on amp and its source (or drain) on b.
+proc cascode {drain source body} {
+    expr {$source eq "b" || $drain eq "b"}
 }
 
-# LOOP BREAK IN A COPY OF THE NETLIST
-# The output cascode's gate moves to a net of its own (amp_loop) inside rccm_p
-# and rccm_n, and the deck closes the loop again through a probe. Device lines
-# are "X... d g s b model ..." in the schematic and the extracted netlists alike.
-# The cascode is the device with its gate on amp and its source on b, and
-# fingers that the extraction left apart are renamed together.
-proc break_loops {netlist copy} {
-    set in [open $netlist]
-    set lines [split [read $in] \n]
-    close $in
-
-    set cell ""
-    set broken [dict create rccm_p 0 rccm_n 0]
-    set out {}
-    foreach line $lines {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
-            set cell [string tolower $name]
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            set cell ""
-        } elseif {[dict exists $broken $cell]
-                && [regexp {^([XxMm]\S*)(\s+)(\S+)(\s+)(\S+)(\s+)(\S+)(\s+)(\S+)(\s+)(\S*fet\S*)(.*)$} \
-                    $line -> device s1 drain s2 gate s3 source s4 body s5 model rest]
-                && $gate eq "amp" && ($source eq "b" || $drain eq "b")} {
-            set line "$device$s1$drain${s2}amp_loop$s3$source$s4$body$s5$model$rest"
-            dict incr broken $cell
-        }
-        lappend out $line
-    }
-    dict for {cell count} $broken {
-        if {$count == 0} {
-            error "no output cascode (gate amp, source b) found in $cell of $netlist"
-        }
-    }
-
-    set file [open $copy w]
-    puts $file [join $out \n]
-    close $file
-}
-
-set dir [signoff_env DIR]
+set dir [loop::env DIR]
 set copy [file join $dir loop_netlist.spice]
-break_loops [signoff_env NETLIST] $copy
+loop::break_gate [loop::env NETLIST] $copy {rccm_p rccm_n} amp cascode
 
 # DECK
 set deck [file join $dir mirror_loop.sp]
 set file [open $deck w]
 puts $file "mirror_loop: loop gain of the regulation loops in rccm_p and rccm_n"
-puts $file ".include [signoff_env HEADER]"
+puts $file ".include [loop::env HEADER]"
 puts $file ".include $copy"
 puts $file {
 * SUPPLY, REFERENCE AND TRIM CODES AT THE CENTRE
@@ -199,28 +163,7 @@ end
 close $file
 
 # RUN
-set log [file join $dir mirror_loop.log]
-set here [pwd]
-cd $dir
-set failed [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
-cd $here
-if {$failed} {
-    puts stderr "ngspice failed on $deck: $message (log $log)"
+if {[catch {loop::run $deck {source_pm_deg sink_pm_deg source_ugf_mhz sink_ugf_mhz source_dc_gain_db sink_dc_gain_db}} message]} {
+    puts stderr $message
     exit 1
-}
-
-set in [open $log]
-set text [read $in]
-close $in
-if {[string first loop_bench_done $text] < 0} {
-    puts stderr "the loop deck finished without its figures (log $log)"
-    exit 1
-}
-set names {source_pm_deg sink_pm_deg source_ugf_mhz sink_ugf_mhz source_dc_gain_db sink_dc_gain_db}
-foreach name $names {
-    if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
-        puts stderr "the loop deck printed no number for $name (log $log)"
-        exit 1
-    }
-    puts "$name = $value"
 }
