@@ -108,7 +108,7 @@ Each failure met while building snap-pulse, with its cause and the fix.
 - **`stop at` refused.** ngspice's `stop at` gave "Syntax error parsing breakpoint specification" in pipe mode, so the first reading ran the whole transient. `stop when time > T`, in plain seconds, works.
 - **Ratio search ran off its range in every mismatch sample.** The first back end kept one pipe-mode process per trim and ran conversion after conversion in one transient, stopping after each and changing the input and codes with `alter`. A code change moves the mirrors' references, and the regulation loops (0.1 MHz) had not settled 66 clocks later, so the ratio code seemed to do nothing. Each reading is now its own batch run of one conversion from its own operating point; the fixed seed in the header draws the same mismatch sample every time (two runs of sample 1 gave the same code and the same mirror currents to six digits).
 
-- **Follower's tail read from another model bin outside signoff.** The tester's capital-folder test stopped with "Pclm is not positive" in the follower's three-finger tail, because the tester ran ngspice without the kit's init file and so without HSPICE mode, in which nf splits W into fingers for binning. signoff's own runs have that mode. The tester now copies the kit's spinit into its run folder, and the same conversion reads 143 at 0.9 V.
+- **Follower's tail read from another model bin outside signoff.** The tester's capital-folder test stopped with "Pclm is not positive" in the follower's three-finger tail, because the tester ran ngspice without the kit's init file and so without HSPICE mode, in which nf splits W into fingers for binning. signoff's own runs have that mode. The tester, the model's parameter extraction and the mirror-curve plot now copy the kit's spinit into their run folders when they run outside signoff, and the same conversion reads 143 at 0.9 V.
 
 ## Sequencer flow
 
