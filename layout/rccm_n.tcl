@@ -281,10 +281,10 @@ proc column {x n nstripes p pstripes gate} {
 # schematic. The two phases alternate after the splitter, so that no net runs far, and
 # each NOR gate takes two columns.
 set stages {
-    A   0.42 pfet_01v8     1.5  0.15 {vssa ena}  {vdda ena}  en
-    R1  0.42 pfet_01v8_hvt 0.64 0.15 {vssa enr}  {vdda enr}  ena
-    R2a 0.65 pfet_01v8_hvt 1    0.15 {vssa enc}  {vdda enc}  enr
-    R2b 0.65 pfet_01v8_hvt 1    0.15 {enc vssa}  {enc vdda}  enr
+    A   1    pfet_01v8     2.5  0.15 {vssa ena}  {vdda ena}  en
+    R1  0.5  pfet_01v8     1.2  0.15 {vssa enr}  {vdda enr}  ena
+    R2a 0.65 pfet_01v8     1    0.15 {vssa enc}  {vdda enc}  enr
+    R2b 0.65 pfet_01v8     1    0.15 {enc vssa}  {enc vdda}  enr
     SE  0.42 pfet_01v8     1.2  0.18 {vssa et}   {vdda et}   enc
     SQ1 0.84 pfet_01v8     2    0.15 {vssa eq}   {vdda eq}   enc
     DT1 0.42 pfet_01v8     0.84 0.15 {vssa et1}  {vdda et1}  et

@@ -356,11 +356,12 @@ proc logicdevice {type w l} {
     set ::length($def) $l
     return $def
 }
-set input_n [logicdevice nfet_01v8 0.42 0.15]
-set input_p [logicdevice pfet_01v8 1.5 0.15]
-set buffer_p [logicdevice pfet_01v8_hvt 0.64 0.15]
+set input_n [logicdevice nfet_01v8 1 0.15]
+set input_p [logicdevice pfet_01v8 2.5 0.15]
+set rise_n [logicdevice nfet_01v8 0.5 0.15]
+set rise_p [logicdevice pfet_01v8 0.9 0.15]
 set drive_n [logicdevice nfet_01v8 0.65 0.15]
-set drive_p [logicdevice pfet_01v8_hvt 1 0.15]
+set drive_p [logicdevice pfet_01v8 1 0.15]
 set slow_n [logicdevice nfet_01v8 0.42 0.18]
 set slow_p [logicdevice pfet_01v8 1.2 0.18]
 set phase_n [logicdevice nfet_01v8 0.84 0.15]
@@ -372,7 +373,7 @@ set nor_p [logicdevice pfet_01v8 2 0.15]
 set driver_n [logicdevice nfet_01v8 1 0.15]
 set driver_p [logicdevice pfet_01v8 2.5 0.15]
 
-# columns: the buffer copy, the two phases side by side, then their NOR gates and switch
+# columns: the input stages, the two phases side by side, then their NOR gates and switch
 # drivers, so that the true phase, which has the weaker driver, runs the shorter wires
 set columns {}
 proc inverter {n p in out} {
@@ -383,7 +384,7 @@ proc nor {out middle first second} {
     lappend ::columns [list $::nor_n [list vssa $out] $second $::nor_p [list $middle $out] $second]
 }
 inverter $input_n $input_p en ena
-inverter $input_n $buffer_p ena enr
+inverter $rise_n $rise_p ena enr
 inverter $drive_n $drive_p enr enc
 inverter $drive_n $drive_p enr enc
 inverter $phase_n $phase_p enc eq

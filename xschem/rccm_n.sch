@@ -168,14 +168,15 @@ C {devices/lab_pin.sym} 2120 -270 0 0 {name=l317 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 2120 -330 0 0 {name=l318 sig_type=std_logic lab=d}
 T {equal to SOp} 2140 -290 0 0 0.15 0.15 {}
 T {ENABLE TIMING} -60 20 0 0 0.3 0.3 {}
-T {R1 and R2 repeat the kit buffer that drives en (buf_2) behind the inverter A, so the edge that the buffer delays most
-arrives early here by as much, and the switches follow the width of en at the buffer input. SE gives the true phase (et)
-in one slow stage and SQ1, SQ2 the complement (ec) in two fast ones, so both phases switch together. Each gate closes
-as soon as its phase rises and opens two stages after it falls, so the incoming gate always closes first.} -60 50 0 0 0.18 0.18 {}
+T {A takes en from the kit buffer at the digital supply's swing while its threshold follows vdda, so a higher vdda shortens
+the pulse. R1's weak pull-up delays the rise of en more at a low vdda and gives part of that back. Every stage is regular Vt,
+so the edges that close a switch, out on the rise of en and dump on its fall, slow alike over process and temperature.
+SE gives the true phase (et) in one slow stage and SQ1, SQ2 the complement (ec) in two fast ones, so both phases switch
+together. Each gate closes as soon as its phase rises and opens two stages after it falls, so the incoming gate closes first.} -60 50 0 0 0.18 0.18 {}
 C {devices/ipin.sym} -80 200 0 0 {name=p6 lab=en}
 N -80 200 -60 200 {lab=en}
-C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=Ap L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=An L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=Ap L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=An L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 180 20 200 {lab=ena}
 N 20 200 20 220 {lab=ena}
 N -20 150 -20 200 {lab=en}
@@ -186,10 +187,11 @@ C {devices/lab_pin.sym} 20 250 0 0 {name=l321 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l322 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} -20 200 0 1 {name=l323 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l324 sig_type=std_logic lab=ena}
-T {strong pull-up: it sets the last
-few ps of the buffer compensation} -40 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 150 0 0 {name=R1p L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=R1n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input stage 2.5/1, strong both ways, so
+the slow edges of the kit buffer and its
+lower swing cost little} -40 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 150 0 0 {name=R1p L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=R1n L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 220 180 220 200 {lab=enr}
 N 220 200 220 220 {lab=enr}
 N 180 150 180 200 {lab=ena}
@@ -200,10 +202,12 @@ C {devices/lab_pin.sym} 220 250 0 0 {name=l327 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 220 280 0 0 {name=l328 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 180 200 0 1 {name=l329 sig_type=std_logic lab=ena}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l330 sig_type=std_logic lab=enr}
-T {first stage of the
-kit buffer buf_2,
-same devices} 160 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 150 0 0 {name=R2pa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {weak pull-up, so the rise of en
+waits more at 1.62 V than at
+1.98 V and offsets A. At 1.2 the
+sink charge is centred over
+corners, supplies and both netlists} 160 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 150 0 0 {name=R2pa L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=R2na L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 180 420 200 {lab=enc0}
 N 420 200 420 220 {lab=enc0}
@@ -215,7 +219,7 @@ C {devices/lab_pin.sym} 420 250 0 0 {name=l333 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 420 280 0 0 {name=l334 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 380 200 0 1 {name=l335 sig_type=std_logic lab=enr}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l336 sig_type=std_logic lab=enc}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 520 150 0 0 {name=R2pb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 150 0 0 {name=R2pb L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 520 250 0 0 {name=R2nb L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 540 180 540 200 {lab=enc}
 N 540 200 540 220 {lab=enc}
@@ -227,9 +231,9 @@ C {devices/lab_pin.sym} 540 250 0 0 {name=l339 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 540 280 0 0 {name=l340 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 500 200 0 1 {name=l341 sig_type=std_logic lab=enr}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l342 sig_type=std_logic lab=enc}
-T {output stage of buf_2, two
-fingers of each device as in
-the kit cell} 360 300 0 0 0.15 0.15 {}
+T {drives both phases, two
+fingers, regular Vt as
+the rest of the chain} 360 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 150 0 0 {name=SEp L=0.18 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 760 250 0 0 {name=SEn L=0.18 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 780 180 780 200 {lab=et}
