@@ -497,13 +497,15 @@ tap n $xb $yrail [expr {$xwell - 0.3}] [expr {$yrail + 0.42}]
 strap vdda [expr {$xwell - 0.3}] [expr {$yrail + 0.21}]
 rect nwell [expr {$xb - 0.4}] [expr {$yp - 1.0}] $xwell [expr {$yrail + 0.8}]
 
-# en comes in over the vdda rail and down beside the first column, away from the band and
-# from the amplifier's bias tracks under the block. A metal 2 strip on the rail keeps it off
-# amp, which runs just under the rail: 0.35 fF between them moved q by 0.34 fC in a scratch
-# transient of the extracted block (tt, 1.8 V).
+# en takes its own spine over the first column to the top edge, away from the band and from
+# the amplifier's bias tracks under the block. Run along the rail to the channel it carried
+# 5.8 fF, which shortened every pulse through the kit buffer that drives it. A metal 2 strip on
+# the rail stays between amp, which runs just under it, and the logic: 0.35 fF from en to amp
+# moved q by 0.34 fC in a scratch transient of the extracted block (tt, 1.8 V).
 rect m2 [expr {$xb + 0.4}] [expr {$yrail + 0.07}] $spine(vdda) [expr {$yrail + 0.35}]
 set yen [expr {$yrail + 1.1}]
 set xen [expr {$xb - 0.1}]
+set spine(en) $xen
 via1 $xen [expr {$yp - 0.32}]
 rect m2 [expr {$xen - 0.14}] [expr {$yp - 0.45}] [expr {$xen + 0.14}] [expr {$yen + 0.14}]
 track en $xen $xen $yen
