@@ -279,7 +279,8 @@ proc column {x n nstripes p pstripes gate} {
 # COLUMNS
 # {name, nfet w, pfet type and w, length, nfet stripes, pfet stripes, gate}, as named in the
 # schematic. The two phases alternate after the splitter, so that no net runs far, and
-# each NOR gate takes two columns.
+# each NOR gate takes two columns. Both halves of xd's NOR come before the out drivers: with
+# BO between them, so lay beside xd for 1.3 fF.
 set stages {
     A   1    pfet_01v8     2.5  0.15 {vssa ena}  {vdda ena}  en
     R1  0.5  pfet_01v8     1.2  0.15 {vssa enr}  {vdda enr}  ena
@@ -295,8 +296,8 @@ set stages {
     DC2 0.42 pfet_01v8     0.84 0.15 {vssa ecd}  {vdda ecd}  ec1
     GOa 0.5  pfet_01v8     2    0.15 {xo vssa}   {xo xom}    et
     GDb 0.5  pfet_01v8     2    0.15 {vssa xd}   {xdm vdda}  ecd
-    BO  1    pfet_01v8     2.5  0.15 {vssa so}   {vdda so}   xo
     GDa 0.5  pfet_01v8     2    0.15 {xd vssa}   {xd xdm}    ec
+    BO  1    pfet_01v8     2.5  0.15 {vssa so}   {vdda so}   xo
     FO  1    pfet_01v8     2.5  0.15 {vssa sob}  {vdda sob}  so
     BD  1    pfet_01v8     2.5  0.15 {vssa sd}   {vdda sd}   xd
     FD  1    pfet_01v8     2.5  0.15 {vssa sdb}  {vdda sdb}  sd
@@ -352,9 +353,12 @@ foreach draw {0 1} {
     set xsource [expr {$xm + 1.145}]
     set xout [expr {$xt + 1.9}]
     set xdump [expr {$xt + 2.7}]
-    use sd [expr {$xt - 0.595}]
+    # The dump gates' tracks run on past d's riser as the out gates' do, so that both couple
+    # to d about alike, 0.17 against 0.20 fF on the native gates and 0.11 against 0.10 fF on
+    # the low-Vt ones.
+    use sd [expr {$xt - 0.595}] [expr {$xt + 0.595}]
     use so [expr {$xt + 0.595}]
-    use sdb [expr {$xt - 1.14}]
+    use sdb [expr {$xt - 1.14}] [expr {$xt + 1.14}]
     use sob [expr {$xt + 1.14}]
     use dump [expr {$xt - 1.19}] [expr {$xt - 0.64}] $xdump
     use out [expr {$xt + 0.64}] [expr {$xt + 1.19}] $xout
