@@ -42,6 +42,11 @@ Each failure met while building snap-pulse, with its cause and the fix.
 
 - **Charge per turn-on with the drain-steered mirrors.** Three attempts stand on the charge rows since the mirrors were redrawn. The schematics with an ideal follower (a voltage source from the plate to the dump node in a scratch copy of the core) stayed within 0.14 fC. The extracted mirrors with the same stand-in gave -0.32 to -0.04 fC, because their drawn logic is about 1.7 times slower than the schematic's. With the plate follower in place the pulses bench gave -1.27 to +0.89 fC and the dump node 40 to 69 mV off the plate at the turn-ons (signoff sim signoff/snap_pulse.toml pulses on the circuits of f73c5b4), so the follower's settling, not the switches, now sets q (Plate follower).
 
+- **Kit buffer copy over-cancelling on the drawn mirrors.** The copy of the kit buffer's two stages, with high-Vt pull-ups of 0.64 um and twice 1 um, was to take out the buffer's stretch of en. Its weak pull-ups carried the drawn wiring and slowed most at ss_cold, so on the extracted mirrors the out switch closed 28 to 192 ps after the dump switch had closed on the other edge, counted from the buffer's input, and q followed at the current times that difference, -0.33 to +0.04 fC (scratch transients of one mirror with out and dump held at 0.85 V and en through the kit buffer and 10 fF, not committed). Every stage of the front end is now regular Vt. A is 2.5/1, and R1's pull-up is weak on purpose, 0.9 um in the source and 1.2 um in the sink, because A's threshold follows vdda while en swings to the digital supply. The buffer's own stretch of 14 to 24 ps at ss_cold is left in. With an ideal follower in a scratch copy of the core the pulses bench gives -0.094 to +0.084 fC (source) and -0.109 to +0.111 fC (sink) on the extracted mirrors and +0.028 to +0.078 fC and -0.043 to +0.078 fC on the schematics, the worst of the three classes at each point (signoff sim signoff/snap_pulse.toml pulses --corner tt,ss_cold,ff_hot, with and without --schematic, on the circuits of 42564f6).
+- **Wider high-Vt pull-up in the buffer copy, not kept.** R1 at 1 um and at 1.5 um held the schematics within 0.04 and 0.08 fC, but the extracted source reached -0.17 and -0.11 fC at ss_cold and 1.98 V and the extracted sink +0.17 fC at tt with 1.5 um (the same scratch transients). The high-Vt pull-ups slow far more at -40 C than the rest of the chain, and on the drawn wiring their slow edges delay the next stage further.
+- **Regular-Vt R2 behind a high-Vt R1, not kept.** With A at 2.5/1, R2's pull-ups in regular Vt and R1 still high-Vt at 1 um, the schematics stayed within 0.04 fC, but the extracted source reached -0.18 fC at ss_cold and 1.62 V (the same scratch transients). R1's slow rise slowed R2's pull-down as well, and at ss_cold the NMOS lose more speed than the PMOS, so the rise of en fell behind its fall.
+- **Source memory at ff_hot from a slow loop.** The source memory reached -0.13 % at ff_hot and 1.62 V on the schematic and the extracted mirror alike (signoff sim signoff/snap_pulse.toml pulses --corner ff_hot on the circuits of 155ac27, an ideal follower in a scratch copy of the core). The cascode's drain follows the plate, M4's gate overlap and finite gain move amp and b with it, and with C1 at 1.8 pF the loop took about a microsecond to give that back, so a probe after seven pulses one way ran on another amp voltage than one after a single pulse. A 20/4 cascode instead of 10/2 gave -0.117 % (a scratch run on a patched copy). C1 is 0.84 pF, the loop keeps 65 degrees of phase margin or more, and the memory lies within -0.016 to +0.050 % extracted and -0.016 to +0.031 % on the schematic (the same runs on the circuits of 42564f6).
+
 ## Trim mirror, second cut
 
 - **2 % sigma of ratio mismatch.** The first cut ran its legs and copy devices in weak inversion. The reference legs and the source mirror are now long stacks in strong inversion (gm/Id 4 to 6), which gave 0.165 % sigma of the trim mirror's own sink-to-source ratio over 30 samples at tt.
@@ -158,3 +163,6 @@ The follower must track the plate within 2.5 mV over 0.45 to 1.25 V at 1.62 V, c
 - **Logic too slow after the redraw.** Every logic output of the source mirror ran a metal 2 line through the full height of its band, 4 to 9 fF on each net, which doubled the enable delay and gave +0.47 fC per pulse in a scratch deck. Shared tracks, with the two phases drawn side by side, brought the slowest net from 9.0 to 4.2 fF.
 - **Edges coupling into the loop.** 0.35 fF from en to amp moved the charge per pulse by 0.34 fC, and 0.1 fF from a switch gate to b by 0.2 fC (scratch decks). A metal 2 strip over the rail and a vdda strip beside and under M4 shield them, and in the sink M4 ends the block so that no switch-gate track passes its gate.
 - **out facing the last driver.** In the sink, 0.72 fF from a switch gate into out moved the charge per pulse at tt from 0.49 to 0.30 fC in a scratch deck. The switches are mirrored so that dump faces the driver.
+
+- **en along the vdda rail.** In the source mirror en ran in metal 2 along the rail to the spine channel and carried 5.8 fF, 3.7 fF of it to vdda. The kit buffer that drives en stretches a pulse less into a larger load, so the drawn source saw no stretch at ss_cold and 1.62 V where its schematic saw 24 ps, and every drawn pulse came out that much shorter (scratch transients of one mirror). en now takes its own spine over the first column to the top edge and carries 2.4 fF, and the stretch is 14 ps.
+- **Switch gates coupled unevenly to d in the sink.** With BO between the two columns of xd's NOR, so lay beside xd for 1.34 fF, and only the out gates' tracks crossed d's riser. At zero current the drawn sink left 0.057 fC per pulse on the plate against 0.002 fC on its schematic, and a single coupling of a switch gate moves that by up to 0.8 fC per fF (scratch transients of one mirror with each coupling removed in turn). The NOR comes before the out drivers, and the dump gates' tracks run on past d's riser, which leaves 0.011 fC.
