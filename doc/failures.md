@@ -42,7 +42,7 @@ Each failure met while building snap-pulse, with its cause and the fix.
 
 - **Charge per turn-on with the drain-steered mirrors.** Three attempts stand on the charge rows since the mirrors were redrawn. The schematics with an ideal follower (a voltage source from the plate to the dump node in a scratch copy of the core) stayed within 0.14 fC. The extracted mirrors with the same stand-in gave -0.32 to -0.04 fC, because their drawn logic is about 1.7 times slower than the schematic's. With the plate follower in place the pulses bench gave -1.27 to +0.89 fC and the dump node 40 to 69 mV off the plate at the turn-ons (signoff sim signoff/snap_pulse.toml pulses on the circuits of f73c5b4), so the follower's settling, not the switches, now sets q (Plate follower).
 
-- **Kit buffer copy over-cancelling on the drawn mirrors.** The copy of the kit buffer's two stages, with high-Vt pull-ups of 0.64 um and twice 1 um, was to take out the buffer's stretch of en. Its weak pull-ups carried the drawn wiring and slowed most at ss_cold, so on the extracted mirrors the out switch closed 28 to 192 ps after the dump switch had closed on the other edge, counted from the buffer's input, and q followed at the current times that difference, -0.33 to +0.04 fC (scratch transients of one mirror with out and dump held at 0.85 V and en through the kit buffer and 10 fF, not committed). Every stage of the front end is now regular Vt. A is 2.5/1, and R1's pull-up is weak on purpose, 0.9 um in the source and 1.2 um in the sink, because A's threshold follows vdda while en swings to the digital supply. The buffer's own stretch of 14 to 24 ps at ss_cold is left in. With an ideal follower in a scratch copy of the core the pulses bench gives -0.094 to +0.084 fC (source) and -0.109 to +0.111 fC (sink) on the extracted mirrors and +0.028 to +0.078 fC and -0.043 to +0.078 fC on the schematics, the worst of the three classes at each point (signoff sim signoff/snap_pulse.toml pulses --corner tt,ss_cold,ff_hot, with and without --schematic, on the circuits of 42564f6).
+- **Kit buffer copy over-cancelling on the drawn mirrors.** The copy of the kit buffer's two stages, with high-Vt pull-ups of 0.64 um and twice 1 um, was to take out the buffer's stretch of en. Its weak pull-ups carried the drawn wiring and slowed most at ss_cold, so on the extracted mirrors the out switch closed 28 to 192 ps after the dump switch had closed on the other edge, counted from the buffer's input, and q followed at the current times that difference, -0.33 to +0.04 fC (scratch transients of one mirror with out and dump held at 0.85 V and en through the kit buffer and 10 fF, not committed). Every stage of the front end is now regular Vt. A is 2.5/1, and R1's pull-up is weak on purpose, 0.9 um in the source and 1.2 um in the sink, because A's threshold follows vdda while en swings to the digital supply. The buffer's own stretch of 14 to 24 ps at ss_cold is left in. With an ideal follower in a scratch copy of the core the pulses bench gives -0.094 to +0.084 fC (source) and -0.109 to +0.111 fC (sink) on the extracted mirrors and +0.028 to +0.078 fC and -0.043 to +0.078 fC on the schematics, the worst of the three classes at each point (signoff sim signoff/snap_pulse.toml pulses --corner tt,ss_cold,ff_hot, with and without --schematic, on a branch of these circuits that also had C1 at 0.84 pF, not kept, see below).
 - **Wider high-Vt pull-up in the buffer copy, not kept.** R1 at 1 um and at 1.5 um held the schematics within 0.04 and 0.08 fC, but the extracted source reached -0.17 and -0.11 fC at ss_cold and 1.98 V and the extracted sink +0.17 fC at tt with 1.5 um (the same scratch transients). The high-Vt pull-ups slow far more at -40 C than the rest of the chain, and on the drawn wiring their slow edges delay the next stage further.
 - **Regular-Vt R2 behind a high-Vt R1, not kept.** With A at 2.5/1, R2's pull-ups in regular Vt and R1 still high-Vt at 1 um, the schematics stayed within 0.04 fC, but the extracted source reached -0.18 fC at ss_cold and 1.62 V (the same scratch transients). R1's slow rise slowed R2's pull-down as well, and at ss_cold the NMOS lose more speed than the PMOS, so the rise of en fell behind its fall.
 - **Source memory at ff_hot from a slow loop, not fixed.** The source memory reached -0.13 % at ff_hot and 1.62 V on the schematic and the extracted mirror alike (signoff sim signoff/snap_pulse.toml pulses --corner ff_hot on the circuits of 155ac27, an ideal follower in a scratch copy of the core). The cascode's drain follows the plate, M4's gate overlap and finite gain move amp and b with it, and with C1 at 1.8 pF the loop took about a microsecond to give that back, so a probe after seven pulses one way ran on another amp voltage than one after a single pulse. A 20/4 cascode instead of 10/2 gave -0.117 % (a scratch run on a patched copy). C1 at 0.84 pF kept 65 degrees of phase margin or more and held the memory within -0.016 to +0.050 % extracted with the ideal stand-in. With the plate follower in place, whose dump node is still 40 to 69 mV off the plate at the turn-ons, the faster loop takes more of that error into the probe, and the extracted source read +0.028 to +0.166 % against -0.030 to +0.046 % with C1 at 1.8 pF (signoff sim signoff/snap_pulse.toml pulses --corner tt,ss_cold,ff_hot on a branch with C1 at 0.84 pF and on 686fa91). C1 stays at 1.8 pF until the follower settles to its 2.5 mV.
