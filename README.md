@@ -22,7 +22,7 @@ Each mirror's output cascode conducts all the time with its gate on the regulati
 
 ## Results
 
-The figures come from the CI-equivalent run of commit bf88b51 on a clean clone (`bash .ci/run` with an empty HOME), with the three drawn blocks extracted. trim_mirror, rccm_p and rccm_n each ended SIGNOFF PASS with their own `signoff run` (DRC, LVS, extraction and their rows). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low), and the trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches, the comparator and the plate follower from their schematics; "schematic" that the block of the row is simulated from its schematic; "model" that the figure comes from the real-number model with parameters extracted from those blocks at the same corner. Every miss stands in `signoff/pending` with its reason.
+The figures come from the CI run of commit 451d8db on a clean clone (`bash .ci/run` with an empty HOME), with the three drawn blocks extracted. trim_mirror, rccm_p and rccm_n each ended SIGNOFF PASS with their own `signoff run` (DRC, LVS, extraction and their rows). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 125 C, R and C low), and the trim is found at 27 C and 1.8 V of each process. In the Level column, "extracted" means that the trim mirror and both mirrors run from their extracted layouts, with the sample switches, the comparator and the plate follower from their schematics; "schematic" that the block of the row is simulated from its schematic; "model" that the figure comes from the real-number model with parameters extracted from those blocks at the same corner. Every miss stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Where | Level | Verdict |
 |---|---|---|---|---|---|
@@ -39,15 +39,15 @@ The figures come from the CI-equivalent run of commit bf88b51 on a clean clone (
 | ratio_trim_low / high | -4.5 % / +4.5 % | -4.58 % / +4.79 % | ss_cold | extracted | met |
 | ratio_trim_step | 0.7 % | 0.664 % | ff_hot | extracted | met |
 | comparator_resolve | 5 ns | 3.02 ns | ss_cold | schematic | met |
-| offset_trimmed | +-0.5 LSB | 0.79 LSB | ff_hot | extracted | missed, pending |
-| offset_drift | +-1 LSB | 0.83 LSB | ff_hot, 125 C, 1.62 V | extracted | met |
-| gain_error_drift | +-4 LSB | -2.19 LSB | ff_hot, 125 C, 1.62 V | extracted | met |
-| trim_covers_mismatch | +-0.5 LSB | no value: the ratio search ran off its range in samples 3 and 8 | tt | extracted | missed, pending |
-| analog_power | 60 uW | 32.2 uW | tt | extracted | met |
-| dnl | 0.9 LSB | 1.00 LSB (nominal model 0.20 to 0.30) | tt | model | missed, pending |
-| inl | 1.5 LSB | 0.70 LSB | tt | model | met |
-| missing_codes | 0 | 1 (variant with q at +1.38 fC) | tt | model | missed, pending |
-| sndr_stretch | 46 dB | 48.07 dB | tt | model | met (stretch) |
+| offset_trimmed | +-0.5 LSB | 0.80 LSB | ff_hot | extracted | missed, pending |
+| offset_drift | +-1 LSB | 0.84 LSB | ff_hot, 125 C, 1.62 V | extracted | met, within 20 % of the limit |
+| gain_error_drift | +-4 LSB | -3.49 LSB | ss_cold, 125 C, 1.62 V | extracted | met, within 20 % of the limit |
+| trim_covers_mismatch | +-0.5 LSB | no value: the ratio search ran off its range in sample 1 | tt | extracted | missed, pending |
+| analog_power | 60 uW | 32.3 uW | tt | extracted | met |
+| dnl | 0.9 LSB | 0.85 LSB (nominal model 0.25 to 0.30) | ff_hot | model | met, within 20 % of the limit |
+| inl | 1.5 LSB | 0.68 LSB | ff_hot | model | met |
+| missing_codes | 0 | 0 | every corner | model | met |
+| sndr_stretch | 46 dB | 48.49 dB | ff_hot | model | met (stretch) |
 | trim_procedure | 1 code | 0 over ten planted cases | | model | met |
 | trim_procedure_bad_reading | 0 | 0 injected readings accepted | | model | met |
 | sequencer_bench | 0 | 0 failed checks | | RTL in Icarus | met |
@@ -63,21 +63,21 @@ The project's own rows, the block budgets that the converter's rows rest on:
 | comparator_charge_left | 0.005 LSB | 0.0039 LSB | tt | schematic | met |
 | comparator_kick | 0.3125 mV | 0.244 mV, the follower on both plates | ff_hot | schematic | met |
 | comparator_offset_sigma | 0.3 mV | 0.385 mV over 30 samples | tt | schematic | missed, out of reach, pending |
-| source_memory | +-0.1 % | +0.046 % | ff_hot, 1.98 V | extracted | met |
+| source_memory | +-0.1 % | +0.047 % | ff_hot, 1.98 V | extracted | met |
 | sink_memory | +-0.1 % | -0.19 % | ff_hot, 1.62 V | extracted | missed, pending |
-| source_charge_error | +-0.15 fC | -1.19 fC | ff_hot, 1.62 V | extracted | missed, pending |
-| sink_charge_error | +-0.15 fC | -1.27 fC | tt, 1.98 V | extracted | missed, pending |
+| source_charge_error | +-0.15 fC | -1.10 fC | ff_hot, 1.62 V | extracted | missed, pending |
+| sink_charge_error | +-0.15 fC | -1.09 fC | ff_hot, 1.98 V | extracted | missed, pending |
 | mirror_ratio_drift | +-0.2 % | 0.020 % | ff_hot, 1.62 V | extracted | met |
-| mirror_ratio_sigma | 0.5 % | 0.407 % over 8 samples | tt | extracted | met, within 20 % of the limit |
-| source_copy_sigma | 0.3 % | 0.130 % over 8 samples | tt | extracted | met |
-| sink_copy_sigma | 0.3 % | 0.234 % over 8 samples | tt | extracted | met |
+| mirror_ratio_sigma | 0.5 % | 0.473 % over 8 samples | tt | extracted | met, within 20 % of the limit |
+| source_copy_sigma | 0.3 % | 0.245 % over 8 samples | tt | extracted | met |
+| sink_copy_sigma | 0.3 % | 0.145 % over 8 samples | tt | extracted | met |
 | follower_tracking | 2.5 mV | 1.43 mV | ff_hot, 1.62 V | schematic | met |
 | follower_drive | 2.1 uA | 2.94 uA | tt, 1.62 V | schematic | met |
 | follower_supply | 4 uA | 3.89 uA | ss_cold, 1.98 V | schematic | met, within 20 % of the limit |
 | follower_settling | 2.5 mV | 22.2 mV | ff_hot, 1.98 V | schematic | missed, pending |
 | recovery | +-1 LSB | 1 LSB | tt | extracted | met, at the limit |
 
-The drain-steered mirrors keep the regulation loops clear of the enable edges. The source's memory is met, and the nominal model's DNL fell from 0.70 to 0.84 LSB with the gate-steered mirrors to 0.20 to 0.30 LSB. What is left is the plate follower's settling. The comparator's strobe pulls both plates down about 95 mV for one clock, and the class-A follower, which spends 2.8 of its 4 uA on its output stage, is still 17 to 22 mV off two clocks after the release. At the turn-ons of the pulses bench the dump node is 40 to 69 mV off the plate, which puts about 1 fC on every turn-on, and that charge misses the charge rows, the sink's memory at ff_hot, the trimmed offset and, through the model's charge variants, the DNL and missing-code rows. doc/failures.md records the three follower attempts.
+The drain-steered mirrors keep the regulation loops clear of the enable edges. The source's memory and the DNL limit are met, and the nominal model's DNL fell from 0.70 to 0.84 LSB with the gate-steered mirrors to 0.25 to 0.30 LSB. What is left is the plate follower's settling. The comparator's strobe pulls both plates down about 95 mV for one clock, and the class-A follower, which spends 2.8 of its 4 uA on its output stage, is still 17 to 22 mV off two clocks after the release. At the turn-ons of the pulses bench the dump node is 40 to 69 mV off the plate, which puts about 1 fC on every turn-on. That charge misses the charge rows, the sink's memory at ff_hot and the trimmed offset, and it keeps the model's worst DNL at 0.85 LSB, above the 0.72 LSB that the design review asks. doc/failures.md records the three follower attempts.
 
 `make dnl-budget` runs the model with each error term at zero in turn and writes its table into doc/model.md. doc/model.md gives the model's equations, parameters and variants, doc/flow.md the sequencer's place and route, doc/design_review.rst the review cases with their coverage, and doc/datasheet.md the datasheet.
 
@@ -96,7 +96,7 @@ The tests, including the whole sign-off, run with:
 
     bash .ci/run
 
-`.ci/run` installs what it needs from Debian's packages, builds everything from source (leaf netlists from xschem, the sequencer for Icarus, the kit buffer's run-time copy, the three layouts and their extraction) and runs `make test`: the Tcl tests, the pending list, and `signoff run` on every configuration in `signoff/`. A whole run takes longer than the aim of 30 minutes on 8 cores and 100 minutes on 2 (ci_time in `signoff/pending`). The CI-equivalent run of bf88b51 on a clean clone took 38 minutes on 8 cores that another job shared, and every point of it trims itself, because benches share no results. The two planted faults of the converter's configuration were caught. `make plots` draws the datasheet's plots with gnuplot, which it installs from Debian's gnuplot-nox when it is missing.
+`.ci/run` installs what it needs from Debian's packages, builds everything from source (leaf netlists from xschem, the sequencer for Icarus, the kit buffer's run-time copy, the three layouts and their extraction) and runs `make test`: the Tcl tests, the pending list, and `signoff run` on every configuration in `signoff/`. A whole run takes longer than the aim of 30 minutes on 8 cores and 100 minutes on 2 (ci_time in `signoff/pending`). The CI run of 451d8db on a clean clone took 30.3 minutes on 8 cores and ended SIGNOFF OPEN for the converter, with every failure on the pending list and its two planted faults caught, and SIGNOFF PASS for the three drawn blocks. Every point trims itself, because benches share no results. `make plots` draws the datasheet's plots with gnuplot, which it installs from Debian's gnuplot-nox when it is missing.
 
 The datasheet is [doc/datasheet.md](doc/datasheet.md).
 

@@ -85,25 +85,25 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors h
 | Resolution | | 8 bits | | | | |
 | Conversion time | start to done | 159 clocks (1.24 us) | | | logic | RTL |
 | Static codes, eight inputs at code centres | after trim | 1 LSB (code 1 reads 0) | 1 LSB | 1 LSB at tt, 3 LSB at the corners | extracted | A |
-| Offset after trim | 27 C, 1.8 V | 0.62 LSB | 0.79 LSB (ff_hot) | +-0.5 LSB | extracted | A |
-| Offset after trim over mismatch | eight samples, tt | | no value: the ratio search ran off its range in samples 3 and 8 | +-0.5 LSB | extracted | A |
-| Offset over supply and temperature | trimmed at 27 C, 1.8 V | | 0.83 LSB (ff_hot, 125 C, 1.62 V) | +-1 LSB | extracted | A |
-| Gain error over supply and temperature | trimmed at 27 C, 1.8 V | | -2.19 LSB (ff_hot, 125 C, 1.62 V) | +-4 LSB | extracted | A |
-| DNL, nominal model | after trim | 0.20 LSB | 0.30 LSB (ff_hot) | +-0.9 LSB | model | A |
-| DNL, worst model variant | offset +-3 sigma, q of both signs | 1.00 LSB | 1.00 LSB (tt) | +-0.9 LSB | model | A |
-| INL, worst model variant | after trim | 0.70 LSB (0.30 nominal) | 0.70 LSB (tt) | +-1.5 LSB | model | A |
-| Missing codes, worst model variant | after trim | 1 (q at +1.38 fC) | 1 (tt) | 0 | model | A |
-| SNDR, 49.7 kHz tone | 1024 points | 49.5 dB nominal, 48.1 dB worst | 48.1 dB (tt) | 46 dB (stretch) | model | A |
+| Offset after trim | 27 C, 1.8 V | 0.63 LSB | 0.80 LSB (ff_hot) | +-0.5 LSB | extracted | A |
+| Offset after trim over mismatch | eight samples, tt | | no value: the ratio search ran off its range in sample 1 | +-0.5 LSB | extracted | A |
+| Offset over supply and temperature | trimmed at 27 C, 1.8 V | | 0.84 LSB (ff_hot, 125 C, 1.62 V) | +-1 LSB | extracted | A |
+| Gain error over supply and temperature | trimmed at 27 C, 1.8 V | | -3.49 LSB (ss_cold, 125 C, 1.62 V) | +-4 LSB | extracted | A |
+| DNL, nominal model | after trim | 0.25 LSB | 0.30 LSB (ff_hot) | +-0.9 LSB | model | A |
+| DNL, worst model variant | offset +-3 sigma, q of both signs | 0.70 LSB | 0.85 LSB (ff_hot) | +-0.9 LSB | model | A |
+| INL, worst model variant | after trim | 0.55 LSB (0.27 nominal) | 0.68 LSB (ff_hot) | +-1.5 LSB | model | A |
+| Missing codes, worst model variant | after trim | 0 | 0 | 0 | model | A |
+| SNDR, 49.7 kHz tone | 1024 points | 49.4 dB nominal, 49.2 dB worst | 48.5 dB (ff_hot) | 46 dB (stretch) | model | A |
 | Model against transistors | eight static codes | 1 LSB | 1 LSB | 1 LSB | model and extracted | A |
 | Comparator resolve time | 1 mV | 2.42 ns | 3.02 ns (ss_cold) | 5 ns | schematic | A |
 | Comparator offset sigma | 30 samples, tt | 0.385 mV | | 0.3 mV (budget) | schematic | A |
 | Mirror regulation | output 0.45 to 1.25 V, 1.62 V | | 0.0041 % (source, ff_hot) | 1 % (0.2 % stretch) | extracted | A |
 | Regulation loop phase margin | | | 74.8 deg (source, ff_hot) | 45 deg | extracted | A |
-| Charge per turn-on q, source | 1.62 and 1.98 V | -1.07 to -0.72 fC | -1.19 to -0.71 fC | +-0.15 fC (budget) | extracted | A |
-| Charge per turn-on q, sink | 1.62 and 1.98 V | -1.27 to -0.93 fC | -1.27 to +0.89 fC | +-0.15 fC (budget) | extracted | A |
-| Memory after seven pulses, source | 1.62 and 1.98 V | -0.024 to -0.015 % | -0.031 to +0.046 % | +-0.1 % (budget) | extracted | A |
-| Memory after seven pulses, sink | 1.62 and 1.98 V | -0.010 to +0.030 % | -0.19 to +0.03 % | +-0.1 % (budget) | extracted | A |
-| Analog supply power | 100 kS/s | 32.2 uW | | 60 uW | extracted | A |
+| Charge per turn-on q, source | 1.62 and 1.98 V | -0.94 to -0.88 fC | -1.10 to -0.53 fC | +-0.15 fC (budget) | extracted | A |
+| Charge per turn-on q, sink | 1.62 and 1.98 V | -0.99 to -0.79 fC | -1.09 to +1.01 fC | +-0.15 fC (budget) | extracted | A |
+| Memory after seven pulses, source | 1.62 and 1.98 V | -0.026 to -0.015 % | -0.032 to +0.047 % | +-0.1 % (budget) | extracted | A |
+| Memory after seven pulses, sink | 1.62 and 1.98 V | -0.012 to +0.030 % | -0.19 to +0.03 % | +-0.1 % (budget) | extracted | A |
+| Analog supply power | 100 kS/s | 32.3 uW | | 60 uW | extracted | A |
 | Sampled noise (estimate) | .noise, tt | 43 uV rms | | | schematic | A |
 | Sequencer setup and hold slack | 128 MHz, 5 % derate | | 0.569 ns setup (slow), 0.150 ns hold (fast) | 0 ns | routed layout | A |
 | Plate follower tracking | 0.45 to 1.25 V, 0 and 2.1 uA | 0.45 mV (1.62 V) | 1.43 mV (ff_hot, 1.62 V) | 2.5 mV | schematic | A |
@@ -114,7 +114,7 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors h
 
 Runs:
 
-- A: the CI-equivalent run of commit bf88b51 on a clean clone (`bash .ci/run` with an empty HOME), with the trim mirror and both mirrors extracted and the sample switches, the comparator and the plate follower from their schematics: the static, trim (eight mismatch samples at tt), model, mirror, mirror_loop, pulses, follower, follower_loop, comparator (30 mismatch samples at tt), power, recovery, tester, sequencer and flow benches. The model variants set both mirrors' q to plus and minus the larger of 0.15 fC and the extracted worst charge, and move the comparator offset by 3 times 0.448 mV. The noise figure is the parameter that the same run extracted at tt. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd; the kit has no 125 C view, so 100 C stands in.
+- A: the CI run of commit 451d8db on a clean clone (`bash .ci/run` with an empty HOME), with the trim mirror and both mirrors extracted and the sample switches, the comparator and the plate follower from their schematics: the static, trim (eight mismatch samples at tt), model, mirror, mirror_loop, pulses, follower, follower_loop, comparator (30 mismatch samples at tt), power, recovery, tester, sequencer and flow benches. The model variants set both mirrors' q to plus and minus the larger of 0.15 fC and the extracted worst charge, and move the comparator offset by 3 times 0.448 mV. The noise figure is the parameter that the same run extracted at tt. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners of sky130_fd_sc_hd; the kit has no 125 C view, so 100 C stands in.
 
 ## Noise
 
