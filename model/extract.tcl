@@ -54,18 +54,8 @@ proc extract::deck {dir title header netlist root body control {core 0}} {
 proc extract::simulate {deck} {
     set log [file rootname $deck].log
     set notes [file rootname $deck].notes
-    # The kit's init file sets ngspice's HSPICE mode, in which nf splits W into fingers as in
-    # signoff's own runs.
-    set init [file join [file dirname $deck] .spiceinit]
-    if {![file exists $init]} {
-        file copy [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice spinit] $init
-    }
-    set here [pwd]
-    cd [file dirname $deck]
-    set failed [catch {exec ngspice -b [file tail $deck] > $log 2> $notes} message]
-    cd $here
-    if {$failed} {
-        error "extract: ngspice failed on $deck: $message (log $log, notes $notes)"
+    if {[catch {tester_spice::ngspice $deck $log $notes} message]} {
+        error "extract: $message"
     }
     set in [open $log]
     set lines [split [read $in] \n]

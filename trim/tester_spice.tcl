@@ -78,6 +78,31 @@ proc tester_spice::deck {name title params control {parts {core bench}}} {
     return $path
 }
 
+# Runs ngspice in batch on a deck in the deck's folder, its output to log and, when
+# notes is given, its messages to notes. Outside signoff the folder gets the kit's init
+# file, whose HSPICE mode makes nf split W into fingers as in signoff's own runs; without
+# it some multi-finger devices take other model bins. A failed run is an error.
+proc tester_spice::ngspice {deck log {notes ""}} {
+    set dir [file dirname $deck]
+    set init [file join $dir .spiceinit]
+    if {![file exists $init]} {
+        file copy [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice spinit] $init
+    }
+
+    set here [pwd]
+    cd $dir
+    if {$notes eq ""} {
+        set failed [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+    } else {
+        set failed [catch {exec ngspice -b [file tail $deck] > $log 2> $notes} message]
+    }
+    cd $here
+    if {$failed} {
+        set files [expr {$notes eq "" ? "log $log" : "log $log, notes $notes"}]
+        error "ngspice failed on $deck: $message ($files)"
+    }
+}
+
 # Runs a deck in its own folder, beside a copy of the sequencer image.
 # Returns the lines of its log. Any failure is an error that names the deck.
 proc tester_spice::simulate {deck root} {
@@ -89,21 +114,8 @@ proc tester_spice::simulate {deck root} {
     }
     file copy -force $source [file join $dir $image]
 
-    # The kit's init file sets ngspice's HSPICE mode, in which nf splits W into fingers as
-    # in signoff's own runs. Without it some multi-finger devices take other model bins.
-    set init [file join $dir .spiceinit]
-    if {![file exists $init]} {
-        file copy [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice spinit] $init
-    }
-
     set log [file rootname $deck].log
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $deck: $message (log $log)"
-    }
+    ngspice $deck $log
     set in [::open $log]
     set lines [split [read $in] \n]
     close $in

@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] trim tester_spice.tcl]
+
 namespace eval loop {}
 
 proc loop::env {name} {
@@ -53,15 +55,8 @@ proc loop::break_gate {netlist copy cells gate test} {
 # Runs the deck in its folder and prints each named figure that it echoed. A deck that
 # did not finish, or a figure that is not a number, is an error.
 proc loop::run {deck names} {
-    set dir [file dirname $deck]
     set log [file rootname $deck].log
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $deck: $message (log $log)"
-    }
+    tester_spice::ngspice $deck $log
 
     set in [open $log]
     set text [read $in]

@@ -63,20 +63,7 @@ wrdata mirror_sink_1.8.txt sink_ua
 .end}
 close $f
 
-# The kit's init file sets ngspice's HSPICE mode, in which nf splits W into fingers as in
-# signoff's own runs.
-set init [file join $work .spiceinit]
-if {![file exists $init]} {
-    file copy [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice spinit] $init
-}
-
-set here [pwd]
-cd $work
-set failed [catch {exec ngspice -b [file tail $deck] > mirror_curve.log 2>@1} message]
-cd $here
-if {$failed} {
-    error "ngspice failed on $deck: $message"
-}
+tester_spice::ngspice $deck [file join $work mirror_curve.log]
 set f [open [file join $work mirror_curve.log]]
 set log [read $f]
 close $f
