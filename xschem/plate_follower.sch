@@ -82,7 +82,7 @@ N 480 550 540 550 {lab=tail}
 C {devices/lab_pin.sym} 540 550 0 1 {name=l27 sig_type=std_logic lab=tail}
 N 480 520 520 520 {lab=vssa}
 C {devices/lab_pin.sym} 520 520 0 1 {name=l28 sig_type=std_logic lab=vssa}
-T {native, so that the tail keeps 0.3 V at 0.45 V in and the fold 0.1 V at 1.25 V} 400 570 0 0 0.15 0.15 {}
+T {native, so that the tail keeps 0.37 V or more at 0.45 V in, and the pair 0.08 V or more at 1.25 V (ff, 125 C)} 400 570 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 920 520 0 0 {name=MIN2 L=0.9 W=2.2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 N 900 520 860 520 {lab=in}
 C {devices/lab_pin.sym} 860 520 0 0 {name=l29 sig_type=std_logic lab=in}
@@ -92,7 +92,7 @@ N 940 550 1000 550 {lab=tail}
 C {devices/lab_pin.sym} 1000 550 0 1 {name=l31 sig_type=std_logic lab=tail}
 N 940 520 980 520 {lab=vssa}
 C {devices/lab_pin.sym} 980 520 0 1 {name=l32 sig_type=std_logic lab=vssa}
-T {twin of MIN1; 2 um2 keeps the plate load near 5 fF} 860 570 0 0 0.15 0.15 {}
+T {twin of MIN1; 2 um2 keeps the plate load near 1.5 fF} 860 570 0 0 0.15 0.15 {}
 T {TWIN ON VR} 0 700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=MTT L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N -20 780 -60 780 {lab=vbn}
@@ -215,10 +215,10 @@ N 480 1530 540 1530 {lab=vdda}
 C {devices/lab_pin.sym} 540 1530 0 1 {name=l79 sig_type=std_logic lab=vdda}
 N 480 1560 520 1560 {lab=vdda}
 C {devices/lab_pin.sym} 520 1560 0 1 {name=l80 sig_type=std_logic lab=vdda}
-T {28 units, 2.8 uA: sources 2.1 uA and leaves 0.7 uA in MO for its gm} 400 1610 0 0 0.15 0.15 {}
+T {28 units, about 3 uA: sources 2.1 uA and leaves 0.8 uA or more in MO for its gm} 400 1610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1820 0 0 {name=CC model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 N 0 1790 60 1790 {lab=out}
 C {devices/lab_pin.sym} 60 1790 0 1 {name=l81 sig_type=std_logic lab=out}
 N 0 1850 60 1850 {lab=o1}
 C {devices/lab_pin.sym} 60 1850 0 1 {name=l82 sig_type=std_logic lab=o1}
-T {Miller capacitor, about 35 fF: 7 MHz, so that the loop keeps 45 degrees while MO runs on 0.7 uA} -60 1870 0 0 0.15 0.15 {}
+T {Miller capacitor, 29 to 40 fF over corners: a 6 MHz loop that keeps 45 degrees while MO runs on 0.8 uA} -60 1870 0 0 0.15 0.15 {}
