@@ -137,7 +137,10 @@ The follower must track the plate within 2.5 mV over 0.45 to 1.25 V at 1.62 V, c
 
 - **Class-A output at 2.35 uA.** A folded cascode with a native input pair (0.8 uA tail) and an NMOS output against a 2.35 uA PMOS source tracked within 0.5 mV, but while it sourced 2.1 uA the output device ran on 0.25 uA and the phase margin fell to 0 to 11 degrees. The output source went to 2.8 uA and the tail to 0.3 uA.
 - **Class-AB output with a floating control pair.** The translinear bias stacks set 0.7 to 1 uA in the output at tt, and the margin with a Miller capacitor on each output gate was 10 to 20 degrees (55 to 71 with the capacitors on the cascode sources). At ff_hot the low-Vt PMOS needs only 0.17 V to carry the output current, which left the output gate above the PMOS cascode and gave 12 mV of offset and 5 uA of supply. A regular-Vt output device needs 1.1 V at ss_cold and leaves no room for the bias stack at 1.62 V. We went back to class A.
-- **Class-A output at 2.8 uA, as built.** Tracking, drive, supply and the loop's phase margin are met (signoff sim signoff/snap_pulse.toml follower and follower_loop on the circuits of f73c5b4), but the 0.3 uA tail slews the Miller capacitor at a few millivolts per nanosecond, so the dump node is still 26 to 34 mV off the plate two clocks after the strobe's release, and 40 to 69 mV off at the turn-ons of the pulses bench. That puts 0.7 to 1.3 fC on each turn-on. A smaller capacitor raised the bandwidth but lost the phase margin while sourcing, and a faster bottom mirror made the loop ring. A follower that meets the row needs an output stage that does not spend most of the current budget standing still, or a strobe that kicks the plates less.
+- **Class-A output at 2.8 uA, as built.** Tracking, drive, supply and the loop's phase margin are met (signoff sim signoff/snap_pulse.toml follower and follower_loop on the circuits of f73c5b4), but the loop is too slow for the strobe. In the follower bench at tt and 1.62 V the dump node moves only 10 mV during the one-clock, 95 mV drop, because the 0.3 uA tail slews the Miller capacitor at about 2.5 mV/ns. It keeps falling for 7 ns after the release, because the first stage has integrated the drop, and then returns with the 28 ns time constant of the 5.7 MHz loop, so it is still about 20 mV off two clocks after the release (17 to 22 mV over the corners in the CI run of 451d8db), and 40 to 69 mV off at the turn-ons of the pulses bench. That puts 0.7 to 1.3 fC on each turn-on. A smaller capacitor raised the bandwidth but lost the phase margin while sourcing, and a faster bottom mirror made the loop ring. A follower that meets the row needs an output stage that does not spend most of the current budget standing still, or a strobe that kicks the plates less.
+- **Converter runs off at ff with no clamp.** A first CI-equivalent run with the follower, stopped before its end, read code 1 as 10 and trimmed ff_hot to gain 0 and ratio 15, with 9 LSB of static error. Each conversion run started from an operating point that left the open DAC plate near vdda at ff (1.745 V at 27 C and 1.8 V). The follower took the dump node there, the source mirror left compliance, its loop railed, and it had not recovered when the first conversion began (code 133 at 0.85 V, against 128 with an ideal follower, in a scratch tester run at ff, 27 C, 1.8 V). The follower's clamp (N8) would hold the dump node inside the span. It is not built, so the converter bench starts both plates and the dump node at their source levels, as in a converter that has been tracking, and the same run then reads 128. The recovery bench starts from 1.5 and 0.2 V and still sees the missing clamp.
+- **Trimmed offset 0.51 to 0.80 LSB.** With the follower in place the trim lands on ratio code 8 at every corner and leaves 0.51 to 0.80 LSB of offset (CI run of 451d8db), against 0.26 LSB with the gate-steered mirrors. The ratio scales the two currents, while the offset comes from the charge per turn-on that the unsettled dump node adds at each decision. Not fixed.
+- **Ratio trim off its range in a mismatch sample.** In the same run sample 1 ran the ratio search off its low end and samples 2 and 6 ended at -4.30 and -1.39 LSB. The follower's offset over eight samples reaches 17.4 mV, sigma 6.9 mV (signoff sim signoff/snap_pulse.toml follower --corner tt --samples 8 on bf88b51), from its 2 um2 native input pair. How that offset reaches the ratio search is not isolated. Not fixed.
 
 ## Layout
 
