@@ -251,7 +251,7 @@ stands in ``signoff/pending``.
        sequencer's gap clock).
      - project row ``follower_settling`` from the follower bench, and the
        dump-to-plate difference at every turn-on of the pulses bench. The
-       class-A follower is still 26 to 34 mV off; the row stands in
+       class-A follower is still 17 to 22 mV off (CI run of 451d8db); the row stands in
        ``signoff/pending`` with three attempts
    * - N6
      - The follower's input makes the strobe's kick differential.
@@ -262,7 +262,7 @@ stands in ``signoff/pending``.
    * - N7
      - The dump current at the top trim codes exceeds the follower's rating.
      - high
-     - The follower's PMOS source carries 2.8 uA, so it sources and sinks at
+     - The follower's PMOS source of 28 units carries about 3 uA, so it sources and sinks at
        least 2.1 uA, within 4 uA of supply.
      - project rows ``follower_drive``, ``follower_tracking`` and
        ``follower_supply`` at both supply ends of every corner

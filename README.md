@@ -77,7 +77,7 @@ The project's own rows, the block budgets that the converter's rows rest on:
 | follower_settling | 2.5 mV | 22.2 mV | ff_hot, 1.98 V | schematic | missed, pending |
 | recovery | +-1 LSB | 1 LSB | tt | extracted | met, at the limit |
 
-The drain-steered mirrors keep the regulation loops clear of the enable edges. The source's memory and the DNL limit are met, and the nominal model's DNL fell from 0.70 to 0.84 LSB with the gate-steered mirrors to 0.25 to 0.30 LSB. What is left is the plate follower's settling. The comparator's strobe pulls both plates down about 95 mV for one clock, and the class-A follower, which spends 2.8 of its 4 uA on its output stage, is still 17 to 22 mV off two clocks after the release. At the turn-ons of the pulses bench the dump node is 40 to 69 mV off the plate, which puts about 1 fC on every turn-on. That charge misses the charge rows, the sink's memory at ff_hot and the trimmed offset, and it keeps the model's worst DNL at 0.85 LSB, above the 0.72 LSB that the design review asks. doc/failures.md records the three follower attempts.
+The drain-steered mirrors keep the regulation loops clear of the enable edges. The source's memory and the DNL limit are met, and the nominal model's DNL fell from 0.70 to 0.84 LSB with the gate-steered mirrors to 0.25 to 0.30 LSB. What is left is the plate follower's settling. The comparator's strobe pulls both plates down about 95 mV for one clock, and the class-A follower, which spends about 3 of its 4 uA on its output stage, is still 17 to 22 mV off two clocks after the release. At the turn-ons of the pulses bench the dump node is 40 to 69 mV off the plate, which puts about 1 fC on every turn-on. That charge misses the charge rows, the sink's memory at ff_hot and the trimmed offset, and it keeps the model's worst DNL at 0.85 LSB, above the 0.72 LSB that the design review asks. doc/failures.md records the three follower attempts.
 
 `make dnl-budget` runs the model with each error term at zero in turn and writes its table into doc/model.md. doc/model.md gives the model's equations, parameters and variants, doc/flow.md the sequencer's place and route, doc/design_review.rst the review cases with their coverage, and doc/datasheet.md the datasheet.
 
