@@ -54,7 +54,7 @@ The mirror current never stops. Each mirror's output cascode conducts all the ti
 
 ## Conversion timing
 
-A start taken on a rising clock edge while busy is low opens both sample switches. The strobe follows two clocks later, and each decision is read two clocks after its strobe. One clock later a pulse of 2^k periods begins, then one period to settle and the next strobe. The clock between the read and the pulse gives the plate follower two periods after the strobe's release, so the dump node is back at the plate before a mirror turns on. After the last decision the code and done appear, the switches close again and busy stays high for 64 tracking clocks.
+A start taken on a rising clock edge while busy is low opens both sample switches. The strobe follows two clocks later, and each decision is read two clocks after its strobe. One clock later a pulse of 2^k periods begins, then one period to settle and the next strobe. The clock between the read and the pulse gives the plate follower two periods after the strobe's release, so the dump node is back at the plate before a mirror turns on. After the last decision the code and done appear, the switches close again and busy stays high for 64 tracking clocks. busy covers the sequencer only. After power-up, conversions fail until the trim mirror and the regulation loops have settled, which takes far longer than the 64 tracking clocks, and a change of either trim code needs the same settling before conversions are valid. This wake-up time is not characterised.
 
 | Phase | Clocks |
 |---|---|
@@ -68,7 +68,7 @@ At 100 kS/s the rest of each 10 us frame is tracking. The strobe-to-read loop (c
 
 ## Production trim
 
-The trim runs once per part at 27 C and 1.8 V, with the threshold at 0.85 V. Each reading is one conversion. With LSB = 3.125 mV and Tc the ideal transition into code c (0.45 V + c LSB):
+The trim runs once per part at 27 C and 1.8 V, with the threshold at 0.85 V. Each reading is one conversion. After each change of the codes the tester must wait for the mirror currents to settle before it reads, and 66 clocks is not enough. With LSB = 3.125 mV and Tc the ideal transition into code c (0.45 V + c LSB):
 
 1. Apply V1 = T129 + 0.197 LSB (0.853740 V). Hold the gain code at 16 and binary-search the ratio code from the top bit down: a code stays set when the reading is 129 or more. Four readings.
 2. Apply V2 = T255 + 0.616 LSB (1.248800 V). With that ratio code, search the gain code the same way against a reading of 255. Five readings.
@@ -79,6 +79,8 @@ Each test voltage lies half a step beyond its transition, so that each search la
 ## Electrical characteristics
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low). The trim codes are those found at 27 C and 1.8 V of each process. "Extracted" means that the trim mirror and both current mirrors run from their extracted layouts (capacitance only), with the sample switches and the comparator from their schematics, "schematic" that every block runs from its schematic, and "model" that the figure comes from the real-number model with parameters extracted from block runs at the same corner. The run behind each figure is named below the table.
+
+Offset is the mean deviation of T1 and T255, the transitions into codes 1 and 255, from their ideal values, and gain error is (T255 - T1)/LSB - 254.
 
 | Parameter | Condition | Typical (tt) | Worst over corners | Limit | Level | Run |
 |---|---|---|---|---|---|---|
