@@ -78,7 +78,7 @@ Each test voltage lies half a step beyond its transition, so that each search la
 
 ## Electrical characteristics
 
-Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low). The trim codes are those found at 27 C and 1.8 V of each process. "Extracted" means that the trim mirror and both current mirrors run from their extracted layouts (capacitance only), with the sample switches and the comparator from their schematics, "schematic" that every block runs from its schematic, and "model" that the figure comes from the real-number model with parameters extracted from block runs at the same corner. The run behind each figure is named below the table.
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low). The trim codes are those found at 27 C and 1.8 V of each process. "Extracted" means that the trim mirror and both current mirrors run from their extracted layouts (capacitance only), with the sample switches, the comparator and the plate follower from their schematics, "schematic" that every block runs from its schematic, and "model" that the figure comes from the real-number model with parameters extracted from block runs at the same corner. The run behind each figure is named below the table.
 
 Offset is the mean deviation of T1 and T255, the transitions into codes 1 and 255, from their ideal values, and gain error is (T255 - T1)/LSB - 254.
 
